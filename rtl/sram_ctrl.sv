@@ -1,0 +1,172 @@
+// Access and sleep controller of the sram16x16 macro.
+//
+// A two-bit twisted ring (R takes F on the rising edge, F takes NOT R on the
+// falling edge) splits each 50 MHz slot into the phases P0 (0,0), P1 (0,1),
+// P2 (1,1) and P3 (1,0). A request sampled at the rising edge that enters P0,
+// the slot boundary, drives precharge, word line, write and sense enables from
+// these phases, and a four-state machine stepped at the boundaries takes the
+// array in and out of sleep.
+//
+// RDY rises only just after a slot boundary, after reset and after wake-up
+// alike, so the user can tell which edges start slots. The edge where RDY rose
+// saw it low and started no access. The first slot that accepts one starts at
+// the second CLK rising edge after RDY rises, and the slots follow every second
+// rising edge from there.
+
+module sram_ctrl (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        SLEEP,
+    input  logic        CEN,
+    input  logic        WEN,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    input  logic [15:0] SO,
+    input  logic        PRE_N_FAR,
+    output logic [15:0] Q,
+    output logic        RDY,
+    output logic [15:0] WL,
+    output logic        PRE_N,
+    output logic        WE,
+    output logic [15:0] WD,
+    output logic [15:0] WDB,
+    output logic        SAE,
+    output logic        FOOT_EN
+);
+
+  // reset synchroniser
+  logic reset_meta, reset_n;
+
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) {reset_n, reset_meta} <= 2'b00;
+    else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+
+  // phase ring
+  logic ring_r, ring_f;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) ring_r <= 1'b0;
+    else          ring_r <= ring_f;
+
+  always_ff @(negedge CLK or negedge reset_n)
+    if (!reset_n) ring_f <= 1'b0;
+    else          ring_f <= ~ring_r;
+
+  logic phase1, phase3;
+  assign phase1 = ~ring_r & ring_f;
+  assign phase3 = ring_r & ~ring_f;
+
+  // sleep synchroniser
+  logic sleep_meta, sleep_sync;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) {sleep_sync, sleep_meta} <= 2'b00;
+    else          {sleep_sync, sleep_meta} <= {sleep_meta, SLEEP};
+
+  // Sleep states, stepped at slot boundaries: ready, draining (the last
+  // accepted slot runs), asleep, and waking (all three low). Reset leaves the
+  // machine waking, so RDY rises at the first boundary after reset.
+  logic ready, draining, asleep;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      ready    <= 1'b0;
+      draining <= 1'b0;
+      asleep   <= 1'b0;
+    end else if (phase3) begin
+      ready    <= ready ? ~sleep_sync : ~(draining | asleep);
+      draining <= ready & sleep_sync;
+      asleep   <= draining | (asleep & sleep_sync);
+    end
+
+  assign RDY = ready;
+
+  // request sampling
+  logic access, write;
+  logic accept;
+  logic [3:0]  address;
+  logic [15:0] data;
+
+  assign accept = phase3 & ready & ~CEN;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      access <= 1'b0;
+      write  <= 1'b0;
+    end else if (phase3) begin
+      access <= ready & ~CEN;
+      write  <= ready & ~CEN & ~WEN;
+    end
+
+  always_ff @(posedge CLK)
+    if (accept) address <= A;
+
+  always_ff @(posedge CLK)
+    if (accept & ~WEN) data <= D;
+
+  // Second half of the slot (P2 and P3) from flops clocked at the rising edge
+  // entering P2. PRE_N, SAE and the Q latch gate are built from these so that
+  // none of them glitches at a boundary where access changes as R falls.
+  logic access_late, read_late;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      access_late <= 1'b0;
+      read_late   <= 1'b0;
+    end else begin
+      access_late <= phase1 & access;
+      read_late   <= phase1 & access & ~write;
+    end
+
+  // precharge
+  logic precharge_off;
+  assign precharge_off = (access & ring_f) | access_late;
+
+  sky130_fd_sc_hd__buf_8 pre_driver (.A(precharge_off), .X(PRE_N));
+
+  // Word lines and write enable wait for PRE_N at the far end of its net, so
+  // the precharge devices are off before a row or a write driver turns on.
+  logic row_enable, row_gate;
+  logic [15:0] row_select;
+
+  assign row_enable = phase1 & access & PRE_N_FAR;
+  assign row_select = 16'b1 << address;
+
+  // row_gate fans out to all 17 drivers
+  sky130_fd_sc_hd__buf_4 row_gate_driver (.A(row_enable), .X(row_gate));
+
+  for (genvar row = 0; row < 16; row++) begin : word_line
+    sky130_fd_sc_hd__and2_4 driver (.A(row_gate), .B(row_select[row]), .X(WL[row]));
+  end
+
+  sky130_fd_sc_hd__and2_4 write_driver (.A(row_gate), .B(write), .X(WE));
+
+  // write data
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : write_data
+    sky130_fd_sc_hd__buf_2 true_driver (.A(data[bit_index] & write), .X(WD[bit_index]));
+    sky130_fd_sc_hd__buf_2 false_driver (.A(~data[bit_index] & write), .X(WDB[bit_index]));
+  end
+
+  // sense enable
+  sky130_fd_sc_hd__buf_8 sense_driver (.A(read_late), .X(SAE));
+
+  // output latches, open in P3 of a read
+  logic latch_open, latch_gate;
+  assign latch_open = read_late & ~ring_f;
+
+  sky130_fd_sc_hd__buf_2 latch_gate_driver (.A(latch_open), .X(latch_gate));
+
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : output_latch
+    sky130_fd_sc_hd__dlrtp_1 latch (
+        .D(SO[bit_index]), .GATE(latch_gate), .RESET_B(reset_n), .Q(Q[bit_index])
+    );
+  end
+
+  // Footer enable: SLEEP going low turns the footer on at once, without the
+  // clock, while the synchroniser catches up.
+  logic footer_gate;
+
+  sky130_fd_sc_hd__nand2_1 footer_nand (.A(asleep), .B(SLEEP), .Y(footer_gate));
+  sky130_fd_sc_hd__buf_4 footer_driver (.A(footer_gate), .X(FOOT_EN));
+
+endmodule
