@@ -7,9 +7,32 @@ YOSYS ?= yosys
 
 CTRL_DIR = build/ctrl
 
-.PHONY: ctrl
+.PHONY: all ctrl generated unit signoff test
+
+# main job: the whole macro at typical, with its figures
+all: ctrl generated
+	signoff sim signoff/sram16x16.toml macro --corner tt
 
 ctrl: $(CTRL_DIR)/sram_ctrl.spice
+
+# committed netlists must match their generators
+generated:
+	mkdir -p build/generated
+	$(PYTHON) scripts/gen_core.py -o build/generated/sram_core.spice --nodeset build/generated/checkerboard.inc
+	diff -u spice/sram_core.spice build/generated/sram_core.spice
+	diff -u benches/checkerboard.inc build/generated/checkerboard.inc
+	$(PYTHON) scripts/macro_pattern.py -o build/generated/macro_stimulus.spice
+	diff -u benches/macro_stimulus.spice build/generated/macro_stimulus.spice
+
+unit: ctrl
+	$(PYTHON) -m pytest -q tests
+
+# sign-off prints its verdict last; the open rows follow
+signoff: ctrl generated
+	status=0; signoff run signoff/sram16x16.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: unit signoff
 
 # controller netlist
 $(CTRL_DIR)/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth_ctrl.tcl

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who read only the
+specification, the locked limits and the plan. A second review of the plan
+added one case on the reset protocol (13). The table keeps each finding, the
+fix taken and what covers it in this tree today. Where the cover is a row that
+is not built yet, the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - gmin (1 pS across every junction) holds VSSV near VDD/5 when the real
+       leakage is smaller, so cold leakage figures and V_SL measure the
+       simulator.
+     - DC benches solve at gmin 1e-18 and again a decade higher, and print no
+       figure when V_SL moves by more than 5 mV or the leakage by more than 5 %.
+     - leak and snm benches (both solves in each run); the wake bench starts
+       from the same two solves. The model bench is not built yet.
+   * - 2
+     - serious
+     - An operating point of 256 latches can leave a cell on its metastable
+       root, whose crowbar current makes the sleep ratio look good.
+     - Every solve is checked cell by cell (intended state, Q and QB apart by
+       at least 80 % of VDD - VSSV) before any figure is printed.
+     - leak, snm and wake benches print the count of cells that hold. The
+       planted case with one flipped nodeset is not built yet.
+   * - 3
+     - serious
+     - A request sampled at the boundary where the synchronised SLEEP is first
+       seen is either lost with RDY high or runs with the footer off.
+     - RDY falls after boundary k, the request sampled at k is served, and
+       ASLEEP is set at k+1.
+     - rtl/sram_ctrl.sv; the macro bench raises SLEEP beside its last read and
+       offers one more write with RDY low, which must be ignored. The
+       controller's own bench over every slot position is not built yet.
+   * - 4
+     - serious
+     - A clamp ten times too wide moves the sleep ratio only to about 0.2, so
+       that planted fault could pass.
+     - The planted fault is the clamp's gate tied to VDD (ratio near 1).
+     - ``[[fault]]`` clamp_gate_vdd, run on its patched copy (sleep_ratio).
+   * - 5
+     - moderate
+     - V_SL grows with temperature, so the smallest VDD - V_SL is at 85 C and
+       1.62 V, not at -40 C.
+     - Stack depth chosen for 85 C and 1.62 V, both ends measured.
+     - hold_snm at -40 C and 85 C; leak and snm print V_SL.
+   * - 6
+     - moderate
+     - PRE_N, WL and WE switch on the same edge and precharge turns off last,
+       so writes fight the precharge and reads start on clamped bit lines.
+     - WL and WE are also gated by PRE_N taken from the far end of its net.
+     - rtl/sram_ctrl.sv and the PRE_N_FAR tap in spice/sram16x16.spice; the
+       macro bench's power window.
+   * - 7
+     - moderate
+     - An SR latch that starts at the data it will read counts a read that
+       never resolved, and gives no edge to time.
+     - Benches from an operating point start every SO at the complement; a
+       column with no crossing gives no value.
+     - read and wake benches.
+   * - 8
+     - moderate
+     - A wake bench without the controller times wake-up from a bench edge on
+       FOOT_EN and leaves out the gate and buffer.
+     - The wake bench holds the FOOT_EN gate and buffer as kit cells and drives
+       SLEEP through a source impedance.
+     - wake bench.
+   * - 9
+     - moderate
+     - A source line called VGND joins the controller's ground to the cells'
+       sources by name.
+     - The source line is VSSV everywhere.
+     - spice/sram_core.spice and spice/sram16x16.spice; the macro bench runs
+       with the controller on VSS.
+   * - 10
+     - moderate
+     - A lost butterfly lobe, an early stop or a sense amplifier that never
+       fires can print a passing figure.
+     - Signed margins, error counts as bits expected minus bits read correct,
+       a level between 20 % and 80 % of VDD counts wrong, a missing crossing
+       gives no value.
+     - tests/test_snm.py (lost lobe), tests/test_macro.py (early stop, middle
+       level, RDY low); the read and wake benches.
+   * - 11
+     - moderate
+     - Two free toggles for the phase counter can come out of reset in the
+       order P2, P1, P0 for good.
+     - Twisted ring and a two-flop reset synchroniser.
+     - rtl/sram_ctrl.sv; the Icarus test of the controller. The controller's
+       own bench with reset at every offset is not built yet.
+   * - 12
+     - moderate
+     - The write budget was set at the easy corner; the hard write is fs_hot
+       (slow NMOS, fast PMOS, 1.62 V, 85 C).
+     - Write sizing at fs_hot.
+     - the macro row at fs_hot.
+   * - 13
+     - moderate
+     - The user releases RST_N on a CLK edge, the synchroniser takes it at that
+       edge or the next, and no pin shows which edges start slots. A user on
+       the wrong edges loses an access or reads Q a phase early.
+     - RDY rises only just after a slot boundary, after reset and after
+       wake-up. The next slot starts at the second CLK rising edge after RDY
+       rises, and users count slots from there.
+     - rtl/sram_ctrl.sv; tests/test_ctrl.py releases reset at both edge
+       offsets and after a wake-up and checks where RDY rises.

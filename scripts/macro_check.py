@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Count the macro bench's read errors from the waveforms it wrote."""
+
+import argparse
+import bisect
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import macro_pattern  # noqa: E402
+
+LOW_SHARE = 0.2
+HIGH_SHARE = 0.8
+RDY_LEAD_NS = 1.0
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise WaveformError(f"{path} is empty")
+
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise WaveformError(f"{path}: the first line must name time and the vectors")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} values for {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {line.strip()!r}")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise WaveformError(f"{path} holds fewer than two time points")
+    return dict(zip(names, columns))
+
+
+def value_at(times, values, time):
+    """Linear interpolation; None outside the simulated time."""
+    if time < times[0] or time > times[-1]:
+        return None
+    index = bisect.bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    before, after = index - 1, index
+    share = (time - times[before]) / (times[after] - times[before])
+    return values[before] + share * (values[after] - values[before])
+
+
+def count_errors(waves, vdd, reads, bits=macro_pattern.BITS):
+    """Bits expected minus bits read correct, in total and by group."""
+    for name in ["time", "v(rdy)"] + [f"v(q{bit})" for bit in range(bits)]:
+        if name not in waves:
+            raise WaveformError(f"the waveforms lack {name}")
+    times = waves["time"]
+    expected = {}
+    correct = {}
+
+    for request_ns, sample_ns, _, word, group in reads:
+        expected[group] = expected.get(group, 0) + bits
+        correct.setdefault(group, 0)
+        ready = value_at(times, waves["v(rdy)"], (request_ns - RDY_LEAD_NS) * 1e-9)
+        if ready is None or ready < HIGH_SHARE * vdd:
+            continue
+        for bit in range(bits):
+            level = value_at(times, waves[f"v(q{bit})"], sample_ns * 1e-9)
+            if level is None:
+                continue
+            if (word >> bit) & 1:
+                correct[group] += level > HIGH_SHARE * vdd
+            else:
+                correct[group] += level < LOW_SHARE * vdd
+
+    return {group: expected[group] - correct[group] for group in expected}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--waves", help="wrdata file (default: $SIGNOFF_DIR/macro.txt)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    path = args.waves
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            sys.exit("macro_check: give --waves or set SIGNOFF_DIR")
+        path = os.path.join(folder, "macro.txt")
+    vdd = args.vdd
+    if vdd is None:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            sys.exit("macro_check: give --vdd or set SIGNOFF_VDD to a number")
+
+    try:
+        errors = count_errors(read_waveforms(path), vdd, macro_pattern.expected_reads())
+    except WaveformError as error:
+        sys.exit(f"macro_check: {error}")
+
+    print(f"errors = {sum(errors.values())}")
+    print(f"sleep_errors = {errors['sleep']}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,154 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import macro_check  # noqa: E402
+import macro_pattern  # noqa: E402
+
+VDD = 1.8
+
+
+def synthetic_waves(reads, word_of=None, rdy=VDD, stop_ns=None):
+    """Q steps to each read's word half a slot before it is sampled."""
+    word_of = word_of or (lambda index, word: word)
+    times = [0.0]
+    rows = [[rdy] + [0.0] * 16]
+    for index, (_, sample_ns, _, word, _) in enumerate(reads):
+        value = word_of(index, word)
+        levels = [VDD if (value >> bit) & 1 else 0.0 for bit in range(16)]
+        for offset in (-4.0, 4.0):
+            times.append((sample_ns + offset) * 1e-9)
+            rows.append([rdy] + levels)
+    if stop_ns is not None:
+        keep = [i for i, t in enumerate(times) if t <= stop_ns * 1e-9]
+        times = [times[i] for i in keep]
+        rows = [rows[i] for i in keep]
+    waves = {"time": times, "v(rdy)": [row[0] for row in rows]}
+    for bit in range(16):
+        waves[f"v(q{bit})"] = [row[1 + bit] for row in rows]
+    return waves
+
+
+def write_waves(path, waves):
+    names = list(waves)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(waves[name] for name in names)):
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+def test_schedule_checks_768_bits():
+    reads = macro_pattern.expected_reads()
+    assert len(reads) * 16 == 768
+    assert sum(1 for read in reads if read[4] == "sleep") == 16
+
+
+def test_checkerboard_and_inverse():
+    assert macro_pattern.word_pattern(0) == 0x5555
+    assert macro_pattern.word_pattern(1) == 0xAAAA
+    assert macro_pattern.word_pattern(0, inverse=True) == 0xAAAA
+
+
+def test_sleep_lasts_two_microseconds():
+    _, times = macro_pattern.schedule()
+    assert times["sleep_fall"] - times["sleep_rise"] > 2000.0
+
+
+def test_clean_run_has_no_errors():
+    reads = macro_pattern.expected_reads()
+    errors = macro_check.count_errors(synthetic_waves(reads), VDD, reads)
+    assert sum(errors.values()) == 0
+
+
+def test_inverted_data_counts_every_bit():
+    reads = macro_pattern.expected_reads()
+    waves = synthetic_waves(reads, lambda index, word: word ^ 0xFFFF)
+    errors = macro_check.count_errors(waves, VDD, reads)
+    assert sum(errors.values()) == 768
+    assert errors["sleep"] == 256
+
+
+def test_one_wrong_bit_in_sleep_group():
+    reads = macro_pattern.expected_reads()
+    last = len(reads) - 1
+    waves = synthetic_waves(reads, lambda index, word: word ^ (1 << 3) if index == last else word)
+    errors = macro_check.count_errors(waves, VDD, reads)
+    assert errors["sleep"] == 1
+    assert sum(errors.values()) == 1
+
+
+def test_midlevel_output_is_wrong():
+    reads = macro_pattern.expected_reads()
+    waves = synthetic_waves(reads)
+    waves["v(q0)"] = [VDD / 2] * len(waves["time"])
+    errors = macro_check.count_errors(waves, VDD, reads)
+    assert sum(errors.values()) == len(reads)
+
+
+def test_run_stopping_early_cannot_pass():
+    reads = macro_pattern.expected_reads()
+    sleep_start = min(read[1] for read in reads if read[4] == "sleep")
+    waves = synthetic_waves(reads, stop_ns=sleep_start - 10)
+    errors = macro_check.count_errors(waves, VDD, reads)
+    assert errors["sleep"] == 256
+
+
+def test_request_with_rdy_low_counts_wrong():
+    reads = macro_pattern.expected_reads()
+    waves = synthetic_waves(reads, rdy=0.0)
+    errors = macro_check.count_errors(waves, VDD, reads)
+    assert sum(errors.values()) == 768
+
+
+def run_check(*arguments):
+    return subprocess.run(
+        [sys.executable, os.path.join(ROOT, "scripts", "macro_check.py"), *arguments],
+        capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    reads = macro_pattern.expected_reads()
+    path = tmp_path / "macro.txt"
+    write_waves(path, synthetic_waves(reads))
+    result = run_check("--waves", str(path), "--vdd", "1.8")
+    assert result.returncode == 0
+    assert "errors = 0" in result.stdout
+    assert "sleep_errors = 0" in result.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_check("--waves", str(tmp_path / "absent.txt"), "--vdd", "1.8")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "macro.txt"
+    path.write_text("time v(rdy)\n0 1.8\n1e-9 abc\n")
+    result = run_check("--waves", str(path), "--vdd", "1.8")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "macro.txt"
+    path.write_text("time v(rdy)\n0 1.8\n1e-9 1.8\n")
+    result = run_check("--waves", str(path), "--vdd", "1.8")
+    assert result.returncode != 0
+    assert "lack v(q0)" in result.stderr
+
+
+def test_missing_supply_fails(tmp_path):
+    path = tmp_path / "macro.txt"
+    path.write_text("time v(rdy)\n0 1.8\n1e-9 1.8\n")
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    result = subprocess.run(
+        [sys.executable, os.path.join(ROOT, "scripts", "macro_check.py"), "--waves", str(path)],
+        capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+

@@ -1,0 +1,81 @@
+# sram16x16
+
+sram16x16 is a 256-bit static memory (16 words of 16 bits) at transistor level
+on SKY130 (sky130A), for the frame-metadata buffer of an always-on image
+sensor. Its 6T cells share one virtual ground, the source line VSSV. While the
+macro is awake an nfet_01v8 footer ties VSSV to VSS. In sleep the footer is off
+and a diode-connected clamp holds VSSV a few hundred millivolts up, which cuts
+the array's leakage while every cell keeps its data. Accesses run at 50 MHz from
+a 100 MHz clock, each through four half-cycle phases (precharge, word line,
+sense enable, output latch). Supply is 1.62 to 1.98 V over -40 to 85 C.
+
+```
+ CLK RST_N SLEEP CEN WEN A[3:0] D[15:0]                    Q[15:0] RDY
+   |                                                          ^
+ +-v------------------------- sram_ctrl --------------------------+
+ | phase ring, decoder, WL drivers, sleep FSM, D regs, Q latches  |
+ +--WL[15:0]-----PRE_N------WE WD[15:0] WDB[15:0]---SAE---SO[15:0]-FOOT_EN
+      |            |              |                  |      ^         |
+ +----v------------|--------------|------------------|------|---------v-+
+ | sram_core: 256 x sram_cell on BL/BLB[15:0], VSSV   |      |  footer   |
+ |            sram_footer (footer + clamp) VSSV -> VSS|      |  + clamp  |
+ +------------^---------------^--------------------^--+------+-----------+
+   16 x sram_precharge   16 x sram_wdrv       16 x sram_sa
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the controller, checks the generated netlists and runs the macro bench at tt, printing its figures |
+| `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run signoff/sram16x16.toml` whole and prints `signoff/pending` |
+
+The project needs `signoff`, the sign-off command installed on the design
+machine. It is the project's sign-off, and only a run whose last line reads
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+stands in `signoff/pending` with its reason. The other tools are ngspice,
+Yosys (with its built-in SystemVerilog reader), Icarus Verilog, the sky130A
+PDK under `PDK_ROOT`, and Python 3 with pytest and NumPy. `.ci/run` installs the
+Python packages and checks that the rest is on the machine.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | 100 MHz, 50 % duty |
+| RST_N | in | asynchronous reset, released on a CLK rising edge |
+| CEN, WEN | in | access and write enable, active low, sampled at a slot's first rising edge |
+| A[3:0], D[15:0] | in | address and write data, sampled with CEN |
+| Q[15:0] | out | read data, valid at the slot boundary after the read and held until the next read |
+| SLEEP | in | asynchronous sleep request |
+| RDY | out | high while accesses are accepted |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+An access slot is two CLK periods. RDY rises only just after a slot boundary,
+after reset and after wake-up, so a user can find the slots from it: the next
+slot starts at the second CLK rising edge after RDY rises, and slots follow
+every second rising edge from there. For example, with RST_N released a little
+before the rising edge at 25 ns, RDY rises just after 55 ns and the first slot
+that takes a request starts at 75 ns. A request while RDY is low is ignored and
+Q holds.
+
+When SLEEP is seen high at a slot boundary, RDY falls after that boundary, the
+request sampled there is still served, and the footer turns off one slot later.
+Releasing SLEEP turns the footer back on at once, without the clock. RDY
+returns two slots after the controller has seen SLEEP low.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block; sram_core.spice is typed out by scripts/gen_core.py |
+| rtl/ | the controller in SystemVerilog |
+| benches/ | ngspice decks, one a bench; macro_stimulus.spice is typed out by scripts/macro_pattern.py |
+| scripts/ | synthesis, netlist writer, generators and measurements |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| tests/ | unit tests, their inputs (cases/) and planted faults (faults/) |
+| doc/ | design review and design failures |
