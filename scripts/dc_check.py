@@ -54,9 +54,8 @@ def checkerboard_high(row, column):
     return (row + column) % 2 == 0
 
 
-def check_cells(values, vdd, prefix="xcore", source_line=None, rows=ROWS, columns=COLUMNS):
+def check_cells(values, vdd, prefix="xcore", source_line="vssv", rows=ROWS, columns=COLUMNS):
     """Raise DcError unless every cell holds the checkerboard with a full split."""
-    source_line = source_line or f"{prefix}.vssv"
     if source_line not in values:
         raise DcError(f"the solve lacks {source_line}")
     swing = vdd - values[source_line]
@@ -79,7 +78,7 @@ def check_cells(values, vdd, prefix="xcore", source_line=None, rows=ROWS, column
     return rows * columns
 
 
-def compare_solves(low, high, node="xcore.vssv", currents=()):
+def compare_solves(low, high, node="vssv", currents=()):
     """Raise DcError when the higher gmin moves the node or any current too far."""
     for name in [node, *currents]:
         for label, values in (("low", low), ("high", high)):

@@ -10,7 +10,7 @@ VDD = 1.8
 
 
 def solve(vssv=0.3, flipped=(), weak=(), split=None):
-    values = {"xcore.vssv": vssv, "vmeter#branch": -1e-7}
+    values = {"vssv": vssv, "vmeter#branch": -1e-7}
     for row in range(16):
         for column in range(16):
             high, low = VDD, vssv
@@ -95,7 +95,7 @@ def test_missing_current_fails():
 def test_file_round_trip(tmp_path):
     values = solve(vssv=0.25)
     read = dc_check.read_solve(write(tmp_path / "dc_low.txt", values))
-    assert read["xcore.vssv"] == pytest.approx(0.25)
+    assert read["vssv"] == pytest.approx(0.25)
     assert read["vmeter#branch"] == pytest.approx(-1e-7)
     assert dc_check.check_cells(read, VDD) == 256
 
