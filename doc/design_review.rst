@@ -23,16 +23,19 @@ is not built yet, the row stands in ``signoff/pending``.
        simulator.
      - DC benches solve at gmin 1e-18 and again a decade higher, and print no
        figure when V_SL moves by more than 5 mV or the leakage by more than 5 %.
-     - leak and snm benches (both solves in each run); the wake bench starts
-       from the same two solves. The model bench is not built yet.
+     - leak, snm and wake benches (both solves in each run), compared by
+       scripts/dc_check.py, whose unit test is tests/test_dc_check.py. The
+       model bench is not built yet.
    * - 2
      - serious
      - An operating point of 256 latches can leave a cell on its metastable
        root, whose crowbar current makes the sleep ratio look good.
      - Every solve is checked cell by cell (intended state, Q and QB apart by
        at least 80 % of VDD - VSSV) before any figure is printed.
-     - leak, snm and wake benches print the count of cells that hold. The
-       planted case with one flipped nodeset is not built yet.
+     - leak, snm and wake benches give no figure unless every cell holds
+       (scripts/dc_check.py). tests/test_dc_check.py and tests/test_leak.py
+       flip one cell in a written solve and get no figure. A bench run with
+       one flipped nodeset has not been made.
    * - 3
      - serious
      - A request sampled at the boundary where the synchronised SLEEP is first
@@ -112,5 +115,9 @@ is not built yet, the row stands in ``signoff/pending``.
      - RDY rises only just after a slot boundary, after reset and after
        wake-up. The next slot starts at the second CLK rising edge after RDY
        rises, and users count slots from there.
-     - rtl/sram_ctrl.sv; tests/test_ctrl.py releases reset at both edge
-       offsets and after a wake-up and checks where RDY rises.
+     - rtl/sram_ctrl.sv; tests/test_sram_ctrl.py (Icarus, on the RTL and on
+       the synthesised netlist) checks that RDY rises in the high half cycle
+       just after a slot boundary after reset and after wake-up, and that the
+       slot where RDY rises ignores a pending request. It releases reset at
+       one offset only. Reset at every offset belongs to the controller's own
+       bench (ctrl_reset), which is not built yet.
