@@ -1,0 +1,95 @@
+sram16x16 wake bench: from the DC sleep state, SLEEP released, then one read of word 0
+.include benches/columns.inc
+.include benches/checkerboard.inc
+
+* supply
+Vdd vdd_src 0 {vdd}
+Rvdd vdd_src VDD 0.2
+
+* array, with a meter in its ground for the leakage
+Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ FOOT_EN VSSV VDD core_vss sram_core
+Vmeter core_vss 0 0
+
+* footer enable as in the controller: ASLEEP set, SLEEP falls at 5 ns
+Vasleep asleep_src 0 {vdd}
+Vsleep sleep_src 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
+Rasleep asleep_src ASLEEP 500
+Rsleep sleep_src SLEEP 500
+Xfoot_gate ASLEEP SLEEP 0 0 VDD VDD footer_gate sky130_fd_sc_hd__nand2_1
+Xfoot_driver footer_gate 0 0 VDD VDD FOOT_EN sky130_fd_sc_hd__buf_4
+
+* first slot accepted after wake-up, 60 ns after SLEEP falls: 65 to 85 ns
+Vpre pre_src 0 pwl(0 0 70n 0 70.2n {vdd} 85n {vdd} 85.2n 0)
+Vrow0 row0_src 0 pwl(0 0 70n 0 70.2n {vdd} 75n {vdd} 75.2n 0)
+Vsae sae_src 0 pwl(0 0 75n 0 75.2n {vdd} 85n {vdd} 85.2n 0)
+Rpre pre_src pre_in 500
+Rrow0 row0_src row0_in 500
+Rsae sae_src sae_in 500
+
+* drivers as in the controller, word line gated by PRE_N from its far end
+Xpre_driver pre_in 0 0 VDD VDD PRE_N sky130_fd_sc_hd__buf_8
+Rpre_far PRE_N PRE_N_FAR 40
+Xwl0_driver row0_in PRE_N_FAR 0 0 VDD VDD WL0 sky130_fd_sc_hd__and2_4
+Xsae_driver sae_in 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_8
+
+* rows not read
+Rwl1 WL1 0 500
+Rwl2 WL2 0 500
+Rwl3 WL3 0 500
+Rwl4 WL4 0 500
+Rwl5 WL5 0 500
+Rwl6 WL6 0 500
+Rwl7 WL7 0 500
+Rwl8 WL8 0 500
+Rwl9 WL9 0 500
+Rwl10 WL10 0 500
+Rwl11 WL11 0 500
+Rwl12 WL12 0 500
+Rwl13 WL13 0 500
+Rwl14 WL14 0 500
+Rwl15 WL15 0 500
+
+* SR latches at the complement of word 0
+.nodeset v(so0)=0 v(xsa0.sob)={vdd}
+.nodeset v(so1)={vdd} v(xsa1.sob)=0
+.nodeset v(so2)=0 v(xsa2.sob)={vdd}
+.nodeset v(so3)={vdd} v(xsa3.sob)=0
+.nodeset v(so4)=0 v(xsa4.sob)={vdd}
+.nodeset v(so5)={vdd} v(xsa5.sob)=0
+.nodeset v(so6)=0 v(xsa6.sob)={vdd}
+.nodeset v(so7)={vdd} v(xsa7.sob)=0
+.nodeset v(so8)=0 v(xsa8.sob)={vdd}
+.nodeset v(so9)={vdd} v(xsa9.sob)=0
+.nodeset v(so10)=0 v(xsa10.sob)={vdd}
+.nodeset v(so11)={vdd} v(xsa11.sob)=0
+.nodeset v(so12)=0 v(xsa12.sob)={vdd}
+.nodeset v(so13)={vdd} v(xsa13.sob)=0
+.nodeset v(so14)=0 v(xsa14.sob)={vdd}
+.nodeset v(so15)={vdd} v(xsa15.sob)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* sleep state at DC, solved twice for the gmin check
+option gmin=1e-18
+op
+wrdata dc_low.txt all
+option gmin=1e-17
+op
+wrdata dc_high.txt all
+
+* wake-up and read from the same state
+option gmin=1e-18
+save v(sleep) v(foot_en) v(vssv) v(pre_n) v(wl0) v(sae)
++ v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
++ v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
+tran 10p 87n 0 100p
+wrdata wake.txt v(sleep) v(foot_en) v(vssv) v(pre_n) v(wl0) v(sae)
++ v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
++ v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
+.endc
+.end
