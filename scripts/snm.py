@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Hold and read noise margins from the butterfly that the snm and rnm benches write."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dc_check  # noqa: E402
+
+BUTTERFLY = "butterfly.txt"
+LOW_SOLVE = "dc_low.txt"
+HIGH_SOLVE = "dc_high.txt"
+LEAKAGE = "vmeter#branch"
+# the core's VSSV port is the bench's net VSSV, so the vector has no xcore. prefix
+SOURCE_LINE = "vssv"
+
+# sweep checks
+SWEEP_SHARE = 0.02
+MIN_POINTS = 50
+MIN_STEP = 1e-4
+FALL_TOLERANCE = 1e-6
+
+
+class ButterflyError(Exception):
+    pass
+
+
+def column_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_butterfly(path):
+    """The swept input and the two half-cell outputs, as three lists."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ButterflyError(f"cannot read {path}: {error.strerror}")
+    if not any(line.strip() for line in lines):
+        raise ButterflyError(f"{path} is empty")
+
+    names = [column_name(name) for name in lines[0].split()]
+    wanted = ["in", "out_a", "out_b"]
+    if missing := [name for name in wanted if name not in names]:
+        raise ButterflyError(f"{path}: the header lacks {', '.join(missing)} (it names {' '.join(names)})")
+    columns = {name: [] for name in wanted}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise ButterflyError(f"{path}:{number}: {len(fields)} values for {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ButterflyError(f"{path}:{number}: not a number in {line.strip()!r}")
+        if not all(map(math.isfinite, values)):
+            raise ButterflyError(f"{path}:{number}: a value is not finite")
+        for name in wanted:
+            columns[name].append(values[names.index(name)])
+    if len(columns["in"]) < MIN_POINTS:
+        raise ButterflyError(f"{path} holds {len(columns['in'])} points, fewer than {MIN_POINTS}")
+    return columns["in"], columns["out_a"], columns["out_b"]
+
+
+def rotated(points):
+    """Points (x, y) turned by 45 degrees: u along x - y, v along x + y."""
+    root = math.sqrt(2)
+    return [((x - y) / root, (x + y) / root) for x, y in points]
+
+
+def interpolate(knots, u):
+    """v at u on a polyline whose u rises strictly."""
+    low, high = 0, len(knots) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if knots[middle][0] <= u:
+            low = middle
+        else:
+            high = middle
+    (u0, v0), (u1, v1) = knots[low], knots[high]
+    return v0 + (v1 - v0) * (u - u0) / (u1 - u0)
+
+
+def lobes(sweep, out_a, out_b, vdd):
+    """Sides in volts of the largest squares in the upper-left and lower-right lobes.
+
+    Curve A is out_a against the input and curve B is the input against out_b. Turned by 45
+    degrees, the diagonal gap between them at one u is the diagonal of the largest square whose
+    corners touch both curves there, so each lobe's side is its largest gap over sqrt(2). The
+    diagonal x = y parts the lobes. A lobe that is gone has no gap of its own sign on its side,
+    and its side is the closest approach there, negative.
+    """
+    if not len(sweep) == len(out_a) == len(out_b):
+        raise ButterflyError("the three columns differ in length")
+
+    # Points closer than MIN_STEP to the last one kept are dropped. A ramp in transient starts
+    # with tiny steps, where microvolt wiggles would otherwise read as a rising curve.
+    kept = [(sweep[0], out_a[0], out_b[0])]
+    for index, point in enumerate(zip(sweep, out_a, out_b)):
+        if point[0] < kept[-1][0] - FALL_TOLERANCE:
+            raise ButterflyError(f"the swept input falls at point {index + 1} ({point[0]:.6f} V)")
+        if point[0] >= kept[-1][0] + MIN_STEP:
+            kept.append(point)
+    low, high = kept[0][0], kept[-1][0]
+    if low > SWEEP_SHARE * vdd or high < (1 - SWEEP_SHARE) * vdd:
+        raise ButterflyError(f"the sweep runs from {low:.3f} V to {high:.3f} V, not 0 to VDD ({vdd:g} V)")
+
+    curve_a = rotated((x, a) for x, a, _ in kept)
+    curve_b = rotated((b, x) for x, _, b in kept)[::-1]
+    for name, curve in (("A", curve_a), ("B", curve_b)):
+        if any(later[0] <= earlier[0] for earlier, later in zip(curve, curve[1:])):
+            raise ButterflyError(f"curve {name} is not an inverting transfer curve (its output rises faster than its input somewhere)")
+
+    start = max(curve_a[0][0], curve_b[0][0])
+    stop = min(curve_a[-1][0], curve_b[-1][0])
+    if stop <= start:
+        raise ButterflyError("the two curves share no range of x - y")
+    grid = sorted({u for u, _ in curve_a + curve_b if start <= u <= stop} | {start, stop})
+    gaps = [(u, interpolate(curve_a, u) - interpolate(curve_b, u)) for u in grid]
+
+    upper_left = max([gap for u, gap in gaps if u <= 0] or [-math.inf])
+    lower_right = max([-gap for u, gap in gaps if u >= 0] or [-math.inf])
+    if not (math.isfinite(upper_left) and math.isfinite(lower_right)):
+        raise ButterflyError("the curves do not reach both sides of the diagonal")
+    return upper_left / math.sqrt(2), lower_right / math.sqrt(2)
+
+
+def margin(sweep, out_a, out_b, vdd):
+    """The signed noise margin in volts: the smaller lobe."""
+    return min(lobes(sweep, out_a, out_b, vdd))
+
+
+def sleep_level(folder, vdd):
+    """V_SL of the low-gmin solve, once both solves hold every cell and agree."""
+    low = dc_check.read_solve(os.path.join(folder, LOW_SOLVE))
+    high = dc_check.read_solve(os.path.join(folder, HIGH_SOLVE))
+    dc_check.check_cells(low, vdd, source_line=SOURCE_LINE)
+    dc_check.check_cells(high, vdd, source_line=SOURCE_LINE)
+    dc_check.compare_solves(low, high, node=SOURCE_LINE, currents=[LEAKAGE])
+    return low[SOURCE_LINE]
+
+
+def main(argv):
+    usage = "usage: snm.py hold|read (run as a post script, with SIGNOFF_DIR and SIGNOFF_VDD set)"
+    if len(argv) != 1 or argv[0] not in ("hold", "read"):
+        print(f"snm.py: {usage}", file=sys.stderr)
+        return 2
+    mode = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd_text:
+        print(f"snm.py: SIGNOFF_DIR and SIGNOFF_VDD must be set; {usage}", file=sys.stderr)
+        return 2
+    try:
+        vdd = float(vdd_text)
+    except ValueError:
+        vdd = math.nan
+    if not math.isfinite(vdd) or vdd <= 0:
+        print(f"snm.py: SIGNOFF_VDD is {vdd_text!r}, not a positive voltage", file=sys.stderr)
+        return 2
+
+    try:
+        level = sleep_level(folder, vdd) if mode == "hold" else None
+        value = margin(*read_butterfly(os.path.join(folder, BUTTERFLY)), vdd)
+    except (dc_check.DcError, ButterflyError) as error:
+        print(f"snm.py {mode}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{mode}_mv = {value * 1e3:.2f}")
+    if level is not None:
+        print(f"vsl_mv = {level * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
