@@ -83,12 +83,14 @@ set wr_singlescale
 set wr_vecnames
 
 * sleep level at two values of gmin
-option gmin=1e-18
+* At -40 C the array leaks well under 1 pA, and gmin of 1e-17 on every
+* junction moves that by more than 5 %, so the two solves are 1e-20 and 1e-19.
+option gmin=1e-20
 op
 wrdata dc_low.txt all
 let sleep_level = v(vssv)
 alter Vsl dc = $&sleep_level
-option gmin=1e-17
+option gmin=1e-19
 op
 wrdata dc_high.txt all
 

@@ -75,15 +75,17 @@ set wr_singlescale
 set wr_vecnames
 
 * sleep state at DC, solved twice for the gmin check
-option gmin=1e-18
+* At -40 C the array leaks well under 1 pA, and gmin of 1e-17 on every
+* junction moves that by more than 5 %, so the two solves are 1e-20 and 1e-19.
+option gmin=1e-20
 op
 wrdata dc_low.txt all
-option gmin=1e-17
+option gmin=1e-19
 op
 wrdata dc_high.txt all
 
 * wake-up and read from the same state
-option gmin=1e-18
+option gmin=1e-20
 save v(sleep) v(foot_en) v(vssv) v(pre_n) v(wl0) v(sae)
 + v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
 + v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
