@@ -56,7 +56,10 @@ is not built yet, the row stands in ``signoff/pending``.
      - V_SL grows with temperature, so the smallest VDD - V_SL is at 85 C and
        1.62 V, not at -40 C.
      - Stack depth chosen for 85 C and 1.62 V, both ends measured.
-     - hold_snm at -40 C and 85 C; leak and snm print V_SL.
+     - hold_snm at -40 C and 85 C; leak and snm print V_SL. Note that in this
+       design V_SL came out higher at -40 C than at 85 C (snm bench, tt,
+       1.62 V, three mismatch samples: 595 to 676 mV at -40 C against 515 to
+       607 mV at 85 C), so neither end can be left out.
    * - 6
      - moderate
      - PRE_N, WL and WE switch on the same edge and precharge turns off last,

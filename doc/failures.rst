@@ -28,3 +28,28 @@ counted as unknown.
 
 Fix: the test reduces the concatenation with XOR and compares the result with
 ``1'bx``, which is unknown exactly when some bit is (tests/sram_ctrl_tb.sv).
+
+Hold margin with no figure at -40 C
+-----------------------------------
+
+The snm bench first solved its sleep state at gmin 1e-18 and 1e-17. At tt,
+1.62 V, -40 C the array leaks 35 to 130 fA, and gmin of 1e-17 across every
+junction adds about 20 fA at the ground pin, so the leakage moved by 16 to 56 %
+between the two solves and the bench rightly printed no figure (V_SL itself
+moved by less than 2.5 mV).
+
+Fix: the snm and wake benches solve at 1e-20 and 1e-19. With those values the
+three -40 C samples that had failed converged, with the leakage moving under
+0.5 % and V_SL under 0.1 mV. The leak bench keeps 1e-18 and 1e-17, because its
+rows are at 85 C.
+
+Slow butterfly sweep beside the core
+------------------------------------
+
+A ``.dc`` sweep of the two half cells in the same deck as the sleeping core ran
+about 7 s a point. The core's 512 nodesets stay in force through every sweep
+point's solve, and each costs a cleared matrix row per iteration.
+
+Fix: the hold butterfly is a slow transient ramp (500 points over 100 us), which
+gave 554.25 mV against 554.31 mV from a 2 mV ``.dc`` sweep of the halves alone
+at tt.

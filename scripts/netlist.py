@@ -220,7 +220,10 @@ def build_netlist(module, modules, library):
         elif FLOP.match(cell_type):
             stats["flops"] += 1
 
-    return ports + SUPPLIES, instances, stats
+    # Supplies go first: ngspice turns a port from the hundredth on into a
+    # parameter reference when it shares a name with a .param (vdd), which left
+    # the controller unpowered in the macro bench.
+    return SUPPLIES + ports, instances, stats
 
 
 def wrap(words, width=78):

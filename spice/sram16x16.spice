@@ -7,7 +7,7 @@
 + RDY VDD VSS
 
 * logic; PRE_N_FAR is taken where PRE_N ends, past the last precharge block
-Xctrl CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
+Xctrl VDD VSS CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15
 + PRE_N_FAR
@@ -15,7 +15,7 @@ Xctrl CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
 + RDY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N WE WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
-+ SAE FOOT_EN VDD VSS sram_ctrl
++ SAE FOOT_EN sram_ctrl
 
 * array, footer and clamp
 Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

@@ -72,7 +72,7 @@ def test_power_pins_tied():
 
 def test_bus_bits_lowest_first():
     result = run("netlist_small.json")
-    assert subckt_ports(result.stdout) == ["CLK", "D0", "D1", "Q0", "Q1", "VDD", "VSS"]
+    assert subckt_ports(result.stdout) == ["VDD", "VSS", "CLK", "D0", "D1", "Q0", "Q1"]
 
 
 def test_cell_missing_from_kit_fails():

@@ -14,7 +14,7 @@ CELL_MODELS = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 TESTBENCH = ROOT / "tests" / "sram_ctrl_tb.sv"
 
 PORTS = (
-    ["CLK", "RST_N", "SLEEP", "CEN", "WEN"]
+    ["VDD", "VSS", "CLK", "RST_N", "SLEEP", "CEN", "WEN"]
     + [f"A{i}" for i in range(4)]
     + [f"D{i}" for i in range(16)]
     + [f"SO{i}" for i in range(16)]
@@ -25,7 +25,7 @@ PORTS = (
     + ["PRE_N", "WE"]
     + [f"WD{i}" for i in range(16)]
     + [f"WDB{i}" for i in range(16)]
-    + ["SAE", "FOOT_EN", "VDD", "VSS"]
+    + ["SAE", "FOOT_EN"]
 )
 
 
