@@ -53,3 +53,27 @@ point's solve, and each costs a cleared matrix row per iteration.
 Fix: the hold butterfly is a slow transient ramp (500 points over 100 us), which
 gave 554.25 mV against 554.31 mV from a 2 mV ``.dc`` sweep of the halves alone
 at tt.
+
+Controller unpowered in the macro bench
+---------------------------------------
+
+The first macro runs read 768 errors and about 0.03 uW. Every node of the
+controller sat at 0 V, and the operating point showed a floating net named
+``{vdd}`` inside the top level. The controller's subcircuit has 113 ports, and
+its supply port VDD was the 112th. ngspice (45, in the HSPICE compatibility
+mode that signoff sets) reads a subcircuit port from the hundredth on as a
+parameter reference when its name matches a ``.param``, and every bench
+defines ``vdd``. A small deck showed the same with 101 ports and not with 100,
+nor with 113 ports and no parameter of that name.
+
+Fix: scripts/netlist.py writes the supplies first (VDD VSS CLK RST_N ...), and
+the top level's instance follows. The first 420 ns of the macro bench then
+showed RDY high by 60 ns and word 0 read back as 0x5555.
+
+Macro bench over its time budget
+--------------------------------
+
+The first macro run at tt did not finish within its 30 minutes. With the
+default sparse solver each time point of the 4,400-device netlist took about
+0.18 s, mostly in matrix factoring. KLU cut the factor time about eightfold on
+the first 100 ns (14.3 s to 1.7 s).
