@@ -33,8 +33,10 @@ Cq15 Q15 0 10f
 Bpower power_uw 0 v=-i(Vdd)*{vdd}*1e6
 .meas tran active_uw avg v(power_uw) from={t_power_start} to={t_power_stop}
 
-* KLU cuts the matrix factor time of this 4,400-device netlist about eightfold
-.option klu
+* KLU cuts the factor time of this 4,400-device netlist about eightfold. Bypass
+* and a looser truncation error (trtol 20 for 7) cut the first 600 ns by about a
+* third, with Q and RDY within 5 mV of the default settings.
+.option klu bypass=1 trtol=20
 .tran 0.5n {t_stop} 0 1n
 
 .control
@@ -47,5 +49,7 @@ set wr_vecnames
 wrdata macro.txt v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 rusage totcputime
+* batch mode would run the netlist's analysis a second time
+quit
 .endc
 .end

@@ -78,5 +78,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata read.txt v(sae) v(pre_n) v(wl0) v(wl1) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
 + v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
+* batch mode would run the netlist's analysis a second time
+quit
 .endc
 .end

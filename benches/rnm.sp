@@ -28,5 +28,7 @@ set wr_vecnames
 save in out_a out_b
 run
 wrdata butterfly.txt v(in) v(out_a) v(out_b)
+* batch mode would run the netlist's analysis a second time
+quit
 .endc
 .end

@@ -98,5 +98,7 @@ wrdata dc_high.txt all
 save in out_a out_b
 run
 wrdata butterfly.txt v(in) v(out_a) v(out_b)
+* batch mode would run the netlist's analysis a second time
+quit
 .endc
 .end

@@ -38,10 +38,10 @@ junction adds about 20 fA at the ground pin, so the leakage moved by 16 to 56 %
 between the two solves and the bench rightly printed no figure (V_SL itself
 moved by less than 2.5 mV).
 
-Fix: the snm and wake benches solve at 1e-20 and 1e-19. With those values the
-three -40 C samples that had failed converged, with the leakage moving under
-0.5 % and V_SL under 0.1 mV. The leak bench keeps 1e-18 and 1e-17, because its
-rows are at 85 C.
+Fix: the snm and wake benches solve at 1e-20 and 1e-19. In the first whole
+sign-off run with these values, 176 of the 200 hold_snm runs passed the check.
+The other 24 are described under "Hold margin samples at -40 C". The leak bench keeps
+1e-18 and 1e-17, because its rows are at 85 C.
 
 Slow butterfly sweep beside the core
 ------------------------------------
@@ -73,7 +73,41 @@ showed RDY high by 60 ns and word 0 read back as 0x5555.
 Macro bench over its time budget
 --------------------------------
 
-The first macro run at tt did not finish within its 30 minutes. With the
-default sparse solver each time point of the 4,400-device netlist took about
-0.18 s, mostly in matrix factoring. KLU cut the factor time about eightfold on
-the first 100 ns (14.3 s to 1.7 s).
+The first macro runs at tt did not finish within the bench's 30 minutes. Three
+causes were found. With the default sparse solver each time point of the
+4,400-device netlist took about 0.18 s, mostly in matrix factoring. ngspice in
+batch mode ran the deck's ``.tran`` a second time after the control section's
+``run``, so every figure was computed twice (the macro, read, snm and rnm
+decks all did this). And each clock edge cost many short steps.
+
+Fix: the macro deck uses KLU (factor time on the first 100 ns from 14.3 s to
+1.7 s), device bypass and a truncation error tolerance of 20 in place of 7
+(iterations on the first 600 ns from 17,812 to 14,369, with Q and RDY within
+5 mV of the defaults, and active power over the whole run 295.0 uW against
+288.4 uW), and every deck with a dot analysis ends its control section with
+``quit``. One macro run at tt then took about 17 minutes of wall time with
+three other simulations on the machine, and ss_cold about 18 minutes, both
+reading 0 errors.
+
+Wake bench at ss_cold with no DC state
+--------------------------------------
+
+At ss_cold (1.62 V, -40 C) the wake bench's DC sleep state does not converge,
+at gmin 1e-20 nor at 1e-18: direct Newton, gmin stepping and source stepping
+all fail, and ngspice falls back to a transient operating point in which every
+cell sits with Q and QB at about 1.0 V and VSSV at 0.54 V. The cell check
+refuses that state, so wake_time and wake_read have no figure at that corner.
+Nodesets on the write drivers' inner nodes, or dropping the SR latch nodesets,
+did not help. The leak bench (core and precharge only) does converge at that
+corner, so the column blocks or the kit cells of the wake bench are the next
+suspects. The rows stand in signoff/pending.
+
+Hold margin samples at -40 C
+----------------------------
+
+Even at gmin 1e-20 and 1e-19, 24 of the 200 hold_snm runs print no figure: at
+-40 C on the slow NMOS corners the array's ground current is a few tens of fA,
+below the simulator's current tolerance, and it moves by more than 5 % between
+the two solves. Tightening abstol to 1e-15 gave a different solution with 133
+cells flipped, and 1e-17 did not converge. The row stands in signoff/pending;
+every margin that was printed is above 230 mV.

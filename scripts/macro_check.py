@@ -88,9 +88,10 @@ def count_errors(waves, vdd, reads, bits=macro_pattern.BITS):
     return {group: expected[group] - correct[group] for group in expected}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--waves", help="wrdata file (default: $SIGNOFF_DIR/macro.txt)")
+def post_inputs(program, file_name, argv=None, description=None):
+    """Waveform path and VDD from the arguments, or from signoff's run folder and supply."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--waves", help=f"wrdata file (default: $SIGNOFF_DIR/{file_name})")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
@@ -98,14 +99,19 @@ def main(argv=None):
     if path is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
-            sys.exit("macro_check: give --waves or set SIGNOFF_DIR")
-        path = os.path.join(folder, "macro.txt")
+            sys.exit(f"{program}: give --waves or set SIGNOFF_DIR")
+        path = os.path.join(folder, file_name)
     vdd = args.vdd
     if vdd is None:
         try:
             vdd = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError):
-            sys.exit("macro_check: give --vdd or set SIGNOFF_VDD to a number")
+            sys.exit(f"{program}: give --vdd or set SIGNOFF_VDD to a number")
+    return path, vdd
+
+
+def main(argv=None):
+    path, vdd = post_inputs("macro_check", "macro.txt", argv, __doc__)
 
     try:
         errors = count_errors(read_waveforms(path), vdd, macro_pattern.expected_reads())

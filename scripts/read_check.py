@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Sense time and read errors of the read bench."""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from macro_check import WaveformError, read_waveforms, value_at  # noqa: E402
+from macro_check import WaveformError, post_inputs, read_waveforms, value_at  # noqa: E402
 
 BITS = 16
 LOW_SHARE = 0.2
@@ -97,23 +96,7 @@ def summarise(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--waves", help="wrdata file (default: $SIGNOFF_DIR/read.txt)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
-
-    path = args.waves
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            sys.exit("read_check: give --waves or set SIGNOFF_DIR")
-        path = os.path.join(folder, "read.txt")
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            sys.exit("read_check: give --vdd or set SIGNOFF_VDD to a number")
+    path, vdd = post_inputs("read_check", "read.txt", argv, __doc__)
 
     try:
         errors, worst, problems = summarise(judge_reads(read_waveforms(path), vdd))

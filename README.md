@@ -27,6 +27,21 @@ sense enable, output latch). Supply is 1.62 to 1.98 V over -40 to 85 C.
 
 RESULTS_TABLE
 
+## Blocks
+
+| Block | Devices | Sizing |
+|---|---|---|
+| sram_cell | 6T, pull-ups pfet_01v8_hvt, pull-downs and access nfet_01v8 | PU 0.42/0.35 um (long, because source biasing does not cut its leakage), PD 0.64/0.15 um, PG 0.42/0.15 um (cell ratio 1.5) |
+| sram_footer | footer and a two-device diode clamp, nfet_01v8 | footer 48/0.15 um, clamp 2 x 0.42/0.15 um in series |
+| sram_precharge | two pull-ups and an equaliser, pfet_01v8 | 1/0.15 um and 0.5/0.15 um |
+| sram_wdrv | two NMOS stacks, enable on the bit-line side | 1/0.15 um each |
+| sram_sa | StrongARM latch and NAND SR latch | tail 2/0.15 um, inputs 1/0.3 um, cross pairs 1/0.15 um, SR latch 0.84/0.15 um |
+| sram_ctrl | 174 sky130_fd_sc_hd cells (33 flops, 16 latches, 2,334 transistors) | synthesised by Yosys from rtl/sram_ctrl.sv |
+
+The core carries estimated wire loads until it is drawn: 15 fF on each bit line,
+10 fF on each word line and 50 fF on VSSV. Note that the controller's subcircuit
+lists VDD and VSS first (see doc/failures.rst).
+
 ## Using it
 
 | Command | What it does |
@@ -72,9 +87,9 @@ returns two slots after the controller has seen SLEEP low.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block; sram_core.spice is typed out by scripts/gen_core.py |
+| spice/ | one hand-written subcircuit a block; sram_core.spice is typed out by scripts/gen_core.py and sram_ctrl.spice, the synthesised controller, by scripts/netlist.py |
 | rtl/ | the controller in SystemVerilog |
-| benches/ | ngspice decks, one a bench; macro_stimulus.spice is typed out by scripts/macro_pattern.py |
+| benches/ | ngspice decks, one a bench; macro_stimulus.spice is typed out by scripts/macro_pattern.py and checkerboard.inc by scripts/gen_core.py |
 | scripts/ | synthesis, netlist writer, generators and measurements |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | unit tests, their inputs (cases/) and planted faults (faults/) |
