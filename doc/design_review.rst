@@ -123,4 +123,7 @@ is not built yet, the row stands in ``signoff/pending``.
        just after a slot boundary after reset and after wake-up, and that the
        slot where RDY rises ignores a pending request. It releases reset at
        one offset only. Reset at every offset belongs to the controller's own
-       bench (ctrl_reset), which is not built yet.
+       bench (ctrl_reset), which is not built yet. At transistor level the
+       macro bench at sf_cold found the slots one CLK period off its fixed
+       schedule (doc/failures.rst); whether RDY still marks the boundary at
+       that corner is not checked yet.

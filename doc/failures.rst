@@ -111,3 +111,17 @@ below the simulator's current tolerance, and it moves by more than 5 % between
 the two solves. Tightening abstol to 1e-15 gave a different solution with 133
 cells flipped, and 1e-17 did not converge. The row stands in signoff/pending;
 every margin that was printed is above 230 mV.
+
+Macro at sf_cold reads the previous word
+----------------------------------------
+
+The macro bench at sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C) read 683 of
+768 bits wrong, outside CI with the same deck. A shorter run to 480 ns with the
+inner nodes saved showed that the writes land (cell r0c0 flips within 3 ns of
+its word line) but that the controller's slots run one CLK period off the
+bench's fixed schedule. RDY rose at 39 ns against 55 ns at tt, with RST_N
+released at 22.5 ns in both, and the first write's word line rose at 92 ns
+where the bench expects 80 ns. Each read's Q is then sampled before its update
+and shows the previous word. We have not yet found why the reset release is
+taken differently at this corner, nor checked RDY's rise against the slot
+boundary there. The macro and retention rows stand in signoff/pending.

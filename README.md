@@ -25,7 +25,34 @@ sense enable, output latch). Supply is 1.62 to 1.98 V over -40 to 85 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the core is not drawn yet and
+carries estimated wire loads) and was made by one whole `make test` run on a
+clean clone of this tree, which ended SIGNOFF OPEN. A figure of the macro bench
+is its worst over the corners where it ran; the corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold and fs_hot (1.62 V,
+-40 C and 85 C).
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| macro_tt, errors at typical | 0 bits | 0 | tt | met |
+| macro, errors at every corner | 0 bits | 0 at four corners, 683 at sf_cold | sf_cold | open |
+| read_time, SAE to valid SO | 2.5 ns | 0.272 ns | ss_cold | met |
+| sleep_ratio | 0.25 | 0.154 (V_SL 424 mV) | tt, 85 C | met |
+| hold_snm, mean - 3 sigma | 50 mV | 167 mV worst where printed; 24 of 200 runs print no figure | fs_hot, -40 C | open |
+| retention, errors after 2 us asleep | 0 bits | 0 at four corners, 234 at sf_cold | sf_cold | open |
+| wake_time | 20 ns | 0.54 ns at four corners; no figure at ss_cold | sf_cold | open |
+| wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | open |
+| active_power | 500 uW | 295 uW | tt | met |
+| model_leak, ctrl_bench, ctrl_reset, flow rows | | not built yet | | open |
+| leak_per_bit (stretch) | 400 pA | 2.09 pA | ff_hot, 85 C | met |
+| read_snm (stretch), mean - 3 sigma | 100 mV | 162 mV | sf_cold | met |
+
+The open rows and their reasons are listed in `signoff/pending`, and the
+failures met on the way in `doc/failures.rst`. At sf_cold the controller's
+slots run one CLK period off the macro bench's fixed schedule, so its reads
+sample Q before it updates; the cause is not found yet. That run took
+`make test` 39 minutes on 8 cores (249 CPU minutes). One macro bench run took
+17.7 minutes at tt and 33 minutes at sf_cold.
 
 ## Blocks
 
@@ -46,7 +73,7 @@ lists VDD and VSS first (see doc/failures.rst).
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the controller, checks the generated netlists and runs the macro bench at tt, printing its figures |
+| `make` | synthesises the controller, writes the generated files again and runs the macro bench at tt (about 18 minutes), printing its figures |
 | `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run signoff/sram16x16.toml` whole and prints `signoff/pending` |
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -54,8 +81,8 @@ machine. It is the project's sign-off, and only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending` with its reason. The other tools are ngspice,
 Yosys (with its built-in SystemVerilog reader), Icarus Verilog, the sky130A
-PDK under `PDK_ROOT`, and Python 3 with pytest and NumPy. `.ci/run` installs the
-Python packages and checks that the rest is on the machine.
+PDK under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` installs pytest
+and make, and checks that the rest is on the machine.
 
 ## Pins
 
