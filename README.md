@@ -82,7 +82,8 @@ machine. It is the project's sign-off, and only a run whose last line reads
 stands in `signoff/pending` with its reason. The other tools are ngspice,
 Yosys (with its built-in SystemVerilog reader), Icarus Verilog, the sky130A
 PDK under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` installs pytest
-and make, and checks that the rest is on the machine.
+with make and patch (for the planted faults), and checks that the rest is on the
+machine.
 
 ## Pins
 
