@@ -51,8 +51,8 @@ The open rows and their reasons are listed in `signoff/pending`, and the
 failures met on the way in `doc/failures.rst`. At sf_cold the controller's
 slots run one CLK period off the macro bench's fixed schedule, so its reads
 sample Q before it updates; the cause is not found yet. That run took
-`make test` 39 minutes on 8 cores (249 CPU minutes). One macro bench run took
-17.7 minutes at tt and 33 minutes at sf_cold.
+`make test` 37 minutes on 8 cores (238 CPU minutes). One macro bench run took
+17.1 minutes at tt and 32.5 minutes at sf_cold.
 
 ## Blocks
 
