@@ -97,3 +97,14 @@ def compare_solves(low, high, node="vssv", currents=()):
         if change > CURRENT_SHARE:
             raise DcError(f"{name} moves by {change * 100:.1f} % between the two gmin solves")
     return shift
+
+
+def check_pair(low, high, vdd, node="vssv", currents=()):
+    """Both gmin solves hold every cell and agree; returns the node's voltage in the low solve."""
+    for label, values in (("low", low), ("high", high)):
+        try:
+            check_cells(values, vdd, source_line=node)
+        except DcError as error:
+            raise DcError(f"{label} gmin solve: {error}")
+    compare_solves(low, high, node=node, currents=currents)
+    return low[node]

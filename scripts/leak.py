@@ -16,13 +16,11 @@ def figures(directory, vdd):
     solves = {}
     for state in ("on", "off"):
         for gmin in ("low", "high"):
-            values = dc_check.read_solve(os.path.join(directory, f"{state}_{gmin}.txt"))
-            try:
-                dc_check.check_cells(values, vdd)
-            except dc_check.DcError as error:
-                raise dc_check.DcError(f"footer {state}, {gmin} gmin: {error}")
-            solves[state, gmin] = values
-        dc_check.compare_solves(solves[state, "low"], solves[state, "high"], currents=[METER])
+            solves[state, gmin] = dc_check.read_solve(os.path.join(directory, f"{state}_{gmin}.txt"))
+        try:
+            dc_check.check_pair(solves[state, "low"], solves[state, "high"], vdd, currents=[METER])
+        except dc_check.DcError as error:
+            raise dc_check.DcError(f"footer {state}: {error}")
 
     active = solves["on", "low"][METER]
     sleep = solves["off", "low"][METER]

@@ -26,13 +26,6 @@ class ButterflyError(Exception):
     pass
 
 
-def column_name(name):
-    name = name.strip().lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
 def read_butterfly(path):
     """The swept input and the two half-cell outputs, as three lists."""
     try:
@@ -43,7 +36,7 @@ def read_butterfly(path):
     if not any(line.strip() for line in lines):
         raise ButterflyError(f"{path} is empty")
 
-    names = [column_name(name) for name in lines[0].split()]
+    names = [dc_check.vector_name(name) for name in lines[0].split()]
     wanted = ["in", "out_a", "out_b"]
     if missing := [name for name in wanted if name not in names]:
         raise ButterflyError(f"{path}: the header lacks {', '.join(missing)} (it names {' '.join(names)})")
@@ -139,10 +132,7 @@ def sleep_level(folder, vdd):
     """V_SL of the low-gmin solve, once both solves hold every cell and agree."""
     low = dc_check.read_solve(os.path.join(folder, LOW_SOLVE))
     high = dc_check.read_solve(os.path.join(folder, HIGH_SOLVE))
-    dc_check.check_cells(low, vdd, source_line=SOURCE_LINE)
-    dc_check.check_cells(high, vdd, source_line=SOURCE_LINE)
-    dc_check.compare_solves(low, high, node=SOURCE_LINE, currents=[LEAKAGE])
-    return low[SOURCE_LINE]
+    return dc_check.check_pair(low, high, vdd, node=SOURCE_LINE, currents=[LEAKAGE])
 
 
 def main(argv):

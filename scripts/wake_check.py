@@ -23,20 +23,6 @@ class WakeError(Exception):
     pass
 
 
-def check_dc(low, high, vdd):
-    """Both solves hold the checkerboard and agree; returns V_SL in V from the low gmin solve."""
-    for label, values in (("low", low), ("high", high)):
-        try:
-            dc_check.check_cells(values, vdd, source_line=SOURCE_LINE)
-        except dc_check.DcError as error:
-            raise WakeError(f"{label} gmin solve: {error}")
-    try:
-        dc_check.compare_solves(low, high, node=SOURCE_LINE, currents=[LEAK_METER])
-    except dc_check.DcError as error:
-        raise WakeError(str(error))
-    return low[SOURCE_LINE]
-
-
 def wake_time(waves, vdd):
     """From SLEEP's 50 % fall to VSSV's last fall through 50 mV before the read slot's P1."""
     require(waves, ["time", "v(sleep)", "v(vssv)", "v(pre_n)"])
@@ -89,7 +75,7 @@ def figures(waves_path, low_path, high_path, vdd):
     try:
         low = dc_check.read_solve(low_path)
         high = dc_check.read_solve(high_path)
-        level = check_dc(low, high, vdd)
+        level = dc_check.check_pair(low, high, vdd, node=SOURCE_LINE, currents=[LEAK_METER])
         waves = read_waveforms(waves_path)
         return {
             "wake_ns": wake_time(waves, vdd),

@@ -124,3 +124,23 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(dc_check.DcError, match="0 lines"):
         dc_check.read_solve(path)
+
+
+# both solves together
+
+def test_pair_returns_the_low_solve_level():
+    low, high = solve(vssv=0.300), solve(vssv=0.302)
+    assert dc_check.check_pair(low, high, VDD, currents=["vmeter#branch"]) == pytest.approx(0.300)
+
+
+def test_pair_names_the_solve_that_fails():
+    for flipped_low, label in [(True, "low gmin solve"), (False, "high gmin solve")]:
+        low = solve(flipped=[(4, 4)] if flipped_low else [])
+        high = solve(flipped=[] if flipped_low else [(4, 4)])
+        with pytest.raises(dc_check.DcError, match=f"{label}: 1 cells"):
+            dc_check.check_pair(low, high, VDD)
+
+
+def test_pair_refuses_solves_that_disagree():
+    with pytest.raises(dc_check.DcError, match="mV"):
+        dc_check.check_pair(solve(vssv=0.300), solve(vssv=0.310), VDD)
