@@ -15,42 +15,13 @@ Vfoot foot_drive 0 {vdd}
 Rfoot foot_drive foot_en 1k
 
 * word lines held low as in sleep
-Rwl0 wl0 0 1k
-Rwl1 wl1 0 1k
-Rwl2 wl2 0 1k
-Rwl3 wl3 0 1k
-Rwl4 wl4 0 1k
-Rwl5 wl5 0 1k
-Rwl6 wl6 0 1k
-Rwl7 wl7 0 1k
-Rwl8 wl8 0 1k
-Rwl9 wl9 0 1k
-Rwl10 wl10 0 1k
-Rwl11 wl11 0 1k
-Rwl12 wl12 0 1k
-Rwl13 wl13 0 1k
-Rwl14 wl14 0 1k
-Rwl15 wl15 0 1k
+Vwl wl_src 0 0
+.include benches/sleep_rows.inc
 
 * precharge on, holding the bit lines
 Vpre pre_drive 0 0
 Rpre pre_drive pre_n 1k
-Xpre0 bl0 blb0 pre_n vdd sram_precharge
-Xpre1 bl1 blb1 pre_n vdd sram_precharge
-Xpre2 bl2 blb2 pre_n vdd sram_precharge
-Xpre3 bl3 blb3 pre_n vdd sram_precharge
-Xpre4 bl4 blb4 pre_n vdd sram_precharge
-Xpre5 bl5 blb5 pre_n vdd sram_precharge
-Xpre6 bl6 blb6 pre_n vdd sram_precharge
-Xpre7 bl7 blb7 pre_n vdd sram_precharge
-Xpre8 bl8 blb8 pre_n vdd sram_precharge
-Xpre9 bl9 blb9 pre_n vdd sram_precharge
-Xpre10 bl10 blb10 pre_n vdd sram_precharge
-Xpre11 bl11 blb11 pre_n vdd sram_precharge
-Xpre12 bl12 blb12 pre_n vdd sram_precharge
-Xpre13 bl13 blb13 pre_n vdd sram_precharge
-Xpre14 bl14 blb14 pre_n vdd sram_precharge
-Xpre15 bl15 blb15 pre_n vdd sram_precharge
+.include benches/precharge.inc
 
 .control
 set wr_singlescale

@@ -12,22 +12,7 @@ Xdut CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
 + RDY VDD 0 sram16x16
 
 * output loads
-Cq0 Q0 0 10f
-Cq1 Q1 0 10f
-Cq2 Q2 0 10f
-Cq3 Q3 0 10f
-Cq4 Q4 0 10f
-Cq5 Q5 0 10f
-Cq6 Q6 0 10f
-Cq7 Q7 0 10f
-Cq8 Q8 0 10f
-Cq9 Q9 0 10f
-Cq10 Q10 0 10f
-Cq11 Q11 0 10f
-Cq12 Q12 0 10f
-Cq13 Q13 0 10f
-Cq14 Q14 0 10f
-Cq15 Q15 0 10f
+.include benches/q_loads.inc
 
 * power over the alternating write and read window
 Bpower power_uw 0 v=-i(Vdd)*{vdd}*1e6

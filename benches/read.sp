@@ -35,38 +35,10 @@ Xwl1_driver row1_in PRE_N_FAR 0 0 VDD VDD WL1 sky130_fd_sc_hd__and2_4
 Xsae_driver sae_in 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_8
 
 * rows not read
-Rwl2 WL2 0 500
-Rwl3 WL3 0 500
-Rwl4 WL4 0 500
-Rwl5 WL5 0 500
-Rwl6 WL6 0 500
-Rwl7 WL7 0 500
-Rwl8 WL8 0 500
-Rwl9 WL9 0 500
-Rwl10 WL10 0 500
-Rwl11 WL11 0 500
-Rwl12 WL12 0 500
-Rwl13 WL13 0 500
-Rwl14 WL14 0 500
-Rwl15 WL15 0 500
+.include benches/idle_rows2.inc
 
 * SR latches at the complement of word 0
-.nodeset v(so0)=0 v(xsa0.sob)={vdd}
-.nodeset v(so1)={vdd} v(xsa1.sob)=0
-.nodeset v(so2)=0 v(xsa2.sob)={vdd}
-.nodeset v(so3)={vdd} v(xsa3.sob)=0
-.nodeset v(so4)=0 v(xsa4.sob)={vdd}
-.nodeset v(so5)={vdd} v(xsa5.sob)=0
-.nodeset v(so6)=0 v(xsa6.sob)={vdd}
-.nodeset v(so7)={vdd} v(xsa7.sob)=0
-.nodeset v(so8)=0 v(xsa8.sob)={vdd}
-.nodeset v(so9)={vdd} v(xsa9.sob)=0
-.nodeset v(so10)=0 v(xsa10.sob)={vdd}
-.nodeset v(so11)={vdd} v(xsa11.sob)=0
-.nodeset v(so12)=0 v(xsa12.sob)={vdd}
-.nodeset v(so13)={vdd} v(xsa13.sob)=0
-.nodeset v(so14)=0 v(xsa14.sob)={vdd}
-.nodeset v(so15)={vdd} v(xsa15.sob)=0
+.include benches/so_word0.inc
 
 .tran 10p 42n 0 20p
 

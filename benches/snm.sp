@@ -10,22 +10,7 @@ Rvdd vdd_src VDD 0.2
 Vfoot foot_src 0 0
 Rfoot foot_src FOOT_EN 1k
 Vwl wl_src 0 0
-Rwl0 wl_src WL0 1k
-Rwl1 wl_src WL1 1k
-Rwl2 wl_src WL2 1k
-Rwl3 wl_src WL3 1k
-Rwl4 wl_src WL4 1k
-Rwl5 wl_src WL5 1k
-Rwl6 wl_src WL6 1k
-Rwl7 wl_src WL7 1k
-Rwl8 wl_src WL8 1k
-Rwl9 wl_src WL9 1k
-Rwl10 wl_src WL10 1k
-Rwl11 wl_src WL11 1k
-Rwl12 wl_src WL12 1k
-Rwl13 wl_src WL13 1k
-Rwl14 wl_src WL14 1k
-Rwl15 wl_src WL15 1k
+.include benches/sleep_rows.inc
 Vpre pre_src 0 0
 Rpre pre_src PRE_N 1k
 
@@ -37,22 +22,7 @@ Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 Vmeter core_vss 0 0
 
 * precharge
-Xpre0 BL0 BLB0 PRE_N VDD sram_precharge
-Xpre1 BL1 BLB1 PRE_N VDD sram_precharge
-Xpre2 BL2 BLB2 PRE_N VDD sram_precharge
-Xpre3 BL3 BLB3 PRE_N VDD sram_precharge
-Xpre4 BL4 BLB4 PRE_N VDD sram_precharge
-Xpre5 BL5 BLB5 PRE_N VDD sram_precharge
-Xpre6 BL6 BLB6 PRE_N VDD sram_precharge
-Xpre7 BL7 BLB7 PRE_N VDD sram_precharge
-Xpre8 BL8 BLB8 PRE_N VDD sram_precharge
-Xpre9 BL9 BLB9 PRE_N VDD sram_precharge
-Xpre10 BL10 BLB10 PRE_N VDD sram_precharge
-Xpre11 BL11 BLB11 PRE_N VDD sram_precharge
-Xpre12 BL12 BLB12 PRE_N VDD sram_precharge
-Xpre13 BL13 BLB13 PRE_N VDD sram_precharge
-Xpre14 BL14 BLB14 PRE_N VDD sram_precharge
-Xpre15 BL15 BLB15 PRE_N VDD sram_precharge
+.include benches/precharge.inc
 
 .include benches/checkerboard.inc
 
