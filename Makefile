@@ -7,7 +7,7 @@ YOSYS ?= yosys
 
 CTRL_DIR = build/ctrl
 
-.PHONY: all ctrl generated unit signoff test
+.PHONY: all ctrl generated unit signoff test crossings
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated
@@ -40,3 +40,18 @@ $(CTRL_DIR)/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth_ctrl.tcl
 
 $(CTRL_DIR)/sram_ctrl.spice: $(CTRL_DIR)/sram_ctrl.json scripts/netlist.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/netlist.py $< -o $@ --stats
+
+# Crossings of the specification's ranges, outside CI: each block's shortest bench at
+# ss, 1.62 V, -40 C (the ss_cold corner) and at ff, 1.62 V, 85 C (ff_hot at low supply).
+# The write driver's shortest bench is the macro bench. Results go to doc/crossings.rst.
+CROSSING_BENCHES ?= leak read snm rnm wake macro
+CROSSINGS_DIR = build/crossings
+
+crossings: ctrl generated
+	mkdir -p $(CROSSINGS_DIR)
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/sram16x16.toml $$bench --corner ss_cold \
+			> $(CROSSINGS_DIR)/$$bench.ss_cold.log 2>&1 || status=1; \
+		signoff sim signoff/sram16x16.toml $$bench --corner ff_hot --at vdd=1.62 \
+			> $(CROSSINGS_DIR)/$$bench.ff_low.log 2>&1 || status=1; \
+	done; grep -H "" $(CROSSINGS_DIR)/*.log | grep -v "^[^:]*:Not a sign-off"; exit $$status
