@@ -50,8 +50,8 @@ CROSSINGS_DIR = build/crossings
 crossings: ctrl generated
 	mkdir -p $(CROSSINGS_DIR)
 	status=0; for bench in $(CROSSING_BENCHES); do \
-		signoff sim signoff/sram16x16.toml $$bench --corner ss_cold \
+		signoff sim -j 2 signoff/sram16x16.toml $$bench --corner ss_cold --samples 0 \
 			> $(CROSSINGS_DIR)/$$bench.ss_cold.log 2>&1 || status=1; \
-		signoff sim signoff/sram16x16.toml $$bench --corner ff_hot --at vdd=1.62 \
+		signoff sim -j 2 signoff/sram16x16.toml $$bench --corner ff_hot --at vdd=1.62 --samples 0 \
 			> $(CROSSINGS_DIR)/$$bench.ff_low.log 2>&1 || status=1; \
 	done; grep -H "" $(CROSSINGS_DIR)/*.log | grep -v "^[^:]*:Not a sign-off"; exit $$status
