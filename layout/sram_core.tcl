@@ -166,8 +166,8 @@ place_pair sram_pu $pu_x $pu_y
 rect nwell $well_x0 0 [expr {$cell_w - $well_x0}] $cell_h
 
 # substrate tie and VSS rail in local interconnect
-pair psd $xa 0.06 [expr {$xa + $pd_dx}] $ptap_top
 set tap_x [expr {$xa + $pd_dx / 2.0 - 0.085}]
+pair psd [expr {$tap_x - 0.28}] 0.06 [expr {$tap_x + 0.29}] $ptap_top
 pair psc $tap_x 0.18 [expr {$tap_x + 0.17}] 0.35
 pair li $tap_x 0 [expr {$tap_x + 0.17}] 0.43
 pair li 0 0 $cell_w 0.17
@@ -309,14 +309,13 @@ set clamp_y [expr {$foot_top - $clamp_dy}]
 set k0 [expr {$clamp_y + $clamp_cy0}]
 set k1 [expr {$clamp_y + $clamp_cy1}]
 set clamp_gate_y [expr {$clamp_y + ($clamp_gy0 + $clamp_gy1) / 2.0}]
-set clamp_pad_y0 [expr {$clamp_y + $clamp_gy0}]
 set upper_x [expr {$array_w + 1.0}]
 set lower_x [expr {$array_w + 2.2}]
 foreach x [list $upper_x $lower_x] {
     box values [um [expr {$x + $cbx0}]] [um [expr {$clamp_y + $cby0}]] [um [expr {$x + $cbx0}]] [um [expr {$clamp_y + $cby0}]]
     flatten -doinplace [getcell sram_clamp]
     set drain [expr {$x + $clamp_cx0}]
-    rect li $drain $k1 [expr {$drain + 0.17}] [expr {$clamp_pad_y0 + 0.05}]
+    rect li $drain $k1 [expr {$drain + 0.27}] [expr {$clamp_y + $clamp_gy1}]
 }
 
 set gate_x [expr {$upper_x + $clamp_dx / 2.0 - 0.085}]
@@ -342,12 +341,12 @@ rect psc -0.90 -4.285 [expr {$tie_x1 - 0.10}] -4.115
 rect li -0.90 -4.365 [expr {$tie_x1 - 0.10}] -4.035
 rect mcon -0.85 -4.285 [expr {$tie_x1 - 0.15}] -4.115
 rect m1 -0.90 $vss_bottom $tie_x1 $vss_top
-rect m1 -0.90 $vss_bottom -0.40 $array_h
+rect m1 -0.90 $vss_bottom -0.40 [expr {$array_h + 0.10}]
 for {set r 0} {$r <= $rows} {incr r} {
     set y0 [expr {max($r * $cell_h - 0.17, 0)}]
     set y1 [expr {min($r * $cell_h + 0.17, $array_h)}]
     rect li -0.90 $y0 0.05 $y1
-    set m0 [expr {max($r * $cell_h - 0.085, 0)}]
+    set m0 [expr {min(max($r * $cell_h - 0.085, 0), $array_h - 0.17)}]
     rect mcon -0.82 $m0 -0.48 [expr {$m0 + 0.17}]
 }
 

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Type out the sram_core netlist: the cell array, the footer and the wire loads."""
+"""Type out the sram_core netlist: the cell array, the footer and the clamp."""
 
 import argparse
 import sys
-
-# estimated wire loads until the core is drawn
-BIT_LINE_FF = 15
-WORD_LINE_FF = 10
-SOURCE_LINE_FF = 50
-
 
 def core_netlist(rows, columns):
     bit_lines = [f"BL{c}" for c in range(columns)]
@@ -31,15 +25,6 @@ def core_netlist(rows, columns):
 
     lines.append("")
     lines.append("Xfooter VSSV FOOT_EN VSS sram_footer")
-
-    lines.append("")
-    for c in range(columns):
-        lines.append(f"Cbl{c} BL{c} VSS {BIT_LINE_FF}f")
-        lines.append(f"Cblb{c} BLB{c} VSS {BIT_LINE_FF}f")
-    for r in range(rows):
-        lines.append(f"Cwl{r} WL{r} VSS {WORD_LINE_FF}f")
-    lines.append(f"Cvssv VSSV VSS {SOURCE_LINE_FF}f")
-
     lines.append(".ends sram_core")
     return "\n".join(lines) + "\n"
 
