@@ -7,10 +7,10 @@ YOSYS ?= yosys
 
 CTRL_DIR = build/ctrl
 
-.PHONY: all ctrl generated unit signoff test crossings
+.PHONY: all ctrl generated layout unit signoff test crossings
 
 # main job: the whole macro at typical, with its figures
-all: ctrl generated
+all: ctrl generated layout
 	signoff sim signoff/sram16x16.toml macro --corner tt
 
 ctrl: $(CTRL_DIR)/sram_ctrl.spice
@@ -22,15 +22,24 @@ generated:
 	$(PYTHON) scripts/gen_benches.py -o build/generated/benches
 	$(PYTHON) scripts/macro_pattern.py -o build/generated/macro_stimulus.spice
 
+# drawn core; the GDS is built here and never committed
+layout: build/layout/sram_core.gds
+
+build/layout/sram_core.gds: layout/sram_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sram_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep "^sram_core:" build/layout/magic.log
+	@test -s $@
+
 unit: ctrl
 	$(PYTHON) -m pytest -q tests
 
 # sign-off prints its verdict last; the open rows follow
-signoff: ctrl generated
+signoff: ctrl generated layout
 	status=0; signoff run signoff/sram16x16.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: unit signoff
+test: unit layout signoff
 
 # controller netlist
 $(CTRL_DIR)/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth_ctrl.tcl
@@ -47,7 +56,7 @@ $(CTRL_DIR)/sram_ctrl.spice: $(CTRL_DIR)/sram_ctrl.json scripts/netlist.py
 CROSSING_BENCHES ?= leak read snm rnm wake macro
 CROSSINGS_DIR = build/crossings
 
-crossings: ctrl generated
+crossings: ctrl generated layout
 	mkdir -p $(CROSSINGS_DIR)
 	status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/sram16x16.toml $$bench --corner ss_cold \

@@ -10,7 +10,9 @@ Rvdd vdd_src VDD 0.2
 Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ FOOT_EN VSSV VDD 0 sram_core
++ FOOT_EN VSSV VDD core_vss sram_core
+* the row current, read at the core's ground
+Vvss core_vss 0 0
 
 * footer on through its kit buffer
 Vfoot foot_src 0 {vdd}
@@ -64,10 +66,11 @@ Rblb15 VDD BLB15 2k
 .meas tran vssv_read AVG v(vssv) from=4n to=6n
 .meas tran vssv_rise_mv param='vssv_peak * 1000'
 .meas tran vssv_read_mv param='vssv_read * 1000'
-.meas tran wl0_v FIND v(wl0) AT=6n
+.meas tran row_current AVG i(vvss) from=4n to=6n
+.meas tran row_ua param='row_current * 1e6'
 
 .control
-save v(vssv) v(wl0)
+save v(vssv) v(wl0) i(vvss)
 run
 * batch mode would run the netlist's analysis a second time
 quit

@@ -11,7 +11,8 @@ set pd_w 0.64
 set pd_l 0.15
 set pu_w 0.42
 set pu_l 0.35
-set footer_w 3.0
+set footer_w 12.0
+set footer_fingers 4
 set footer_l 0.15
 set clamp_w 0.42
 set clamp_l 0.15
@@ -261,56 +262,70 @@ for {set r 0} {$r < $rows} {incr r} {
 set array_w [expr {$columns * $cell_w}]
 set array_h [expr {$rows * $cell_h}]
 
-# Footer: one finger under each column, drain to the column's metal4 spine, source down
-# to the VSS bus, gates on the FOOT_EN bus above the fingers
-set foot_top -0.60
+# Footer: fingers laid along x under the array, evenly spread. Drain row on top, stacked up
+# to every metal4 spine that crosses it; source row below, on a plate down to the VSS bus;
+# gates from the fingers' right ends up to the FOOT_EN bus in metal2.
 lassign [part sram_foot diff] - - foot_dx foot_dy
 lassign [part sram_foot contacts] foot_cx0 foot_cy0 foot_cx1 foot_cy1
 lassign [part sram_foot gate] foot_gx0 foot_gy0 foot_gx1 foot_gy1
-set foot_y [expr {$foot_top - $foot_dy}]
-set c0 [expr {$foot_y + $foot_cy0}]
-set c1 [expr {$foot_y + $foot_cy1 - 0.10}]
-set gate_y [expr {$foot_y + ($foot_gy0 + $foot_gy1) / 2.0}]
-set vss_top -4.00
-set vss_bottom -4.40
+lassign [part sram_foot bbox] fbx0 fby0 fbx1 fby1
+set foot_y -1.40
+set foot_en_y0 -0.50
+set foot_en_y1 -0.20
+set vss_top -1.90
+set vss_bottom -2.90
+set drain_y0 [expr {$foot_y + $foot_dx - $foot_cx0 - 0.17}]
+set drain_y1 [expr {$drain_y0 + 0.17}]
+set source_y0 [expr {$foot_y + $foot_dx - $foot_cx1}]
+set source_y1 [expr {$source_y0 + 0.17}]
+set pad_y [expr {$foot_y + $foot_dx - ($foot_gx0 + $foot_gx1) / 2.0}]
 set spine_x1 [expr {$cell_w - $spine_x0}]
+set pitch [expr {$array_w / $footer_fingers}]
 
-for {set c 0} {$c < $columns} {incr c} {
-    set x [expr {$c * $cell_w + 1.60}]
-    lassign [part sram_foot bbox] bx0 by0
-    box values [um [expr {$x + $bx0}]] [um [expr {$foot_y + $by0}]] [um [expr {$x + $bx0}]] [um [expr {$foot_y + $by0}]]
-    flatten -doinplace [getcell sram_foot]
+for {set f 0} {$f < $footer_fingers} {incr f} {
+    set x [expr {($f + 0.5) * $pitch - $footer_w / 2.0}]
+    box values [um [expr {$x + $fby0}]] [um $foot_y] [um [expr {$x + $fby0}]] [um $foot_y]
+    flatten -doinplace [getcell sram_foot 90]
+    set row_x0 [expr {$x + $foot_cy0}]
+    set row_x1 [expr {$x + $foot_cy1}]
 
-    set drain [expr {$x + $foot_cx0}]
-    rect mcon $drain $c0 [expr {$drain + 0.17}] $c1
-    rect m1 [expr {$drain - 0.06}] [expr {$c0 - 0.06}] [expr {$drain + 0.23}] [expr {$c1 + 0.06}]
-    rect via1 [expr {$drain - 0.045}] $c0 [expr {$drain + 0.215}] $c1
-    rect m2 [expr {$drain - 0.06}] [expr {$c0 - 0.06}] [expr {$drain + 0.23}] [expr {$c1 + 0.06}]
-    rect via2 [expr {$drain - 0.055}] $c0 [expr {$drain + 0.225}] $c1
-    rect m3 [expr {$drain - 0.09}] [expr {$c0 - 0.06}] [expr {$drain + 0.26}] [expr {$c1 + 0.06}]
-    rect via3 [expr {$drain - 0.075}] $c0 [expr {$drain + 0.245}] $c1
-    rect m4 [expr {$c * $cell_w + $spine_x0}] [expr {$c0 - 0.06}] [expr {$c * $cell_w + $spine_x1}] 0
+    rect mcon $row_x0 $drain_y0 $row_x1 $drain_y1
+    rect m1 $x [expr {$drain_y0 - 0.06}] [expr {$x + $footer_w}] [expr {$drain_y1 + 0.06}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set sx0 [expr {max($c * $cell_w + $spine_x0, $row_x0)}]
+        set sx1 [expr {min($c * $cell_w + $spine_x1, $row_x1)}]
+        if {$sx1 - $sx0 < 1.0} continue
+        rect via1 $sx0 [expr {$drain_y0 - 0.045}] $sx1 [expr {$drain_y1 + 0.045}]
+        rect m2 $sx0 [expr {$drain_y0 - 0.06}] $sx1 [expr {$drain_y1 + 0.06}]
+        rect via2 $sx0 [expr {$drain_y0 - 0.055}] $sx1 [expr {$drain_y1 + 0.055}]
+        rect m3 [expr {$sx0 - 0.03}] [expr {$drain_y0 - 0.10}] [expr {$sx1 + 0.03}] [expr {$drain_y1 + 0.10}]
+        rect via3 $sx0 [expr {$drain_y0 - 0.075}] $sx1 [expr {$drain_y1 + 0.075}]
+        rect m4 [expr {$c * $cell_w + $spine_x0}] [expr {$drain_y0 - 0.10}] [expr {$c * $cell_w + $spine_x1}] 0
+    }
 
-    set source [expr {$x + $foot_cx1 - 0.17}]
-    rect mcon $source $c0 [expr {$source + 0.17}] $c1
-    rect m1 [expr {$source - 0.03}] $vss_top [expr {$source + 0.20}] [expr {$c1 + 0.06}]
+    rect mcon $row_x0 $source_y0 $row_x1 $source_y1
+    rect m1 $x $vss_top [expr {$x + $footer_w}] [expr {$source_y1 + 0.03}]
 
-    set gate_x [expr {$x + $foot_dx / 2.0 - 0.085}]
-    rect mcon $gate_x [expr {$gate_y - 0.085}] [expr {$gate_x + 0.17}] [expr {$gate_y + 0.085}]
+    set gate_x [expr {$x + ($foot_gy0 + $foot_gy1) / 2.0 - 0.085}]
+    rect mcon $gate_x [expr {$pad_y - 0.085}] [expr {$gate_x + 0.17}] [expr {$pad_y + 0.085}]
+    rect m1 [expr {$gate_x - 0.045}] [expr {$pad_y - 0.145}] [expr {$gate_x + 0.215}] [expr {$foot_en_y0 + 0.31}]
+    rect via1 [expr {$gate_x - 0.045}] [expr {$foot_en_y0 + 0.02}] [expr {$gate_x + 0.215}] [expr {$foot_en_y0 + 0.28}]
 }
-rect m1 0 [expr {$gate_y - 0.145}] $array_w [expr {$gate_y + 0.145}]
+rect m2 0 $foot_en_y0 $array_w $foot_en_y1
 
-# Clamp: two diode-connected devices in series from VSSV through MID to VSS, beside the footer
+# Clamp: two diode-connected devices in series from VSSV through MID to VSS, under the
+# first column, left of the footer
 lassign [part sram_clamp diff] - - clamp_dx clamp_dy
 lassign [part sram_clamp contacts] clamp_cx0 clamp_cy0 clamp_cx1 clamp_cy1
 lassign [part sram_clamp gate] clamp_gx0 clamp_gy0 clamp_gx1 clamp_gy1
 lassign [part sram_clamp bbox] cbx0 cby0
-set clamp_y [expr {$foot_top - $clamp_dy}]
+set clamp_top [expr {$foot_y + $foot_dx}]
+set clamp_y [expr {$clamp_top - $clamp_dy}]
 set k0 [expr {$clamp_y + $clamp_cy0}]
 set k1 [expr {$clamp_y + $clamp_cy1}]
 set clamp_gate_y [expr {$clamp_y + ($clamp_gy0 + $clamp_gy1) / 2.0}]
-set upper_x [expr {$array_w + 1.0}]
-set lower_x [expr {$array_w + 2.2}]
+set upper_x 0.50
+set lower_x 1.70
 foreach x [list $upper_x $lower_x] {
     box values [um [expr {$x + $cbx0}]] [um [expr {$clamp_y + $cby0}]] [um [expr {$x + $cbx0}]] [um [expr {$clamp_y + $cby0}]]
     flatten -doinplace [getcell sram_clamp]
@@ -321,7 +336,6 @@ foreach x [list $upper_x $lower_x] {
 set gate_x [expr {$upper_x + $clamp_dx / 2.0 - 0.085}]
 rect mcon $gate_x [expr {$clamp_gate_y - 0.085}] [expr {$gate_x + 0.17}] [expr {$clamp_gate_y + 0.085}]
 rect m1 [expr {$gate_x - 0.03}] [expr {$clamp_gate_y - 0.145}] [expr {$gate_x + 0.20}] $edge
-rect m1 [expr {$array_w - 0.10}] 0 [expr {$gate_x + 0.20}] $edge
 
 set mid_x0 [expr {$upper_x + $clamp_cx1 - 0.17}]
 set mid_x1 [expr {$lower_x + $clamp_cx0}]
@@ -334,13 +348,18 @@ rect mcon $clamp_source $k0 [expr {$clamp_source + 0.17}] $k1
 rect m1 [expr {$clamp_source - 0.03}] $vss_top [expr {$clamp_source + 0.20}] [expr {$k1 + 0.06}]
 
 # VSS: substrate tie strip and bus under the footer row, and a bus up the array's left edge
-# that takes every row's tie rail
-set tie_x1 [expr {$lower_x + 1.5}]
-rect psd -1.00 -4.50 $tie_x1 -3.90
-rect psc -0.90 -4.285 [expr {$tie_x1 - 0.10}] -4.115
-rect li -0.90 -4.365 [expr {$tie_x1 - 0.10}] -4.035
-rect mcon -0.85 -4.285 [expr {$tie_x1 - 0.15}] -4.115
-rect m1 -0.90 $vss_bottom $tie_x1 $vss_top
+# that takes every row's tie rail. The bus under the footer carries a row's whole read
+# current to the port, so it is metal1 to metal3 in parallel.
+set tie_x1 $array_w
+rect psd -1.00 [expr {$vss_top + 0.10}] $tie_x1 [expr {$vss_top - 0.50}]
+rect psc -0.90 [expr {$vss_top - 0.285}] [expr {$tie_x1 - 0.10}] [expr {$vss_top - 0.115}]
+rect li -0.90 [expr {$vss_top - 0.365}] [expr {$tie_x1 - 0.10}] [expr {$vss_top - 0.035}]
+rect mcon -0.85 [expr {$vss_top - 0.285}] [expr {$tie_x1 - 0.15}] [expr {$vss_top - 0.115}]
+foreach layer {m1 m2 m3} {
+    rect $layer -0.90 $vss_bottom $tie_x1 $vss_top
+}
+rect via1 -0.80 [expr {$vss_bottom + 0.10}] [expr {$tie_x1 - 0.10}] [expr {$vss_top - 0.10}]
+rect via2 -0.80 [expr {$vss_bottom + 0.10}] [expr {$tie_x1 - 0.10}] [expr {$vss_top - 0.10}]
 rect m1 -0.90 $vss_bottom -0.40 [expr {$array_h + 0.10}]
 for {set r 0} {$r <= $rows} {incr r} {
     set y0 [expr {max($r * $cell_h - 0.17, 0)}]
@@ -379,8 +398,8 @@ for {set r 0} {$r < $rows} {incr r} {
     rect m3 0 [expr {$y - 0.15}] 0.30 [expr {$y + 0.15}]
     port_label WL$r m3 0.15 $y
 }
-port_label FOOT_EN m1 0.10 $gate_y
-port_label VSSV m1 [expr {$array_w + 0.20}] [expr {$edge / 2.0}]
+port_label FOOT_EN m2 0.20 [expr {($foot_en_y0 + $foot_en_y1) / 2.0}]
+port_label VSSV m1 [expr {$upper_x + $clamp_dx / 2.0}] [expr {$edge / 2.0}]
 port_label VDD m3 0.30 [expr {($vdd_y0 + $vdd_y1) / 2.0}]
 port_label VSS m1 -0.65 -2.00
 

@@ -49,6 +49,14 @@ def read_solve(path):
     return values
 
 
+def cell_node(values, cell, node):
+    """A cell's node as the schematic names it (xcore.xr0c0.q) or as the flat extraction does (xcore.xr0c0_q)."""
+    for name in (f"{cell}.{node}", f"{cell}_{node}"):
+        if name in values:
+            return values[name]
+    raise KeyError(f"{cell}.{node}")
+
+
 def checkerboard_high(row, column):
     """True where the checkerboard stores Q high."""
     return (row + column) % 2 == 0
@@ -67,7 +75,7 @@ def check_cells(values, vdd, prefix="xcore", source_line="vssv", rows=ROWS, colu
         for column in range(columns):
             cell = f"{prefix}.xr{row}c{column}"
             try:
-                q, qb = values[f"{cell}.q"], values[f"{cell}.qb"]
+                q, qb = cell_node(values, cell, "q"), cell_node(values, cell, "qb")
             except KeyError:
                 raise DcError(f"the solve lacks the nodes of {cell}")
             split = q - qb if checkerboard_high(row, column) else qb - q

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -55,6 +56,24 @@ def test_missing_cell_node_fails():
     values = solve()
     del values["xcore.xr7c9.qb"]
     with pytest.raises(dc_check.DcError, match="r7c9"):
+        dc_check.check_cells(values, VDD)
+
+
+def extracted(values):
+    """The same solve under the flat extraction's names (xcore.xr0c0_q)."""
+    return {re.sub(r"\.(qb?)$", r"_\1", name): value for name, value in values.items()}
+
+
+def test_extracted_names_are_read():
+    assert dc_check.check_cells(extracted(solve()), VDD) == 256
+    with pytest.raises(dc_check.DcError, match="1 cells"):
+        dc_check.check_cells(extracted(solve(flipped=[(5, 9)])), VDD)
+
+
+def test_extracted_solve_missing_a_node_fails():
+    values = extracted(solve())
+    del values["xcore.xr15c0_q"]
+    with pytest.raises(dc_check.DcError, match="r15c0"):
         dc_check.check_cells(values, VDD)
 
 
