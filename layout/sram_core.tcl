@@ -263,8 +263,10 @@ set array_w [expr {$columns * $cell_w}]
 set array_h [expr {$rows * $cell_h}]
 
 # Footer: fingers laid along x under the array, evenly spread. Drain row on top, stacked up
-# to every metal4 spine that crosses it; source row below, on a plate down to the VSS bus;
-# gates from the fingers' right ends up to the FOOT_EN bus in metal2.
+# to a metal4 plate that joins the spines; source row below, on a plate down to the VSS bus;
+# gates from the fingers' right ends up to the FOOT_EN bus in metal2. Fingers narrower than
+# 7 um fall in a leakier bin of the kit's nfet_01v8 model (16 of 3 um leak 5.6 times the
+# schematic's one 48 um device off at tt, 85 C), so the footer is a few wide fingers.
 lassign [part sram_foot diff] - - foot_dx foot_dy
 lassign [part sram_foot contacts] foot_cx0 foot_cy0 foot_cx1 foot_cy1
 lassign [part sram_foot gate] foot_gx0 foot_gy0 foot_gx1 foot_gy1
@@ -291,17 +293,11 @@ for {set f 0} {$f < $footer_fingers} {incr f} {
 
     rect mcon $row_x0 $drain_y0 $row_x1 $drain_y1
     rect m1 $x [expr {$drain_y0 - 0.06}] [expr {$x + $footer_w}] [expr {$drain_y1 + 0.06}]
-    for {set c 0} {$c < $columns} {incr c} {
-        set sx0 [expr {max($c * $cell_w + $spine_x0, $row_x0)}]
-        set sx1 [expr {min($c * $cell_w + $spine_x1, $row_x1)}]
-        if {$sx1 - $sx0 < 1.0} continue
-        rect via1 $sx0 [expr {$drain_y0 - 0.045}] $sx1 [expr {$drain_y1 + 0.045}]
-        rect m2 $sx0 [expr {$drain_y0 - 0.06}] $sx1 [expr {$drain_y1 + 0.06}]
-        rect via2 $sx0 [expr {$drain_y0 - 0.055}] $sx1 [expr {$drain_y1 + 0.055}]
-        rect m3 [expr {$sx0 - 0.03}] [expr {$drain_y0 - 0.10}] [expr {$sx1 + 0.03}] [expr {$drain_y1 + 0.10}]
-        rect via3 $sx0 [expr {$drain_y0 - 0.075}] $sx1 [expr {$drain_y1 + 0.075}]
-        rect m4 [expr {$c * $cell_w + $spine_x0}] [expr {$drain_y0 - 0.10}] [expr {$c * $cell_w + $spine_x1}] 0
-    }
+    rect via1 $row_x0 [expr {$drain_y0 - 0.045}] $row_x1 [expr {$drain_y1 + 0.045}]
+    rect m2 [expr {$row_x0 - 0.03}] [expr {$drain_y0 - 0.06}] [expr {$row_x1 + 0.03}] [expr {$drain_y1 + 0.06}]
+    rect via2 [expr {$row_x0 + 0.045}] [expr {$drain_y0 - 0.055}] [expr {$row_x1 - 0.045}] [expr {$drain_y1 + 0.055}]
+    rect m3 [expr {$row_x0 - 0.03}] [expr {$drain_y0 - 0.10}] [expr {$row_x1 + 0.03}] [expr {$drain_y1 + 0.10}]
+    rect via3 $row_x0 [expr {$drain_y0 - 0.075}] $row_x1 [expr {$drain_y1 + 0.075}]
 
     rect mcon $row_x0 $source_y0 $row_x1 $source_y1
     rect m1 $x $vss_top [expr {$x + $footer_w}] [expr {$source_y1 + 0.03}]
@@ -311,7 +307,11 @@ for {set f 0} {$f < $footer_fingers} {incr f} {
     rect m1 [expr {$gate_x - 0.045}] [expr {$pad_y - 0.145}] [expr {$gate_x + 0.215}] [expr {$foot_en_y0 + 0.31}]
     rect via1 [expr {$gate_x - 0.045}] [expr {$foot_en_y0 + 0.02}] [expr {$gate_x + 0.215}] [expr {$foot_en_y0 + 0.28}]
 }
-rect m2 0 $foot_en_y0 $array_w $foot_en_y1
+set foot_en_x0 3.00
+rect m2 $foot_en_x0 $foot_en_y0 $array_w $foot_en_y1
+
+# metal4 plate under the array joining every column's spine and every finger's drain
+rect m4 [expr {$spine_x0}] [expr {$drain_y0 - 0.10}] [expr {$array_w - $spine_x0}] 0
 
 # Clamp: two diode-connected devices in series from VSSV through MID to VSS, under the
 # first column, left of the footer
@@ -398,7 +398,7 @@ for {set r 0} {$r < $rows} {incr r} {
     rect m3 0 [expr {$y - 0.15}] 0.30 [expr {$y + 0.15}]
     port_label WL$r m3 0.15 $y
 }
-port_label FOOT_EN m2 0.20 [expr {($foot_en_y0 + $foot_en_y1) / 2.0}]
+port_label FOOT_EN m2 [expr {$foot_en_x0 + 0.20}] [expr {($foot_en_y0 + $foot_en_y1) / 2.0}]
 port_label VSSV m1 [expr {$upper_x + $clamp_dx / 2.0}] [expr {$edge / 2.0}]
 port_label VDD m3 0.30 [expr {($vdd_y0 + $vdd_y1) / 2.0}]
 port_label VSS m1 -0.65 -2.00
