@@ -399,7 +399,7 @@ for {set r 0} {$r < $rows} {incr r} {
     port_label WL$r m3 0.15 $y
 }
 port_label FOOT_EN m2 [expr {$foot_en_x0 + 0.20}] [expr {($foot_en_y0 + $foot_en_y1) / 2.0}]
-port_label VSSV m1 [expr {$upper_x + $clamp_dx / 2.0}] [expr {$edge / 2.0}]
+port_label VSSV m4 [expr {$spine_x0 + 0.50}] [expr {($drain_y0 - 0.10) / 2.0}]
 port_label VDD m3 0.30 [expr {($vdd_y0 + $vdd_y1) / 2.0}]
 port_label VSS m1 -0.65 -2.00
 
