@@ -12,7 +12,7 @@ set pd_l 0.15
 set pu_w 0.42
 set pu_l 0.35
 set footer_w 12.0
-set footer_fingers 4
+set footer_fingers 5
 set footer_l 0.15
 set clamp_w 0.42
 set clamp_l 0.15
@@ -262,7 +262,7 @@ for {set r 0} {$r < $rows} {incr r} {
 set array_w [expr {$columns * $cell_w}]
 set array_h [expr {$rows * $cell_h}]
 
-# Footer: fingers laid along x under the array, evenly spread. Drain row on top, stacked up
+# Footer: fingers laid along x under the array, evenly spread right of the clamp. Drain row on top, stacked up
 # to a metal4 plate that joins the spines; source row below, on a plate down to the VSS bus;
 # gates from the fingers' right ends up to the FOOT_EN bus in metal2. Fingers narrower than
 # 7 um fall in a leakier bin of the kit's nfet_01v8 model (16 of 3 um leak 5.6 times the
@@ -282,10 +282,11 @@ set source_y0 [expr {$foot_y + $foot_dx - $foot_cx1}]
 set source_y1 [expr {$source_y0 + 0.17}]
 set pad_y [expr {$foot_y + $foot_dx - ($foot_gx0 + $foot_gx1) / 2.0}]
 set spine_x1 [expr {$cell_w - $spine_x0}]
-set pitch [expr {$array_w / $footer_fingers}]
+set foot_en_x0 3.00
+set pitch [expr {($array_w - $foot_en_x0) / $footer_fingers}]
 
 for {set f 0} {$f < $footer_fingers} {incr f} {
-    set x [expr {($f + 0.5) * $pitch - $footer_w / 2.0}]
+    set x [expr {$foot_en_x0 + ($f + 0.5) * $pitch - $footer_w / 2.0}]
     box values [um [expr {$x + $fby0}]] [um $foot_y] [um [expr {$x + $fby0}]] [um $foot_y]
     flatten -doinplace [getcell sram_foot 90]
     set row_x0 [expr {$x + $foot_cy0}]
@@ -307,7 +308,6 @@ for {set f 0} {$f < $footer_fingers} {incr f} {
     rect m1 [expr {$gate_x - 0.045}] [expr {$pad_y - 0.145}] [expr {$gate_x + 0.215}] [expr {$foot_en_y0 + 0.31}]
     rect via1 [expr {$gate_x - 0.045}] [expr {$foot_en_y0 + 0.02}] [expr {$gate_x + 0.215}] [expr {$foot_en_y0 + 0.28}]
 }
-set foot_en_x0 3.00
 rect m2 $foot_en_x0 $foot_en_y0 $array_w $foot_en_y1
 
 # metal4 plate under the array joining every column's spine and every finger's drain

@@ -2,10 +2,12 @@
 
 .subckt sram_footer VSSV FOOT_EN VSS
 * footer
-* 48 um, about 20 ohm on: a row's 16 read currents (near 1 mA at ff, 1.98 V)
-* lift VSSV by roughly 20 mV against the 60 mV budget, leaving room for the
-* write currents and the drawn source line's own resistance
-XFOOT VSSV FOOT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=6.72 as=6.72 pd=50.24 ps=50.24
+* 60 um, drawn as five fingers of 12 um. At 48 um a row read at ff, 1.98 V,
+* 85 C lifted VSSV by 48 mV in the extracted core (2.7 mA), and the drawn
+* contacts, straps and VSS bus add about 12 mV that a capacitance-only
+* extraction does not see. At 60 um the channel's share falls to about 40 mV.
+* Junctions as drawn: each finger has two contacted 0.29 um ends.
+XFOOT VSSV FOOT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=122.9 ps=122.9
 
 * clamp, two diode-connected devices in series
 * Two in series hold V_SL near 0.42 V at tt, 1.8 V, 85 C, for a sleep ratio of
