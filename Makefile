@@ -34,9 +34,11 @@ build/layout/sram_core.gds: layout/sram_core.tcl
 unit: ctrl
 	$(PYTHON) -m pytest -q tests
 
-# sign-off prints its verdict last; the open rows follow
+# sign-off of every configuration; each prints its verdict last, and the open rows follow
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: ctrl generated layout
-	status=0; signoff run signoff/sram16x16.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit layout signoff
