@@ -204,8 +204,9 @@ With the footer's 38.5 mV this leaves about 49 mV at the far cell against
 60 mV. The first drawing had the schematic's 48 um footer, which gave
 47.9 mV at ff_hot on its own and left no room for the wiring. The footer was
 widened to 60 um, so that its channel takes about 40 mV and the wiring 20 mV.
-The wider footer's own effect on the sleep ratio is small (its off current
-at tt, 85 C is about 50 pA against 0.73 nA for the array asleep).
+The wider footer's own effect on the sleep ratio is small. On the schematic
+the leak bench at tt, 85 C gives 0.165 with the 60 um footer (V_SL 391 mV),
+against 0.154 with 48 um.
 
 Inside the reading cell, the pull-down's source passes two licons and one
 mcon (about 104 ohm), which raise that cell's own source by about 17 mV at
