@@ -226,8 +226,11 @@ array's current. The leak bench on the extracted core at tt, 85 C gives a
 sleep ratio of 0.353 and V_SL of 217 mV, against 0.154 and 424 mV on the
 schematic. The same extracted netlist with the schematic's junction areas
 and perimeters written into its devices gives 0.152 and 392 mV, so the
-junctions account for the whole difference. The sleep ratio (at most 0.25)
-is not met by the drawn core. A cell with shared diffusions (pull-down
+junctions account for the whole difference. Written in one kind of device
+at a time, the schematic's values give 0.243 for the pull-downs alone (0.295
+for their VSSV side, 0.302 for their storage-node side), 0.283 for the access
+devices alone and 0.357 for the pull-ups alone, so the pull-downs' junctions
+matter most. The sleep ratio (at most 0.25) is not met by the drawn core. A cell with shared diffusions (pull-down
 sources shared with the mirrored neighbouring column, access contacts on the
 bit line shared with the mirrored neighbouring row) would bring the
 junctions back to the estimates, at the cost of giving up the single cell
