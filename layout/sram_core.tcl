@@ -26,7 +26,13 @@ proc um {value} {
     return [format "%.3fum" $value]
 }
 
+# Paint a rectangle; in a mirrored cell x is mirrored about the cell's vertical centre line.
+set mirror 0
 proc rect {layer x0 y0 x1 y1} {
+    global mirror cell_w
+    if {$mirror} {
+        lassign [list [expr {$cell_w - $x1}] [expr {$cell_w - $x0}]] x0 x1
+    }
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
 }
@@ -57,12 +63,12 @@ proc layer_bbox {layers} {
 
 # Draw one device into a cell of its own and note where its parts are, relative to the
 # lower left corner of its diffusion: bbox, diff, gate contact and both diffusion contacts.
-proc device {name model w l} {
+proc device {name model w l {gate_contact 1}} {
     global geometry
     load $name
     box values 0 0 0 0
     set params [sky130::${model}_defaults]
-    foreach {key value} [list w $w l $l guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 botc 0 topc 1] {
+    foreach {key value} [list w $w l $l guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 botc 0 topc $gate_contact] {
         dict set params $key $value
     }
     sky130::${model}_draw $params
@@ -89,8 +95,12 @@ proc part {name key} {
 # Place a device cell with its diffusion's lower left corner at x, y; rotated places its
 # image under the cell's half turn instead.
 proc place {name x y {rotated 0}} {
-    global cell_w cell_h
+    global cell_w cell_h mirror
     lassign [part $name bbox] bx0 by0 bx1 by1
+    if {$mirror} {
+        lassign [part $name diff] - - dx
+        set x [expr {$cell_w - $x - $dx}]
+    }
     if {$rotated} {
         set px [um [expr {$cell_w - $x - $bx1}]]
         set py [um [expr {$cell_h - $y - $by1}]]
@@ -111,151 +121,190 @@ proc place_pair {name x y} {
 }
 
 # device cells
-device sram_pg sky130_fd_pr__nfet_01v8 $pg_w $pg_l
-device sram_pd sky130_fd_pr__nfet_01v8 $pd_w $pd_l
-device sram_pu sky130_fd_pr__pfet_01v8_hvt $pu_w $pu_l
+device sram_pu sky130_fd_pr__pfet_01v8_hvt $pu_w $pu_l 0
 device sram_foot sky130_fd_pr__nfet_01v8 $footer_w $footer_l
 device sram_clamp sky130_fd_pr__nfet_01v8 $clamp_w $clamp_l
 
-# Cell floorplan. Column A holds the access device under the pull-down, the n-well in the
-# middle holds the pull-ups, and the right half is the left half turned about the cell centre.
+# Cell floorplan. Each half's access device and pull-down share one horizontal n-diffusion
+# strip: VSSV end, pull-down gate, storage node, access gate, bit-line end. The VSSV end
+# lies on the cell's side and is shared with the neighbouring column, which is drawn
+# mirrored. The pull-down's gate runs down and across in poly to the pull-up's gate in
+# the n-well. The right half is the left half turned 180 degrees about the cell centre.
+set cell_w 4.83
+set cell_h 3.37
 set edge 0.30
-set xa 0.55
+set end_len 0.29
+set node_len 0.33
+set strip_y 1.15
+set run_y0 0.88
+set run_y1 1.03
+set q_y0 0.44
+set q_y1 0.67
+set pu_x 1.63
+set pu_y 1.13
+set well_x0 [expr {$pu_x - 0.18}]
+set vdd_x [expr {$cell_w / 2.0}]
+set tap_x 0.55
 set ptap_top 0.47
-set diff_space 0.27
-
-lassign [part sram_pg diff] - - pg_dx pg_dy
-lassign [part sram_pg gate] pg_gx0 pg_gy0 pg_gx1 pg_gy1
-lassign [part sram_pg bbox] - pg_by0 - pg_by1
-lassign [part sram_pd diff] - - pd_dx pd_dy
-lassign [part sram_pd gate] pd_gx0 pd_gy0 pd_gx1 pd_gy1
-lassign [part sram_pd bbox] - pd_by0 - pd_by1
-lassign [part sram_pd contacts] pd_cx0 pd_cy0 pd_cx1 pd_cy1
-lassign [part sram_pg contacts] pg_cx0 pg_cy0 pg_cx1 pg_cy1
-lassign [part sram_pu diff] - - pu_dx pu_dy
-lassign [part sram_pu gate] pu_gx0 pu_gy0 pu_gx1 pu_gy1
-lassign [part sram_pu contacts] pu_cx0 pu_cy0 pu_cx1 pu_cy1
-
-set pg_y [expr {$ptap_top + $diff_space}]
-set pd_y [expr {$pg_y + $pg_by1 + 0.21 - $pd_by0}]
-set qb_y [expr {$pd_y + ($pd_gy0 + $pd_gy1) / 2.0}]
-set q_y [expr {$edge + 0.14 + 0.145}]
-set cell_h [expr {$qb_y + $q_y}]
-
-set well_x0 [expr {$xa + $pd_dx + 0.34}]
-set pu_x [expr {$well_x0 + 0.18}]
-set vdd_x [expr {$pu_x + ($pu_cx1 - 0.085)}]
-set cell_w [expr {2 * $vdd_x}]
-set pu_top [expr {($cell_h - 0.56) / 2.0 - 0.055}]
-set pu_y [expr {$pu_top - $pu_dy}]
-
-# contact columns, absolute
-set a_left0 [expr {$xa + $pd_cx0}]
-set a_right0 [expr {$xa + $pd_cx1 - 0.17}]
-set pu_left0 [expr {$pu_x + $pu_cx0}]
-set pu_right0 [expr {$pu_x + $pu_cx1 - 0.17}]
-set pg_gate_y [expr {$pg_y + ($pg_gy0 + $pg_gy1) / 2.0}]
-set pu_gate_y [expr {$pu_y + ($pu_gy0 + $pu_gy1) / 2.0}]
-set pd_pad_x1 [expr {$xa + $pd_dx / 2.0 + 0.165}]
-
-# The cell
-load sram_cell
-place_pair sram_pg $xa $pg_y
-place_pair sram_pd $xa $pd_y
-place_pair sram_pu $pu_x $pu_y
-
-rect nwell $well_x0 0 [expr {$cell_w - $well_x0}] $cell_h
-
-# substrate tie and VSS rail in local interconnect
-set tap_x [expr {$xa + $pd_dx / 2.0 - 0.085}]
-pair psd [expr {$tap_x - 0.28}] 0.06 [expr {$tap_x + 0.29}] $ptap_top
-pair psc $tap_x 0.18 [expr {$tap_x + 0.17}] 0.35
-pair li $tap_x 0 [expr {$tap_x + 0.17}] 0.43
-pair li 0 0 $cell_w 0.17
-
-# well tie under the left pull-up, in local interconnect to its source
-set vdd_li0 [expr {$vdd_x - 0.085}]
-set vdd_li1 [expr {$vdd_x + 0.085}]
-pair nsd [expr {$vdd_x - 0.205}] 0.30 [expr {$vdd_x + 0.205}] [expr {$pu_y - $diff_space}]
-pair nsc $vdd_li0 0.42 $vdd_li1 0.59
-pair li $vdd_li0 0.34 $vdd_li1 [expr {$pu_y + $pu_cy1}]
-
-# VDD: pull-up source to the metal2 column down the cell's middle
-pair mcon $vdd_li0 [expr {$pu_y + $pu_cy0}] $vdd_li1 [expr {$pu_y + $pu_cy1}]
-pair m1 [expr {$vdd_x - 0.145}] [expr {$pu_y + $pu_cy0 - 0.03}] [expr {$vdd_x + 0.145}] [expr {$pu_y + $pu_cy1 + 0.03}]
-pair via1 [expr {$vdd_x - 0.13}] [expr {$pu_y + $pu_cy0}] [expr {$vdd_x + 0.13}] [expr {$pu_y + $pu_cy1}]
-rect m2 [expr {$vdd_x - 0.13}] 0 [expr {$vdd_x + 0.13}] $cell_h
-
-# BL: access drain through metal1 to the metal2 column at the cell's left edge
-set contact_bottom [expr {$pg_y + $pg_cy0}]
-pair mcon $a_left0 $contact_bottom [expr {$a_left0 + 0.17}] [expr {$contact_bottom + 0.17}]
-pair m1 0.07 [expr {$contact_bottom - 0.075}] [expr {$a_left0 + 0.20}] [expr {$contact_bottom + 0.245}]
-pair via1 0.07 [expr {$contact_bottom - 0.045}] 0.33 [expr {$contact_bottom + 0.215}]
-pair m2 0.07 0 0.33 $cell_h
-
-# WL: access gate through a stack to the metal3 strap across the cell
-set pad_y0 [expr {$pg_y + $pg_gy0}]
-set pad_y1 [expr {$pg_y + $pg_gy1}]
-pair li $a_left0 $pad_y0 [expr {$xa + $pg_dx / 2.0}] $pad_y1
-pair mcon $a_left0 $pad_y0 [expr {$a_left0 + 0.17}] $pad_y1
-set wl_x0 [expr {$a_left0 - 0.03}]
-pair m1 $wl_x0 [expr {$pg_gate_y - 0.16}] [expr {$wl_x0 + 0.26}] [expr {$pg_gate_y + 0.16}]
-pair via1 $wl_x0 [expr {$pg_gate_y - 0.13}] [expr {$wl_x0 + 0.26}] [expr {$pg_gate_y + 0.13}]
-pair m2 [expr {$wl_x0 - 0.03}] [expr {$pg_gate_y - 0.19}] [expr {$wl_x0 + 0.29}] [expr {$pg_gate_y + 0.19}]
-pair via2 [expr {$wl_x0 - 0.01}] [expr {$pg_gate_y - 0.14}] [expr {$wl_x0 + 0.27}] [expr {$pg_gate_y + 0.14}]
-set wl_y0 [expr {$pg_gate_y - 0.2}]
-rect m3 0 $wl_y0 $cell_w [expr {$cell_h - $wl_y0}]
-
-# VSSV: pull-down source up to the metal1 strap on the cell's edge, and a stack from the
-# strap to the metal4 spine over the column
-set pd_c0 [expr {$pd_y + $pd_cy0}]
-set pd_c1 [expr {$pd_y + $pd_cy1}]
-pair mcon $a_left0 $pd_c0 [expr {$a_left0 + 0.17}] $pd_c1
-pair m1 [expr {$a_left0 - 0.03}] [expr {$pd_c0 - 0.06}] [expr {$a_left0 + 0.20}] $cell_h
-pair m1 0 [expr {$cell_h - $edge}] $cell_w $cell_h
-set stack_x 1.50
-pair via1 [expr {$stack_x - 0.13}] [expr {$cell_h - 0.28}] [expr {$stack_x + 0.13}] [expr {$cell_h - 0.02}]
-pair m2 [expr {$stack_x - 0.20}] [expr {$cell_h - 0.40}] [expr {$stack_x + 0.20}] $cell_h
-pair via2 [expr {$stack_x - 0.14}] [expr {$cell_h - 0.34}] [expr {$stack_x + 0.14}] [expr {$cell_h - 0.06}]
-pair m3 [expr {$stack_x - 0.25}] [expr {$cell_h - 0.50}] [expr {$stack_x + 0.25}] $cell_h
-pair via3 [expr {$stack_x - 0.16}] [expr {$cell_h - 0.34}] [expr {$stack_x + 0.16}] [expr {$cell_h - 0.02}]
+set contact_x 1.31
+set stack_x 1.65
 set spine_x0 [expr {$stack_x - 0.30}]
-rect m4 $spine_x0 0 [expr {$cell_w - $spine_x0}] $cell_h
 
-# Q: both left drains, the left pull-up's drain and both right gates. Its image is QB.
-set a_right1 [expr {$a_right0 + 0.17}]
-pair mcon $a_right0 [expr {$pg_y + $pg_cy0}] $a_right1 [expr {$pg_y + $pg_cy1}]
-pair mcon $a_right0 $pd_c0 $a_right1 [expr {$pd_c0 + 0.17}]
-pair m1 [expr {$a_right0 - 0.03}] [expr {$q_y - 0.145}] [expr {$a_right1 + 0.03}] [expr {$pd_c0 + 0.23}]
-set right_pad_x0 [expr {$cell_w - $a_right1 - 0.08}]
-pair m1 [expr {$a_right0 - 0.03}] [expr {$q_y - 0.145}] [expr {$right_pad_x0 + 0.20}] [expr {$q_y + 0.145}]
-pair li $right_pad_x0 [expr {$q_y - 0.085}] [expr {$cell_w - $pd_pad_x1 + 0.01}] [expr {$q_y + 0.085}]
-pair mcon $right_pad_x0 [expr {$q_y - 0.085}] [expr {$right_pad_x0 + 0.17}] [expr {$q_y + 0.085}]
-pair li $pu_left0 [expr {$q_y - 0.085}] [expr {$pu_left0 + 0.17}] [expr {$pu_y + $pu_cy1}]
-pair mcon $pu_left0 [expr {$q_y - 0.085}] [expr {$pu_left0 + 0.17}] [expr {$q_y + 0.085}]
-set pu_pad_half [expr {max($pu_l / 2.0, 0.165)}]
-set branch_x1 [expr {$cell_w - $pu_x - ($pu_gx0 + $pu_gx1) / 2.0 + $pu_pad_half}]
-set branch_y1 [expr {$cell_h - $pu_gate_y + 0.085}]
-pair mcon [expr {$branch_x1 - 0.17}] [expr {$branch_y1 - 0.17}] $branch_x1 $branch_y1
-pair m1 [expr {$branch_x1 - 0.20}] [expr {$q_y - 0.145}] [expr {$branch_x1 + 0.03}] [expr {$branch_y1 + 0.06}]
+# strip positions along x: VSSV contact centred on the cell's side
+set pd_x0 [expr {$end_len / 2.0}]
+set pd_x1 [expr {$pd_x0 + $pd_l}]
+set pg_x0 [expr {$pd_x1 + $node_len}]
+set pg_x1 [expr {$pg_x0 + $pg_l}]
+set strip_x1 [expr {$pg_x1 + $end_len}]
+set bl_c [expr {$pg_x1 + $end_len / 2.0}]
+set node_x [expr {($pd_x1 + $pg_x0) / 2.0}]
+set step_x [expr {$pd_x1 + 0.25}]
+set strip_top [expr {$strip_y + $pd_w}]
+set pg_y0 [expr {$strip_top - $pg_w}]
+set contact_y [expr {($pg_y0 + $strip_top) / 2.0}]
+set vssv_y [expr {$strip_y + $pd_w / 2.0}]
+set pad_y [expr {$strip_top + 0.275}]
+set run_y [expr {($run_y0 + $run_y1) / 2.0}]
 
-# storage node names, kept by the extraction
-set q_label_x [expr {$a_right0 + 0.085}]
-box values [um $q_label_x] [um 1.5] [um $q_label_x] [um 1.5]
-label Q c m1
-box values [um [expr {$cell_w - $q_label_x}]] [um [expr {$cell_h - 1.5}]] [um [expr {$cell_w - $q_label_x}]] [um [expr {$cell_h - 1.5}]]
-label QB c m1
+lassign [part sram_pu diff] - - pu_dx pu_dy
+lassign [part sram_pu contacts] pu_cx0 pu_cy0 pu_cx1 pu_cy1
+set pu_gx0 [expr {($pu_dx - $pu_l) / 2.0}]
+set pu_gx1 [expr {$pu_gx0 + $pu_l}]
+set pu_drain_x [expr {$pu_x + $pu_cx0 + 0.085}]
+set pu_source_x [expr {$pu_x + $pu_cx1 - 0.085}]
+set pu_contact_y [expr {$pu_y + ($pu_cy0 + $pu_cy1) / 2.0}]
 
+# Paint a square contact of the given size centred on x, y.
+proc square {layer x y half} {
+    pair $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc draw_cell {name mirrored} {
+    uplevel #0 [list set mirror $mirrored]
+    uplevel #0 [list load $name]
+    uplevel #0 draw_cell_body
+    global cell_origin
+    select top cell
+    lassign [to_um [box values]] x0 y0
+    dict set cell_origin $name [list $x0 $y0]
+}
+
+proc draw_cell_body {} {
+    uplevel #0 {
+        # shared strip, its three contacts and the two gates
+        pair ndiff [expr {-$pd_x0}] $strip_y $step_x $strip_top
+        pair ndiff $step_x $pg_y0 $strip_x1 $strip_top
+        pair poly $pd_x0 $run_y0 $pd_x1 [expr {$strip_top + 0.13}]
+        pair poly $pg_x0 [expr {$pg_y0 - 0.13}] $pg_x1 $pad_y
+        foreach {x y} [list 0 $vssv_y $node_x $contact_y $bl_c $contact_y] {
+            square ndiffc $x $y 0.085
+            pair li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+            square mcon $x $y 0.085
+        }
+
+        # access gate contact, in local interconnect to the word-line stack on the cell's side
+        set pad_x [expr {$pg_x0 + 0.085}]
+        pair poly [expr {$pad_x - 0.165}] [expr {$pad_y - 0.135}] [expr {$pad_x + 0.165}] [expr {$pad_y + 0.135}]
+        square polycont $pad_x $pad_y 0.085
+        pair li -0.085 [expr {$pad_y - 0.085}] [expr {$pad_x + 0.165}] [expr {$pad_y + 0.085}]
+        square mcon 0 $pad_y 0.085
+        pair m1 -0.13 [expr {$pad_y - 0.16}] 0.13 [expr {$pad_y + 0.16}]
+        square via1 0 $pad_y 0.13
+        pair m2 -0.16 [expr {$pad_y - 0.19}] 0.16 [expr {$pad_y + 0.19}]
+        square via2 0 $pad_y 0.14
+        rect m3 -0.25 [expr {$cell_h - $pad_y - 0.2}] [expr {$cell_w + 0.25}] [expr {$pad_y + 0.2}]
+
+        # pull-down gate down to the run across to the pull-up, and the opposite node's
+        # contact on the run
+        pair poly $pd_x0 $run_y0 [expr {$pu_x + $pu_gx1}] $run_y1
+        pair poly [expr {$pu_x + $pu_gx0}] $run_y0 [expr {$pu_x + $pu_gx1}] [expr {$pu_y + 0.01}]
+        pair poly [expr {$contact_x - 0.165}] [expr {$run_y - 0.135}] [expr {$contact_x + 0.165}] [expr {$run_y + 0.135}]
+        square polycont $contact_x $run_y 0.085
+        pair li [expr {$contact_x - 0.085}] [expr {$run_y - 0.165}] [expr {$contact_x + 0.085}] [expr {$run_y + 0.165}]
+        square mcon $contact_x $run_y 0.085
+        pair m1 [expr {$contact_x - 0.115}] [expr {$run_y - 0.145}] [expr {$contact_x + 0.115}] [expr {$cell_h - $q_y1}]
+
+        # pull-ups and the n-well down the cell's middle
+        place_pair sram_pu $pu_x $pu_y
+        rect nwell $well_x0 0 [expr {$cell_w - $well_x0}] $cell_h
+
+        # substrate tie and VSS rail in local interconnect
+        pair psd [expr {$tap_x - 0.28}] 0.06 [expr {$tap_x + 0.29}] $ptap_top
+        pair psc $tap_x 0.18 [expr {$tap_x + 0.17}] 0.35
+        pair li $tap_x 0 [expr {$tap_x + 0.17}] 0.43
+        pair li 0 0 $cell_w 0.17
+
+        # well tie under the left pull-up, in local interconnect to its source
+        pair nsd [expr {$pu_source_x - 0.205}] 0.30 [expr {$pu_source_x + 0.205}] 0.75
+        square nsc $pu_source_x 0.505 0.085
+        pair li [expr {$pu_source_x - 0.085}] 0.34 [expr {$pu_source_x + 0.085}] [expr {$pu_contact_y + 0.085}]
+
+        # VDD: pull-up source to the metal2 column down the cell's middle
+        square mcon $pu_source_x $pu_contact_y 0.085
+        pair m1 [expr {$vdd_x - 0.145}] [expr {$pu_contact_y - 0.115}] [expr {$vdd_x + 0.145}] [expr {$pu_contact_y + 0.115}]
+        pair via1 [expr {$vdd_x - 0.13}] [expr {$pu_contact_y - 0.13}] [expr {$vdd_x + 0.13}] [expr {$pu_contact_y + 0.13}]
+        pair m1 [expr {$vdd_x - 0.13}] [expr {$pu_contact_y - 0.16}] [expr {$vdd_x + 0.13}] [expr {$pu_contact_y + 0.16}]
+        rect m2 [expr {$vdd_x - 0.13}] 0 [expr {$vdd_x + 0.13}] $cell_h
+
+        # BL: access drain up to the metal2 column over it
+        pair m1 [expr {$bl_c - 0.13}] [expr {$contact_y - 0.16}] [expr {$bl_c + 0.13}] [expr {$contact_y + 0.16}]
+        square via1 $bl_c $contact_y 0.13
+        pair m2 [expr {$bl_c - 0.13}] 0 [expr {$bl_c + 0.13}] $cell_h
+
+        # VSSV: strip end down to the metal1 strap on the cell's edge, and a stack from the
+        # strap to the metal4 spine over the column
+        pair m1 -0.115 0 0.115 [expr {$vssv_y + 0.145}]
+        pair m1 0 [expr {$cell_h - 0.30}] $cell_w $cell_h
+        pair via1 [expr {$stack_x - 0.13}] [expr {$cell_h - 0.28}] [expr {$stack_x + 0.13}] [expr {$cell_h - 0.02}]
+        pair m2 [expr {$stack_x - 0.20}] [expr {$cell_h - 0.40}] [expr {$stack_x + 0.20}] $cell_h
+        pair via2 [expr {$stack_x - 0.14}] [expr {$cell_h - 0.34}] [expr {$stack_x + 0.14}] [expr {$cell_h - 0.06}]
+        pair m3 [expr {$stack_x - 0.25}] [expr {$cell_h - 0.50}] [expr {$stack_x + 0.25}] $cell_h
+        pair via3 [expr {$stack_x - 0.16}] [expr {$cell_h - 0.34}] [expr {$stack_x + 0.16}] [expr {$cell_h - 0.02}]
+        rect m4 [expr {$stack_x - 0.30}] 0 [expr {$cell_w - $stack_x + 0.30}] $cell_h
+
+        # Q: the strip's middle contact down to a metal1 run along the bottom, up to the
+        # left pull-up's drain and on to the right half's gate run. Its image is QB.
+        pair m1 [expr {$node_x - 0.115}] $q_y0 [expr {$node_x + 0.115}] [expr {$contact_y + 0.145}]
+        set climb_x [expr {$cell_w - $contact_x}]
+        pair m1 [expr {$node_x - 0.115}] $q_y0 [expr {$climb_x + 0.115}] $q_y1
+        pair li [expr {$pu_drain_x - 0.085}] [expr {$pu_contact_y - 0.165}] [expr {$pu_drain_x + 0.085}] [expr {$pu_contact_y + 0.165}]
+        square mcon $pu_drain_x $pu_contact_y 0.085
+        pair m1 [expr {$pu_drain_x - 0.115}] $q_y0 [expr {$pu_drain_x + 0.115}] [expr {$pu_contact_y + 0.145}]
+
+        # storage node names, kept by the extraction
+        set label_y [expr {($q_y0 + $q_y1) / 2.0}]
+        box values [um [xmap 1.00]] [um $label_y] [um [xmap 1.00]] [um $label_y]
+        label Q c m1
+        box values [um [xmap [expr {$cell_w - 1.00}]]] [um [expr {$cell_h - $label_y}]] [um [xmap [expr {$cell_w - 1.00}]]] [um [expr {$cell_h - $label_y}]]
+        label QB c m1
+    }
+}
+
+# Mirror x in the column drawn mirrored.
+proc xmap {x} {
+    global mirror cell_w
+    if {$mirror} {
+        return [expr {$cell_w - $x}]
+    }
+    return $x
+}
+
+set mirror 0
+draw_cell sram_cell 0
+draw_cell sram_cell_m 1
 puts [format "sram_cell: %.3f x %.3f um" $cell_w $cell_h]
 
-# The array
+# The array. Odd columns are mirrored so that neighbouring columns share the VSSV ends.
+set mirror 0
 load sram_core
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
-        set px [um [expr {$c * $cell_w}]]
-        set py [um [expr {$r * $cell_h}]]
+        set name [expr {$c % 2 ? "sram_cell_m" : "sram_cell"}]
+        lassign [dict get $cell_origin $name] ox oy
+        set px [um [expr {$c * $cell_w + $ox}]]
+        set py [um [expr {$r * $cell_h + $oy}]]
         box values $px $py $px $py
-        getcell sram_cell
+        getcell $name
         identify xr${r}c${c}
     }
 }
@@ -369,6 +418,17 @@ for {set r 0} {$r <= $rows} {incr r} {
     rect mcon -0.82 $m0 -0.48 [expr {$m0 + 0.17}]
 }
 
+# Bit-line x in the array; a mirrored column has BLB on its left.
+proc bit_line_x {line c} {
+    global cell_w bl_c
+    set left [expr {$c * $cell_w + $bl_c}]
+    set right [expr {($c + 1) * $cell_w - $bl_c}]
+    if {($line eq "BL") == ($c % 2 == 0)} {
+        return $left
+    }
+    return $right
+}
+
 # VDD: a metal3 strap beyond the last row takes every column's metal2 line
 set vdd_y0 [expr {$array_h + 0.50}]
 set vdd_y1 [expr {$array_h + 1.50}]
@@ -377,8 +437,9 @@ for {set c 0} {$c < $columns} {incr c} {
     set x [expr {$c * $cell_w + $vdd_x}]
     rect m2 [expr {$x - 0.20}] $array_h [expr {$x + 0.20}] [expr {$vdd_y1 - 0.20}]
     rect via2 [expr {$x - 0.14}] [expr {$vdd_y0 + 0.20}] [expr {$x + 0.14}] [expr {$vdd_y0 + 0.48}]
-    rect m2 [expr {$c * $cell_w + 0.07}] $array_h [expr {$c * $cell_w + 0.33}] [expr {$vdd_y1 + 0.30}]
-    rect m2 [expr {($c + 1) * $cell_w - 0.33}] $array_h [expr {($c + 1) * $cell_w - 0.07}] [expr {$vdd_y1 + 0.30}]
+    foreach x [list [bit_line_x BL $c] [bit_line_x BLB $c]] {
+        rect m2 [expr {$x - 0.13}] $array_h [expr {$x + 0.13}] [expr {$vdd_y1 + 0.30}]
+    }
 }
 
 # ports, in the schematic's order
@@ -388,10 +449,10 @@ proc port_label {name layer x y} {
     port make
 }
 for {set c 0} {$c < $columns} {incr c} {
-    port_label BL$c m2 [expr {$c * $cell_w + 0.20}] [expr {$vdd_y1 + 0.20}]
+    port_label BL$c m2 [bit_line_x BL $c] [expr {$vdd_y1 + 0.20}]
 }
 for {set c 0} {$c < $columns} {incr c} {
-    port_label BLB$c m2 [expr {($c + 1) * $cell_w - 0.20}] [expr {$vdd_y1 + 0.20}]
+    port_label BLB$c m2 [bit_line_x BLB $c] [expr {$vdd_y1 + 0.20}]
 }
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $cell_h + $cell_h / 2.0}]
