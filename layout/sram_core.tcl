@@ -196,11 +196,16 @@ proc draw_cell_body {} {
         pair ndiff $step_x $pg_y0 $strip_x1 $strip_top
         pair poly $pd_x0 $run_y0 $pd_x1 [expr {$strip_top + 0.13}]
         pair poly $pg_x0 [expr {$pg_y0 - 0.13}] $pg_x1 $pad_y
-        foreach {x y} [list 0 $vssv_y $node_x $contact_y $bl_c $contact_y] {
+        foreach {x y} [list $node_x $contact_y $bl_c $contact_y] {
             square ndiffc $x $y 0.085
             pair li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
             square mcon $x $y 0.085
         }
+
+        # The VSSV end carries both columns' read current, so it has two cuts.
+        pair ndiffc -0.085 [expr {$vssv_y - 0.255}] 0.085 [expr {$vssv_y + 0.255}]
+        pair li -0.085 [expr {$vssv_y - 0.335}] 0.085 [expr {$vssv_y + 0.335}]
+        square mcon 0 $vssv_y 0.085
 
         # access gate contact, in local interconnect to the word-line stack on the cell's side
         set pad_x [expr {$pg_x0 + 0.085}]
