@@ -1,4 +1,4 @@
-# sram_core layout: 16 x 16 cells, footer and clamp, drawn from the kit's device generators
+# sram_core layout: 16 x 16 cells, footer and clamp, drawn in Magic
 #
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sram_core.tcl
@@ -158,6 +158,9 @@ set pg_x1 [expr {$pg_x0 + $pg_l}]
 set strip_x1 [expr {$pg_x1 + $end_len}]
 set bl_c [expr {$pg_x1 + $end_len / 2.0}]
 set node_x [expr {($pd_x1 + $pg_x0) / 2.0}]
+
+# The storage node keeps the pull-down's width for 0.25 um past its gate (poly.7), then
+# narrows to the access device's width 0.075 um short of the access gate's end cap.
 set step_x [expr {$pd_x1 + 0.25}]
 set strip_top [expr {$strip_y + $pd_w}]
 set pg_y0 [expr {$strip_top - $pg_w}]
@@ -174,11 +177,12 @@ set pu_drain_x [expr {$pu_x + $pu_cx0 + 0.085}]
 set pu_source_x [expr {$pu_x + $pu_cx1 - 0.085}]
 set pu_contact_y [expr {$pu_y + ($pu_cy0 + $pu_cy1) / 2.0}]
 
-# Paint a square contact of the given size centred on x, y.
+# Paint a square centred on x, y and its image.
 proc square {layer x y half} {
     pair $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Draw a cell, plain or mirrored, and note its lower left corner for placing it.
 proc draw_cell {name mirrored} {
     uplevel #0 [list set mirror $mirrored]
     uplevel #0 [list load $name]
