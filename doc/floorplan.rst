@@ -334,10 +334,10 @@ bench on the extracted core gives:
      - 0.761
 
 The limit (at most 0.25 at tt, 85 C) is met. The schematic gives 0.165 there.
-Most of the rest is the access device's bit-line end: the same extracted
-netlist with half that junction written in (a bit-line end shared between
-two rows) gives 0.192. The storage node is held above the schematic's
-estimate by the rules named under Cell.
+More than half of the rest is the access device's bit-line end: the same
+extracted netlist with half that junction written in (a bit-line end shared
+between two rows) gives 0.192. The storage node is held above the
+schematic's estimate by the rules named under Cell.
 
 Size
 ----
