@@ -27,7 +27,7 @@ Vmeter core_vss 0 0
 .include benches/checkerboard.inc
 
 * hold butterfly: the two halves of one cell with the loop cut
-* Their source line is a copy of V_SL on its own source, set from the first solve, because
+* Their source line is a copy of V_SL on its own source, set from the two solves, because
 * the butterfly's crowbar current would pull the real source line off its sleep level.
 Vsl sl_src 0 0
 Rsl sl_src SL 10
@@ -58,16 +58,21 @@ set wr_vecnames
 option gmin=1e-20
 op
 wrdata dc_low.txt all
-let sleep_level = v(vssv)
-alter Vsl dc = $&sleep_level
+let level_low = v(vssv)
+set sleep_level = $&level_low
 option gmin=1e-19
 op
 wrdata dc_high.txt all
+let level_high = v(vssv)
 
-* butterfly at the low-gmin sleep level
-save in out_a out_b
+* butterfly at the higher of the two levels, the worse for hold
+if level_high > $sleep_level
+  set sleep_level = $&level_high
+end
+alter Vsl dc = $sleep_level
+save in out_a out_b sl
 run
-wrdata butterfly.txt v(in) v(out_a) v(out_b)
+wrdata butterfly.txt v(in) v(out_a) v(out_b) v(sl)
 * batch mode would run the netlist's analysis a second time
 quit
 .endc

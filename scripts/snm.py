@@ -11,7 +11,6 @@ import dc_check  # noqa: E402
 BUTTERFLY = "butterfly.txt"
 LOW_SOLVE = "dc_low.txt"
 HIGH_SOLVE = "dc_high.txt"
-LEAKAGE = "vmeter#branch"
 # the core's VSSV port is the bench's net VSSV, so the vector has no xcore. prefix
 SOURCE_LINE = "vssv"
 
@@ -21,13 +20,16 @@ MIN_POINTS = 50
 MIN_STEP = 1e-4
 FALL_TOLERANCE = 1e-6
 
+# the butterfly's source-line copy against the solved level, before any crowbar current
+LEVEL_TOLERANCE = 1e-3
+
 
 class ButterflyError(Exception):
     pass
 
 
-def read_butterfly(path):
-    """The swept input and the two half-cell outputs, as three lists."""
+def read_butterfly(path, extra=()):
+    """The swept input and the two half-cell outputs as three lists, then any extra columns."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -37,7 +39,7 @@ def read_butterfly(path):
         raise ButterflyError(f"{path} is empty")
 
     names = [dc_check.vector_name(name) for name in lines[0].split()]
-    wanted = ["in", "out_a", "out_b"]
+    wanted = ["in", "out_a", "out_b", *extra]
     if missing := [name for name in wanted if name not in names]:
         raise ButterflyError(f"{path}: the header lacks {', '.join(missing)} (it names {' '.join(names)})")
     columns = {name: [] for name in wanted}
@@ -57,7 +59,7 @@ def read_butterfly(path):
             columns[name].append(values[names.index(name)])
     if len(columns["in"]) < MIN_POINTS:
         raise ButterflyError(f"{path} holds {len(columns['in'])} points, fewer than {MIN_POINTS}")
-    return columns["in"], columns["out_a"], columns["out_b"]
+    return tuple(columns[name] for name in wanted)
 
 
 def rotated(points):
@@ -129,10 +131,17 @@ def margin(sweep, out_a, out_b, vdd):
 
 
 def sleep_level(folder, vdd):
-    """V_SL of the low-gmin solve, once both solves hold every cell and agree."""
+    """The higher V_SL of the two gmin solves, once both hold every cell and agree on it."""
     low = dc_check.read_solve(os.path.join(folder, LOW_SOLVE))
     high = dc_check.read_solve(os.path.join(folder, HIGH_SOLVE))
-    return dc_check.check_pair(low, high, vdd, node=SOURCE_LINE, currents=[LEAKAGE])
+    return dc_check.hold_level(low, high, vdd, node=SOURCE_LINE)
+
+
+def check_butterfly_level(source_line, level):
+    """The butterfly's source line starts at the sleep level that the solves give."""
+    if abs(source_line[0] - level) > LEVEL_TOLERANCE:
+        raise ButterflyError(f"the butterfly ran at {source_line[0] * 1e3:.1f} mV on its source line, "
+                             f"not at the sleep level of {level * 1e3:.1f} mV")
 
 
 def main(argv):
@@ -155,8 +164,15 @@ def main(argv):
         return 2
 
     try:
-        level = sleep_level(folder, vdd) if mode == "hold" else None
-        value = margin(*read_butterfly(os.path.join(folder, BUTTERFLY)), vdd)
+        path = os.path.join(folder, BUTTERFLY)
+        if mode == "hold":
+            level = sleep_level(folder, vdd)
+            sweep, out_a, out_b, source_line = read_butterfly(path, extra=["sl"])
+            check_butterfly_level(source_line, level)
+        else:
+            level = None
+            sweep, out_a, out_b = read_butterfly(path)
+        value = margin(sweep, out_a, out_b, vdd)
     except (dc_check.DcError, ButterflyError) as error:
         print(f"snm.py {mode}: {error}", file=sys.stderr)
         return 1

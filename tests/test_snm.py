@@ -24,9 +24,11 @@ def sweep(curve_a, curve_b, vdd=1.0):
     return inputs, [curve_a(x) for x in inputs], [curve_b(x) for x in inputs]
 
 
-def write_butterfly(folder, inputs, out_a, out_b):
-    lines = [" time v(in) v(out_a) v(out_b)"]
-    lines += [f" {step * 1e-9:.6e} {x:.9e} {a:.9e} {b:.9e}" for step, (x, a, b) in enumerate(zip(inputs, out_a, out_b))]
+def write_butterfly(folder, inputs, out_a, out_b, level=None):
+    header = " time v(in) v(out_a) v(out_b)" + (" v(sl)" if level is not None else "")
+    tail = f" {level:.9e}" if level is not None else ""
+    lines = [header]
+    lines += [f" {step * 1e-9:.6e} {x:.9e} {a:.9e} {b:.9e}{tail}" for step, (x, a, b) in enumerate(zip(inputs, out_a, out_b))]
     (folder / "butterfly.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -85,34 +87,92 @@ def test_lost_lobe_is_negative(tmp_path, monkeypatch, capsys, weak_half):
     assert figures(out)["read_mv"] == pytest.approx(-100, abs=0.5)
 
 
+def hold_butterfly():
+    return sweep(inverter(0.5, 0.7, floor=0.2), inverter(0.5, 0.7, floor=0.2))
+
+
 def test_hold_at_raised_source_line(tmp_path, monkeypatch, capsys):
     # low level at V_SL = 0.2 V: the square runs from (0.2, 0.7) to (0.5, 1)
-    write_butterfly(tmp_path, *sweep(inverter(0.5, 0.7, floor=0.2), inverter(0.5, 0.7, floor=0.2)))
+    write_butterfly(tmp_path, *hold_butterfly(), level=0.2012)
     write_solve(tmp_path / "dc_low.txt", 1.0, 0.2)
     write_solve(tmp_path / "dc_high.txt", 1.0, 0.2012, leakage=-2.05e-9)
     status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
     assert status == 0, err
     values = figures(out)
     assert values["hold_mv"] == pytest.approx(300, abs=0.5)
-    assert values["vsl_mv"] == pytest.approx(200, abs=0.01)
+    assert values["vsl_mv"] == pytest.approx(201.2, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(0.200, 0.204), (0.204, 0.200)])
+def test_hold_takes_the_higher_level_from_either_solve(tmp_path, monkeypatch, capsys, low, high):
+    write_butterfly(tmp_path, *hold_butterfly(), level=0.204)
+    write_solve(tmp_path / "dc_low.txt", 1.0, low)
+    write_solve(tmp_path / "dc_high.txt", 1.0, high)
+    status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
+    assert status == 0, err
+    assert figures(out)["vsl_mv"] == pytest.approx(204, abs=0.01)
+
+
+def test_hold_ignores_the_ground_current(tmp_path, monkeypatch, capsys):
+    # tens of fA at -40 C move by far more than 5 % between the solves
+    write_butterfly(tmp_path, *hold_butterfly(), level=0.2)
+    write_solve(tmp_path / "dc_low.txt", 1.0, 0.2, leakage=-2e-14)
+    write_solve(tmp_path / "dc_high.txt", 1.0, 0.2, leakage=-3e-14)
+    status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
+    assert status == 0, err
+    assert figures(out)["hold_mv"] == pytest.approx(300, abs=0.5)
+
+
+@pytest.mark.parametrize("level", [0.200, 0.1985])
+def test_hold_refuses_a_butterfly_at_the_lower_level(tmp_path, monkeypatch, capsys, level):
+    write_butterfly(tmp_path, *hold_butterfly(), level=level)
+    write_solve(tmp_path / "dc_low.txt", 1.0, 0.200)
+    write_solve(tmp_path / "dc_high.txt", 1.0, 0.2025)
+    status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
+    assert (status, out) == (1, "")
+    assert "not at the sleep level of 202.5 mV" in err
+
+
+def test_hold_refuses_a_butterfly_without_its_source_line(tmp_path, monkeypatch, capsys):
+    write_butterfly(tmp_path, *hold_butterfly())
+    write_solve(tmp_path / "dc_low.txt", 1.0, 0.2)
+    write_solve(tmp_path / "dc_high.txt", 1.0, 0.2)
+    status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
+    assert (status, out) == (1, "")
+    assert "lacks sl" in err
 
 
 # DC solves that must stop the figure
 @pytest.mark.parametrize("fault, message", [
-    ("flipped", "do not hold"),
-    ("moved", "moves by"),
-    ("leakage", "moves by"),
+    ("flipped_low", "low gmin solve: 1 cells do not hold"),
+    ("flipped_high", "high gmin solve: 1 cells do not hold"),
+    ("up_6mv", "moves by 6.0 mV"),
+    ("down_6mv", "moves by 6.0 mV"),
     ("missing", "cannot read"),
+    ("garbled", "not a number"),
+    ("short", "values for"),
 ])
 def test_hold_refuses_bad_solves(tmp_path, monkeypatch, capsys, fault, message):
-    write_butterfly(tmp_path, *sweep(inverter(0.5, 0.7, floor=0.2), inverter(0.5, 0.7, floor=0.2)))
-    write_solve(tmp_path / "dc_low.txt", 1.0, 0.2)
-    if fault == "flipped":
-        write_solve(tmp_path / "dc_high.txt", 1.0, 0.2, flipped=[(3, 7)])
-    elif fault == "moved":
-        write_solve(tmp_path / "dc_high.txt", 1.0, 0.21)
-    elif fault == "leakage":
-        write_solve(tmp_path / "dc_high.txt", 1.0, 0.2, leakage=-2.2e-9)
+    write_butterfly(tmp_path, *hold_butterfly(), level=0.2)
+    write_solve(tmp_path / "dc_low.txt", 1.0, 0.2, flipped=[(3, 7)] if fault == "flipped_low" else ())
+    high = tmp_path / "dc_high.txt"
+    if fault == "flipped_high":
+        write_solve(high, 1.0, 0.2, flipped=[(12, 0)])
+    elif fault == "up_6mv":
+        write_solve(high, 1.0, 0.206)
+    elif fault == "down_6mv":
+        write_solve(high, 1.0, 0.194)
+    elif fault in ("garbled", "short"):
+        write_solve(high, 1.0, 0.2)
+        header, row = high.read_text().splitlines()
+        fields = row.split()
+        if fault == "garbled":
+            fields[5] = fields[5].replace("e", "x", 1)
+        else:
+            fields = fields[:-1]
+        high.write_text(header + "\n" + " ".join(fields) + "\n")
+    elif fault != "missing":
+        write_solve(high, 1.0, 0.2)
     status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
     assert status == 1
     assert out == ""
