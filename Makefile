@@ -6,8 +6,9 @@ PYTHON ?= python3
 YOSYS ?= yosys
 
 CTRL_DIR = build/ctrl
+comma := ,
 
-.PHONY: all ctrl generated unit signoff test
+.PHONY: all ctrl generated unit signoff test refine
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated
@@ -30,6 +31,24 @@ signoff: ctrl generated
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# Solver options of the macro bench against tight ones (bypass off, default
+# trtol, 50 ps step) over its first 600 ns; run again whenever the options change
+REFINE_OUT = build/signoff/refine
+REFINE_CORNERS = sf_cold,fs_hot
+REFINE_VDD = 1.62
+
+refine: ctrl generated
+	signoff sim -j 3 --out $(REFINE_OUT) signoff/sram16x16.toml refine refine_tight \
+		--corner $(REFINE_CORNERS)
+	@for corner in $(subst $(comma), ,$(REFINE_CORNERS)); do \
+		echo "refinement at $$corner:"; \
+		grep -h 'Total CPU time' $(REFINE_OUT)/spec/refine/$$corner/run.log \
+			$(REFINE_OUT)/spec/refine_tight/$$corner/run.log || exit 1; \
+		$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) \
+			$(REFINE_OUT)/spec/refine_tight/$$corner/refine.txt \
+			$(REFINE_OUT)/spec/refine/$$corner/refine.txt || exit 1; \
+	done
 
 # controller netlist
 $(CTRL_DIR)/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth_ctrl.tcl

@@ -1,42 +1,15 @@
 sram16x16 macro bench: write, read, alternate, sleep 2 us, wake, read back
-.include spice/sram16x16.spice
-.include benches/macro_stimulus.spice
+.include benches/macro_body.inc
 
-* supply with a little source resistance
-Vdd vdd_src 0 {vdd}
-Rvdd vdd_src VDD 0.2
-
-Xdut CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ RDY VDD 0 sram16x16
-
-* output loads
-Cq0 Q0 0 10f
-Cq1 Q1 0 10f
-Cq2 Q2 0 10f
-Cq3 Q3 0 10f
-Cq4 Q4 0 10f
-Cq5 Q5 0 10f
-Cq6 Q6 0 10f
-Cq7 Q7 0 10f
-Cq8 Q8 0 10f
-Cq9 Q9 0 10f
-Cq10 Q10 0 10f
-Cq11 Q11 0 10f
-Cq12 Q12 0 10f
-Cq13 Q13 0 10f
-Cq14 Q14 0 10f
-Cq15 Q15 0 10f
-
-* power over the alternating write and read window
+* power over the alternating write and read window, and asleep with CLK running
 Bpower power_uw 0 v=-i(Vdd)*{vdd}*1e6
 .meas tran active_uw avg v(power_uw) from={t_power_start} to={t_power_stop}
+.meas tran sleep_uw avg v(power_uw) from={t_sleep_start} to={t_sleep_stop}
 
-* KLU cuts the factor time of this 4,400-device netlist about eightfold. Bypass
-* and a looser truncation error (trtol 20 for 7) cut the first 600 ns by about a
-* third, with Q and RDY within 5 mV of the default settings.
-.option klu bypass=1 trtol=20
+* KLU cuts the factor time of this 4,400-device netlist about eightfold. Device
+* bypass and a trtol above 7 moved kit flops with no clock edge at sf_cold, so
+* both stay off. The refinement run (make refine) holds these options.
+.option klu bypass=0
 .tran 0.5n {t_stop} 0 1n
 
 .control

@@ -8,7 +8,9 @@
 // array in and out of sleep.
 //
 // RDY rises only just after a slot boundary, after reset and after wake-up
-// alike, so the user can tell which edges start slots. The edge where RDY rose
+// alike, so the user can tell which edges start slots. Every flop runs on a
+// clock gated off while asleep, with the footer's enable, so the ring stops in
+// P1 and SLEEP falling restarts it at once. The edge where RDY rose
 // saw it low and started no access. The first slot that accepts one starts at
 // the second CLK rising edge after RDY rises, and the slots follow every second
 // rising edge from there.
@@ -34,21 +36,29 @@ module sram_ctrl (
     output logic        FOOT_EN
 );
 
+  // Clock gate. The enable is the footer's, NOT(asleep AND SLEEP): it falls
+  // just after the boundary that sets asleep, while CLK is high, and rises as
+  // soon as SLEEP falls. The cell's latch holds it through each high half, so
+  // the gated clock only ever carries whole pulses.
+  logic footer_gate, gated_clock;
+
+  sky130_fd_sc_hd__dlclkp_4 clock_gate (.CLK(CLK), .GATE(footer_gate), .GCLK(gated_clock));
+
   // reset synchroniser
   logic reset_meta, reset_n;
 
-  always_ff @(posedge CLK or negedge RST_N)
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N) {reset_n, reset_meta} <= 2'b00;
     else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
   // phase ring
   logic ring_r, ring_f;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge gated_clock or negedge reset_n)
     if (!reset_n) ring_r <= 1'b0;
     else          ring_r <= ring_f;
 
-  always_ff @(negedge CLK or negedge reset_n)
+  always_ff @(negedge gated_clock or negedge reset_n)
     if (!reset_n) ring_f <= 1'b0;
     else          ring_f <= ~ring_r;
 
@@ -59,7 +69,7 @@ module sram_ctrl (
   // sleep synchroniser
   logic sleep_meta, sleep_sync;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge gated_clock or negedge reset_n)
     if (!reset_n) {sleep_sync, sleep_meta} <= 2'b00;
     else          {sleep_sync, sleep_meta} <= {sleep_meta, SLEEP};
 
@@ -68,7 +78,7 @@ module sram_ctrl (
   // machine waking, so RDY rises at the first boundary after reset.
   logic ready, draining, asleep;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge gated_clock or negedge reset_n)
     if (!reset_n) begin
       ready    <= 1'b0;
       draining <= 1'b0;
@@ -89,7 +99,7 @@ module sram_ctrl (
 
   assign accept = phase3 & ready & ~CEN;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge gated_clock or negedge reset_n)
     if (!reset_n) begin
       access <= 1'b0;
       write  <= 1'b0;
@@ -98,10 +108,10 @@ module sram_ctrl (
       write  <= ready & ~CEN & ~WEN;
     end
 
-  always_ff @(posedge CLK)
+  always_ff @(posedge gated_clock)
     if (accept) address <= A;
 
-  always_ff @(posedge CLK)
+  always_ff @(posedge gated_clock)
     if (accept & ~WEN) data <= D;
 
   // Second half of the slot (P2 and P3) from flops clocked at the rising edge
@@ -109,7 +119,7 @@ module sram_ctrl (
   // none of them glitches at a boundary where access changes as R falls.
   logic access_late, read_late;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge gated_clock or negedge reset_n)
     if (!reset_n) begin
       access_late <= 1'b0;
       read_late   <= 1'b0;
@@ -162,10 +172,8 @@ module sram_ctrl (
     );
   end
 
-  // Footer enable: SLEEP going low turns the footer on at once, without the
-  // clock, while the synchroniser catches up.
-  logic footer_gate;
-
+  // Footer enable: SLEEP going low turns the footer on at once, and restarts
+  // the clock, while the synchroniser catches up.
   sky130_fd_sc_hd__nand2_1 footer_nand (.A(asleep), .B(SLEEP), .Y(footer_gate));
   sky130_fd_sc_hd__buf_4 footer_driver (.A(footer_gate), .X(FOOT_EN));
 

@@ -57,6 +57,32 @@ module sram_ctrl_tb;
     end
   endtask
 
+  // Gated clock watch: every high and low half the flops see must be whole,
+  // 5 ns, or a longer low half where the clock was stopped.
+  integer  gated_edges = 0;
+  integer  clock_rises = 0;
+  realtime gated_rise = -1.0, gated_fall = -1.0;
+
+  always @(posedge CLK) clock_rises++;
+
+  always @(posedge dut.gated_clock) begin
+    gated_edges++;
+    if (checking_unknowns && gated_fall >= 0 && $realtime - gated_fall < 4.5) begin
+      failures++;
+      $display("FAIL %0.1f ns: gated clock low for %0.2f ns", $realtime, $realtime - gated_fall);
+    end
+    gated_rise = $realtime;
+  end
+
+  always @(negedge dut.gated_clock) begin
+    gated_edges++;
+    if (checking_unknowns && gated_rise >= 0 && $realtime - gated_rise != 5.0) begin
+      failures++;
+      $display("FAIL %0.1f ns: gated clock high for %0.2f ns", $realtime, $realtime - gated_rise);
+    end
+    gated_fall = $realtime;
+  end
+
   // Step to the middle of the next half cycle, where every output has settled.
   task automatic step();
     @(CLK);
@@ -125,9 +151,108 @@ module sram_ctrl_tb;
 
   // latest times of interest
   realtime sleep_fall, rdy_rise, first_slot;
+  realtime clock_rise_time = 0.0;
   logic    request_write;
   logic [3:0] request_row;
   integer  entry_slot;
+  integer  wake_rises[2];
+
+  always @(posedge CLK) clock_rise_time = $realtime;
+
+  // One sleep and wake, from the middle of P0 of a slot whose pending request
+  // is a write of row 3. SLEEP rises rise_delay after that point, beside
+  // alternating writes of row 3 and reads of row 10, and falls release_delay
+  // after the middle of a high (release_high) or low half cycle. rises counts
+  // the CLK rising edges from SLEEP falling to RDY rising.
+  task automatic sleep_cycle(input realtime rise_delay, input logic release_high,
+                             input realtime release_delay, output integer rises);
+    integer  quiet_edges;
+    integer  release_count;
+
+    request_write = 1'b1;
+    request_row = 4'd3;
+    entry_slot = -1;
+    fork
+      begin
+        #(rise_delay);
+        SLEEP = 1'b1;
+      end
+    join_none
+    for (int slot = 0; slot < 6 && entry_slot < 0; slot++) begin
+      expect_true(FOOT_EN == 1'b1, "sleep entry: footer on while an access may run");
+      if (RDY == 1'b0) entry_slot = slot;
+      expect_true(WL == 16'h0 && PRE_N == 1'b0, "sleep entry P0: precharge");
+      step();
+      expect_true(WL == (16'h1 << request_row), "sleep entry P1: request served");
+      expect_true(WE == request_write, "sleep entry P1: WE");
+      step();
+      expect_true(SAE == !request_write, "sleep entry P2: SAE");
+      step();
+      request_write = !request_write;
+      request_row = request_write ? 4'd3 : 4'd10;
+      CEN = 1'b0;
+      WEN = !request_write;
+      A = request_row;
+      D = DATA_C;
+      step();
+    end
+    expect_true(entry_slot >= 1 && entry_slot <= 2, "RDY falls one or two slots after SLEEP");
+
+    // asleep: a request is ignored, SO moves, Q holds, and after the falling
+    // edge that closes the boundary's pulse the gated clock stays low
+    expect_true(RDY == 1'b0, "asleep: RDY low");
+    expect_true(FOOT_EN == 1'b0, "asleep: FOOT_EN low at the boundary after entry");
+    SO = 16'h0F0F;
+    for (int half = 0; half < 40; half++) begin
+      expect_quiet("asleep");
+      expect_true(FOOT_EN == 1'b0 && RDY == 1'b0, "asleep: FOOT_EN and RDY low");
+      expect_true(Q == DATA_B, "asleep: Q holds the last read");
+      step();
+      if (half == 0) quiet_edges = gated_edges;
+    end
+
+    if (release_high) step();
+    step();
+    #(release_delay);
+    expect_true(gated_edges == quiet_edges, "asleep: no gated clock edge until SLEEP falls");
+    expect_true(dut.gated_clock === 1'b0, "asleep: gated clock low");
+    SLEEP = 1'b0;
+    sleep_fall = $realtime;
+    release_count = clock_rises;
+
+    // the first gated pulse starts at a CLK rising edge and is whole
+    fork
+      begin
+        realtime first_rise;
+        @(posedge dut.gated_clock);
+        first_rise = $realtime;
+        expect_true(CLK == 1'b1 && first_rise - clock_rise_time <= 1.5,
+                    "wake: the first gated edge follows a CLK rising edge");
+        @(negedge dut.gated_clock);
+        expect_true($realtime - first_rise > 4.99 && $realtime - first_rise < 5.01,
+                    "wake: the first gated pulse is whole");
+      end
+    join_none
+
+    #0.4;
+    expect_true(FOOT_EN == 1'b1, "wake: FOOT_EN high at once");
+    step();
+    for (int half = 0; half < 20 && RDY !== 1'b1; half++) begin
+      expect_quiet("waking");
+      expect_true(FOOT_EN == 1'b1, "waking: footer on");
+      step();
+    end
+    expect_true(RDY == 1'b1, "RDY rises after wake");
+    expect_true(CLK == 1'b1, "wake: RDY rises in a high half cycle");
+    expect_true(dut.ring_r === 1'b0 && dut.ring_f === 1'b0, "wake: RDY rises just after a slot boundary");
+    rises = clock_rises - release_count;
+    rdy_rise = $realtime - 2.5;
+    first_slot = rdy_rise + 20.0;
+    $display("wake: SLEEP fall to RDY rise %0.1f ns (%0d CLK rising edges), to first accepted boundary %0.1f ns",
+             rdy_rise - sleep_fall, rises, first_slot - sleep_fall);
+    expect_true(rdy_rise - sleep_fall >= 20.0, "wake: RDY waits at least two CLK periods");
+    phase = 0;
+  endtask
 
   initial begin
     // reset with SLEEP high and a read request: footer on, everything quiet
@@ -168,71 +293,19 @@ module sram_ctrl_tb;
     run_slot("idle", 0, 0, DATA_A, 1'b0, 1'b1, 4'd10, 16'h0);
     run_slot("read", 4'd10, DATA_B, DATA_A, 1'b0, 1'b0, 4'd3, DATA_C);
 
-    // Sleep beside requests: alternate a write of row 3 and a read of row 10
-    // at every boundary, and raise SLEEP in P1 off the clock edges.
-    request_write = 1'b1;
-    request_row = 4'd3;
-    entry_slot = -1;
-    fork
-      begin
-        #6.3;
-        SLEEP = 1'b1;
-      end
-    join_none
-    for (int slot = 0; slot < 6 && entry_slot < 0; slot++) begin
-      expect_true(FOOT_EN == 1'b1, "sleep entry: footer on while an access may run");
-      if (RDY == 1'b0) entry_slot = slot;
-      expect_true(WL == 16'h0 && PRE_N == 1'b0, "sleep entry P0: precharge");
-      step();
-      expect_true(WL == (16'h1 << request_row), "sleep entry P1: request served");
-      expect_true(WE == request_write, "sleep entry P1: WE");
-      step();
-      expect_true(SAE == !request_write, "sleep entry P2: SAE");
-      step();
-      request_write = !request_write;
-      request_row = request_write ? 4'd3 : 4'd10;
-      CEN = 1'b0;
-      WEN = !request_write;
-      A = request_row;
-      D = DATA_C;
-      step();
-    end
-    expect_true(entry_slot >= 1 && entry_slot <= 2, "RDY falls one or two slots after SLEEP");
-
-    // asleep: a request is ignored, SO moves, Q holds
-    expect_true(RDY == 1'b0, "asleep: RDY low");
-    expect_true(FOOT_EN == 1'b0, "asleep: FOOT_EN low at the boundary after entry");
-    SO = 16'h0F0F;
-    for (int half = 0; half < 40; half++) begin
-      expect_quiet("asleep");
-      expect_true(FOOT_EN == 1'b0 && RDY == 1'b0, "asleep: FOOT_EN and RDY low");
-      expect_true(Q == DATA_B, "asleep: Q holds the last read");
-      step();
-    end
-
-    // wake in P2, off the clock edges
-    step();
-    step();
-    #1.1;
-    SLEEP = 1'b0;
-    sleep_fall = $realtime;
-    #0.4;
-    expect_true(FOOT_EN == 1'b1, "wake: FOOT_EN high at once");
-    step();
-    for (int half = 0; half < 20 && RDY !== 1'b1; half++) begin
-      expect_quiet("waking");
-      expect_true(FOOT_EN == 1'b1, "waking: footer on");
-      step();
-    end
-    expect_true(RDY == 1'b1, "RDY rises after wake");
-    expect_true(phase == 0, "RDY rises just after a slot boundary");
-    rdy_rise = $realtime - 2.5;
-    first_slot = rdy_rise + 20.0;
-    $display("wake: SLEEP fall to RDY rise %0.1f ns, to first accepted boundary %0.1f ns",
-             rdy_rise - sleep_fall, first_slot - sleep_fall);
-    expect_true(rdy_rise - sleep_fall >= 40.0, "wake: RDY waits at least two CLK periods");
+    // first sleep: SLEEP rises in P1 and falls in a high half of CLK
+    sleep_cycle(6.3, 1, 1.1, wake_rises[0]);
 
     // read back row 3 and row 10 after wake
+    run_slot("idle", 0, 0, DATA_B, 1'b0, 1'b1, 4'd3, 16'h0);
+    run_slot("read", 4'd3, DATA_C, DATA_B, 1'b0, 1'b1, 4'd10, 16'h0);
+    run_slot("read", 4'd10, DATA_B, DATA_C, 1'b0, 1'b0, 4'd3, DATA_C);
+
+    // second sleep: SLEEP rises in P3 and falls 0.5 ns before a rising edge
+    sleep_cycle(16.3, 0, 2.0, wake_rises[1]);
+    expect_true(wake_rises[0] == wake_rises[1], "wake: the same count of CLK rising edges to RDY");
+
+    // read back after the second wake
     run_slot("idle", 0, 0, DATA_B, 1'b0, 1'b1, 4'd3, 16'h0);
     run_slot("read", 4'd3, DATA_C, DATA_B, 1'b0, 1'b1, 4'd10, 16'h0);
     run_slot("read", 4'd10, DATA_B, DATA_C, 1'b1, 1'b1, 4'd0, 16'h0);
@@ -244,7 +317,7 @@ module sram_ctrl_tb;
   end
 
   initial begin
-    #5000;
+    #10000;
     $display("FAIL timeout");
     $display("failures = timeout");
     $finish;

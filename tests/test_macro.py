@@ -54,6 +54,14 @@ def test_checkerboard_and_inverse():
     assert macro_pattern.word_pattern(0, inverse=True) == 0xAAAA
 
 
+def test_sleep_power_window_is_the_middle_microsecond():
+    _, times = macro_pattern.schedule()
+    asleep = times["power_stop"]
+    assert times["sleep_power_stop"] - times["sleep_power_start"] == pytest.approx(1000.0)
+    assert times["sleep_power_start"] - asleep == pytest.approx(times["sleep_fall"] - times["sleep_power_stop"])
+    assert times["sleep_power_start"] > asleep + 400.0
+
+
 def test_sleep_lasts_two_microseconds():
     _, times = macro_pattern.schedule()
     assert times["sleep_fall"] - times["sleep_rise"] > 2000.0
@@ -152,3 +160,26 @@ def test_missing_supply_fails(tmp_path):
         capture_output=True, text=True, env=environment)
     assert result.returncode != 0
 
+
+
+def deck_settings(name):
+    """The .option line and the .tran fields other than the stop time of a bench deck."""
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        lines = handle.read().splitlines()
+    options = [line.split()[1:] for line in lines if line.lower().startswith(".option")]
+    tran = [line.split() for line in lines if line.lower().startswith(".tran")]
+    assert len(options) == 1 and len(tran) == 1, name
+    assert ".include benches/macro_body.inc" in lines, name
+    fields = tran[0]
+    return sorted(options[0]), fields[1], fields[3:]
+
+
+def test_refinement_deck_runs_the_bench_options():
+    assert deck_settings("macro_refine.sp") == deck_settings("macro.sp")
+
+
+def test_tight_refinement_deck():
+    options, step, rest = deck_settings("macro_refine_tight.sp")
+    assert "bypass=0" in options
+    assert not any(option.startswith("trtol") for option in options)
+    assert rest == ["0", "0.05n"]

@@ -88,3 +88,37 @@ def test_spice_ports():
         words += line.split()[1:]
     assert words[:2] == [".subckt", "sram_ctrl"]
     assert words[2:] == PORTS
+
+
+def spice_instances():
+    """Instance lines of the built controller netlist, continuation lines joined."""
+    lines = []
+    for line in (ROOT / "build" / "ctrl" / "sram_ctrl.spice").read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.split() for line in lines if line.startswith("X")]
+
+
+def test_spice_clock_gate():
+    # kit line: .subckt sky130_fd_sc_hd__dlclkp_4 CLK GATE VGND VNB VPB VPWR GCLK
+    build_netlist()
+    cells = spice_instances()
+    gates = [words for words in cells if words[-1].startswith("sky130_fd_sc_hd__dlclkp")]
+    assert len(gates) == 1
+    gate = gates[0]
+    assert gate[1] == "CLK"
+    assert gate[3:7] == ["VSS", "VSS", "VDD", "VDD"]
+    gated = gate[7]
+
+    # the footer's NAND drives the enable
+    nand = next(words for words in cells if words[-1] == "sky130_fd_sc_hd__nand2_1" and words[7] == gate[2])
+    assert sorted(nand[1:3]) == ["SLEEP", "asleep"]
+
+    # every flop on the gated clock, which nothing else loads; CLK drives only the gate
+    flops = [words for words in cells if re.match(r"sky130_fd_sc_hd__(df|edf)", words[-1])]
+    assert len(flops) == 33
+    assert all(words[1] == gated for words in flops)
+    assert sum(words[1:-1].count(gated) for words in cells) == len(flops) + 1
+    assert sum(words[1:-1].count("CLK") for words in cells) == 1

@@ -1,0 +1,30 @@
+* sram16x16 macro bench body, shared by the macro bench and its refinement decks
+.include spice/sram16x16.spice
+.include benches/macro_stimulus.spice
+
+* supply with a little source resistance
+Vdd vdd_src 0 {vdd}
+Rvdd vdd_src VDD 0.2
+
+Xdut CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ RDY VDD 0 sram16x16
+
+* output loads
+Cq0 Q0 0 10f
+Cq1 Q1 0 10f
+Cq2 Q2 0 10f
+Cq3 Q3 0 10f
+Cq4 Q4 0 10f
+Cq5 Q5 0 10f
+Cq6 Q6 0 10f
+Cq7 Q7 0 10f
+Cq8 Q8 0 10f
+Cq9 Q9 0 10f
+Cq10 Q10 0 10f
+Cq11 Q11 0 10f
+Cq12 Q12 0 10f
+Cq13 Q13 0 10f
+Cq14 Q14 0 10f
+Cq15 Q15 0 10f

@@ -109,7 +109,10 @@ Q holds.
 When SLEEP is seen high at a slot boundary, RDY falls after that boundary, the
 request sampled there is still served, and the footer turns off one slot later.
 Releasing SLEEP turns the footer back on at once, without the clock. RDY
-returns two slots after the controller has seen SLEEP low.
+returns two slots after the controller has seen SLEEP low. While asleep the
+controller's clock is stopped by the kit's clock-gating cell
+(sky130_fd_sc_hd__dlclkp), which releasing SLEEP opens again at once, so a
+sleeping macro draws little more than that cell's CLK input.
 
 ## Tree
 
