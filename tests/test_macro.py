@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -183,3 +184,17 @@ def test_tight_refinement_deck():
     assert "bypass=0" in options
     assert not any(option.startswith("trtol") for option in options)
     assert rest == ["0", "0.05n"]
+
+
+def test_reads_after_wake_follow_the_slots_from_rdy():
+    # The gated ring restarts at the first CLK rising edge after SLEEP falls, and
+    # RDY rises just after the sixth, a slot boundary.
+    _, times = macro_pattern.schedule()
+    rise_ns = macro_pattern.FIRST_RISE_NS + 0.1
+    first_edge = rise_ns + macro_pattern.CLOCK_NS * math.ceil((times["sleep_fall"] - rise_ns) / macro_pattern.CLOCK_NS)
+    rdy_boundary = first_edge + 5 * macro_pattern.CLOCK_NS
+    wake_reads = [read[0] for read in macro_pattern.expected_reads() if read[4] == "sleep"]
+    assert min(wake_reads) >= rdy_boundary + macro_pattern.SLOT_NS
+    for request_ns in wake_reads:
+        slots = (request_ns - rdy_boundary) / macro_pattern.SLOT_NS
+        assert slots == pytest.approx(round(slots), abs=1e-6)
