@@ -43,7 +43,7 @@ refine: ctrl generated
 		--corner $(REFINE_CORNERS)
 	@for corner in $(subst $(comma), ,$(REFINE_CORNERS)); do \
 		echo "refinement at $$corner:"; \
-		grep -h 'Total CPU time' $(REFINE_OUT)/spec/refine/$$corner/run.log \
+		grep -h 'Total analysis time' $(REFINE_OUT)/spec/refine/$$corner/run.log \
 			$(REFINE_OUT)/spec/refine_tight/$$corner/run.log || exit 1; \
 		$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) \
 			$(REFINE_OUT)/spec/refine_tight/$$corner/refine.txt \
