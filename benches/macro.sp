@@ -15,12 +15,13 @@ Bpower power_uw 0 v=-i(Vdd)*{vdd}*1e6
 .control
 save v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(power_uw)
-+ v(xdut.vssv) v(xdut.foot_en)
++ v(xdut.vssv) v(xdut.foot_en) v(clk) v(xdut.xctrl.gated_clock)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata macro.txt v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata clock.txt v(clk) v(xdut.xctrl.gated_clock) v(xdut.foot_en)
 rusage time
 * batch mode would run the netlist's analysis a second time
 quit
