@@ -5,12 +5,11 @@
 // P2 (1,1) and P3 (1,0). A request sampled at the rising edge that enters P0,
 // the slot boundary, drives precharge, word line, write and sense enables from
 // these phases, and a four-state machine stepped at the boundaries takes the
-// array in and out of sleep.
+// array in and out of sleep. Every flop runs on a clock that is gated off while
+// asleep, so the ring stops in P1 until SLEEP falls.
 //
 // RDY rises only just after a slot boundary, after reset and after wake-up
-// alike, so the user can tell which edges start slots. Every flop runs on a
-// clock gated off while asleep, with the footer's enable, so the ring stops in
-// P1 and SLEEP falling restarts it at once. The edge where RDY rose
+// alike, so the user can tell which edges start slots. The edge where RDY rose
 // saw it low and started no access. The first slot that accepts one starts at
 // the second CLK rising edge after RDY rises, and the slots follow every second
 // rising edge from there.
@@ -39,7 +38,10 @@ module sram_ctrl (
   // Clock gate. The enable is the footer's, NOT(asleep AND SLEEP): it falls
   // just after the boundary that sets asleep, while CLK is high, and rises as
   // soon as SLEEP falls. The cell's latch holds it through each high half, so
-  // the gated clock only ever carries whole pulses.
+  // the gated clock carries whole pulses. SLEEP is asynchronous, and a fall
+  // just before a CLK rise can still shorten the first pulse. That pulse only
+  // moves ring_r and the SLEEP synchroniser, because nothing is accepted while
+  // asleep, so at worst the wake-up takes one CLK period longer.
   logic footer_gate, gated_clock;
 
   sky130_fd_sc_hd__dlclkp_4 clock_gate (.CLK(CLK), .GATE(footer_gate), .GCLK(gated_clock));
