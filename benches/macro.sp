@@ -10,7 +10,7 @@ Bpower power_uw 0 v=-i(Vdd)*{vdd}*1e6
 * bypass and a trtol above 7 moved kit flops with no clock edge at sf_cold, so
 * both stay off. The refinement run (make refine) holds these options.
 .option klu bypass=0
-.tran 0.5n {t_stop} 0 1n
+.tran 0.1n {t_stop} 0 0.1n
 
 .control
 save v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
