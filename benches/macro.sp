@@ -7,10 +7,12 @@ Bpower power_uw 0 v=-i(Vdd)*{vdd}*1e6
 .meas tran sleep_uw avg v(power_uw) from={t_sleep_start} to={t_sleep_stop}
 
 * KLU cuts the factor time of this 4,400-device netlist about eightfold. Device
-* bypass and a trtol above 7 moved kit flops with no clock edge at sf_cold, so
-* both stay off. The refinement run (make refine) holds these options.
+* bypass and a trtol above 7 moved kit flops with no clock edge at sf_cold, and
+* a 1 ns step raised RDY 17 ns early there. Over the first 600 ns at sf_cold and
+* fs_hot a 0.1 ns step still moved edges of RDY, WL0, WE, SAE and Q by up to
+* 63 ps from a 50 ps step, so the bench runs at 50 ps (make refine).
 .option klu bypass=0
-.tran 0.1n {t_stop} 0 0.1n
+.tran 0.05n {t_stop} 0 0.05n
 
 .control
 save v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

@@ -3,7 +3,7 @@ sram16x16 macro bench refinement: the first 600 ns with the macro bench's solver
 
 * the macro bench's options; a unit test holds the two decks equal
 .option klu bypass=0
-.tran 0.1n 600n 0 0.1n
+.tran 0.05n 600n 0 0.05n
 
 .control
 save v(rdy) v(xdut.wl0) v(xdut.we) v(xdut.sae) v(q0) v(q1) v(q2) v(q3)
