@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 YOSYS ?= yosys
+SIGNOFF ?= signoff
 
 CTRL_DIR = build/ctrl
 comma := ,
@@ -39,16 +40,16 @@ REFINE_CORNERS = sf_cold,fs_hot
 REFINE_VDD = 1.62
 
 refine: ctrl generated
-	signoff sim -j 3 --out $(REFINE_OUT) signoff/sram16x16.toml refine refine_tight \
+	$(SIGNOFF) sim -j 3 --out $(REFINE_OUT) signoff/sram16x16.toml refine refine_tight \
 		--corner $(REFINE_CORNERS)
-	@for corner in $(subst $(comma), ,$(REFINE_CORNERS)); do \
+	@status=0; for corner in $(subst $(comma), ,$(REFINE_CORNERS)); do \
 		echo "refinement at $$corner:"; \
 		grep -h 'Total analysis time' $(REFINE_OUT)/spec/refine/$$corner/run.log \
-			$(REFINE_OUT)/spec/refine_tight/$$corner/run.log || exit 1; \
+			$(REFINE_OUT)/spec/refine_tight/$$corner/run.log || status=1; \
 		$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) \
 			$(REFINE_OUT)/spec/refine_tight/$$corner/refine.txt \
-			$(REFINE_OUT)/spec/refine/$$corner/refine.txt || exit 1; \
-	done
+			$(REFINE_OUT)/spec/refine/$$corner/refine.txt || status=1; \
+	done; exit $$status
 
 # controller netlist
 $(CTRL_DIR)/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth_ctrl.tcl
