@@ -4,10 +4,12 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 YOSYS ?= yosys
+SIGNOFF ?= signoff
 
 CTRL_DIR = build/ctrl
+comma := ,
 
-.PHONY: all ctrl generated layout unit signoff test crossings
+.PHONY: all ctrl generated layout unit signoff test crossings refine
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated layout
@@ -42,6 +44,24 @@ signoff: ctrl generated layout
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit layout signoff
+
+# Solver options of the macro bench against tight ones (bypass off, default
+# trtol, 50 ps step) over its first 600 ns; run again whenever the options change
+REFINE_OUT = build/signoff/refine
+REFINE_CORNERS = sf_cold,fs_hot
+REFINE_VDD = 1.62
+
+refine: ctrl generated layout
+	$(SIGNOFF) sim -j 3 --out $(REFINE_OUT) signoff/sram16x16.toml refine refine_tight \
+		--corner $(REFINE_CORNERS)
+	@status=0; for corner in $(subst $(comma), ,$(REFINE_CORNERS)); do \
+		echo "refinement at $$corner:"; \
+		grep -h 'Total analysis time' $(REFINE_OUT)/spec/refine/$$corner/run.log \
+			$(REFINE_OUT)/spec/refine_tight/$$corner/run.log || status=1; \
+		$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) \
+			$(REFINE_OUT)/spec/refine_tight/$$corner/refine.txt \
+			$(REFINE_OUT)/spec/refine/$$corner/refine.txt || status=1; \
+	done; exit $$status
 
 # controller netlist
 $(CTRL_DIR)/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth_ctrl.tcl

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who read only the
 specification, the locked limits and the plan. A second review of the plan
-added one case on the reset protocol (13). The table keeps each finding, the
+added one case on the reset protocol (13), and a review of the first landing
+added 14 to 21. The table keeps each finding, the
 fix taken and what covers it in this tree today. Where the cover is a row that
 is not built yet, the row stands in ``signoff/pending``.
 
@@ -127,3 +128,114 @@ is not built yet, the row stands in ``signoff/pending``.
        macro bench at sf_cold found the slots one CLK period off its fixed
        schedule (doc/failures.rst); whether RDY still marks the boundary at
        that corner is not checked yet.
+   * - 14
+     - serious
+     - The macro bench's speed options (KLU, bypass=1, trtol=20, 1 ns maximum
+       step) moved the controller's flops with no clock edge at sf_cold and
+       flipped a cell with its word line low at fs_hot.
+     - The bench's options are chosen by a refinement run: the first 600 ns
+       at sf_cold and fs_hot against bypass off, default trtol and a 50 ps
+       maximum step, every edge of RDY, WL0, WE, SAE and Q within 20 ps and
+       the same Q values.
+     - ``make refine`` (benches/refine.sp and refine_tight.sp, compared by
+       scripts/compare_edges.py, tested in tests/test_compare_edges.py); the
+       comparison is recorded in doc/failures.rst. The macro and retention
+       rows at every corner.
+   * - 15
+     - serious
+     - The snm bench held the array's ground current (tens of fA at -40 C) to
+       5 % between its gmin solves and refused 24 of 200 samples.
+     - The snm bench judges its two solves on V_SL (5 mV) and on every cell
+       holding, and runs the butterfly at the higher V_SL.
+     - scripts/dc_check.py (hold_level) and its tests in
+       tests/test_dc_check.py and tests/test_snm.py. Not closed: at ss_cold
+       and fs_hot, -40 C, about half the samples still give no figure,
+       because V_SL at 10 fA is below what the solver pins down
+       (doc/failures.rst). hold_snm stands in signoff/pending.
+   * - 16
+     - moderate
+     - The wake bench's DC sleep state does not converge at ss_cold.
+     - Nodesets from a converged solve at a higher gmin, tighter iteration
+       limits and pinned cells were tried; none converges at gmin 1e-20 once
+       the write drivers are in the deck.
+     - Not closed: wake_time and wake_read stand in signoff/pending at
+       ss_cold (doc/failures.rst). They print at the other four corners.
+   * - 17
+     - moderate
+     - At 85 C the sleep ratio is far above the typical corner's at ss_cold
+       and fs_hot.
+     - The footer-off solve's currents, summed by kind, put the floor in the
+       cells' NMOS junctions to the substrate, not the pull-ups. One design
+       attempt (pull-up 0.5 um long) made it worse and was reverted. The
+       drawn cell shares its diffusions to bring the junctions back towards
+       the schematic's estimates.
+     - sleep_ratio_hot, a stretch row of our own in signoff/sram16x16.toml.
+   * - 18
+     - moderate
+     - The column blocks and repeated parts of the decks were typed by loops
+       that were not kept.
+     - scripts/gen_benches.py types them into benches/*.inc.
+     - ``make generated`` and the [[rebuilt]] entry for benches/*.inc.
+   * - 19
+     - moderate
+     - The crossings of the specification's ranges were not run.
+     - ``make crossings`` runs each block's shortest bench at ss, 1.62 V,
+       -40 C and at ff, 1.62 V, 85 C. The design has no kit passive.
+     - doc/crossings.rst.
+   * - 20
+     - moderate
+     - The synthesised controller drives 27 reset pins from one flop and 33
+       clock pins from CLK unbuffered.
+     - Belongs to the controller's flow, which is not built yet.
+     - Open: flow rows in signoff/pending.
+   * - 21
+     - serious
+     - The controller kept clocking 33 flops while the array slept, so sleep
+       saved 3 % of the macro's power.
+     - The controller's clock is gated while asleep by the kit's
+       sky130_fd_sc_hd__dlclkp, enabled by NOT(ASLEEP AND SLEEP).
+     - sleep_power, a row of our own on macro.sleep_uw; tests/test_sram_ctrl.py
+       (no gated edge while asleep, whole pulses after release).
+
+Floorplan review
+----------------
+
+Before the core was drawn, one fresh reviewer read only the specification,
+the plan and the floorplan note (doc/floorplan.rst), with the kit's Magic
+rules for numbers, and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The source line's contacts and straps had no share of the 60 mV read
+       budget, and a capacitance-only extraction lumps each net, so the row
+       would pass whatever the wiring adds.
+     - The footer is 60 um in place of 48 um, and doc/floorplan.rst gives a
+       hand estimate of the wiring that the extraction cannot see (about
+       11 mV at ff_hot). No resistance extraction was run.
+     - vssv_read in signoff/sram_core.toml (at the port), with the estimate.
+   * - F2
+     - serious
+     - A mirror about the cell's vertical centre line shorts Q to QB where
+       the cross-couples cross it.
+     - The cell is point-symmetric: the right half is the left half turned
+       by 180 degrees.
+     - LVS of the drawn core in signoff/sram_core.toml.
+   * - F3
+     - moderate
+     - A 4.0 um cell pitch is below the sum of the rules.
+     - The pitch is the drawn cell's, 4.83 by 3.37 um.
+     - DRC of the drawn core; sram_core.area_um2.
+   * - F4
+     - moderate
+     - The columns' VDD lines were never joined.
+     - A metal3 strap above row 15 joins them.
+     - LVS of the drawn core.
