@@ -59,29 +59,42 @@ sample Q before it updates; the cause is not found yet. That run took
 | Block | Devices | Sizing |
 |---|---|---|
 | sram_cell | 6T, pull-ups pfet_01v8_hvt, pull-downs and access nfet_01v8 | PU 0.42/0.35 um (long, because source biasing does not cut its leakage), PD 0.64/0.15 um, PG 0.42/0.15 um (cell ratio 1.5) |
-| sram_footer | footer and a two-device diode clamp, nfet_01v8 | footer 48/0.15 um, clamp 2 x 0.42/0.15 um in series |
+| sram_footer | footer and a two-device diode clamp, nfet_01v8 | footer 60/0.15 um (five 12 um fingers in the layout), clamp 2 x 0.42/0.15 um in series |
 | sram_precharge | two pull-ups and an equaliser, pfet_01v8 | 1/0.15 um and 0.5/0.15 um |
 | sram_wdrv | two NMOS stacks, enable on the bit-line side | 1/0.15 um each |
 | sram_sa | StrongARM latch and NAND SR latch | tail 2/0.15 um, inputs 1/0.3 um, cross pairs 1/0.15 um, SR latch 0.84/0.15 um |
-| sram_ctrl | 174 sky130_fd_sc_hd cells (33 flops, 16 latches, 2,334 transistors) | synthesised by Yosys from rtl/sram_ctrl.sv |
+| sram_ctrl | sky130_fd_sc_hd cells: 33 flops on a clock gated by one dlclkp, 16 output latches | synthesised by Yosys from rtl/sram_ctrl.sv |
 
-The core carries estimated wire loads until it is drawn: 15 fF on each bit line,
-10 fF on each word line and 50 fF on VSSV. Note that the controller's subcircuit
-lists VDD and VSS first (see doc/failures.rst).
+The core (the array with its footer and clamp) is drawn in Magic by
+layout/sram_core.tcl from the kit's device generators, 4.83 by 3.37 um a cell
+with shared diffusions; doc/floorplan.rst describes it and doc/sram_core.png
+shows it. Every bench that holds the core simulates its extracted netlist
+(capacitance only), and the schematic carries no estimated wire load. The
+column blocks and the controller stay schematic. Note that the controller's
+subcircuit lists VDD and VSS first (see doc/failures.rst).
+
+The bit lines swing almost rail to rail in the 5 ns word-line phase (a 1.66 V
+split before SAE at ss_cold on the schematic read bench, from the review of the
+first landing), far above the sense amplifier's offset. A shorter word-line
+pulse would save read energy; it would not be needed for the sense margin.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the controller, writes the generated files again and runs the macro bench at tt (about 18 minutes), printing its figures |
-| `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run signoff/sram16x16.toml` whole and prints `signoff/pending` |
+| `make` | synthesises the controller, writes the generated files again, draws the core and runs the macro bench at tt, printing its figures |
+| `make layout` | draws the core into build/layout/sram_core.gds (never committed) |
+| `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run` whole on every configuration in signoff/ and prints `signoff/pending` |
+| `make refine` | runs the macro bench's first 600 ns at sf_cold and fs_hot with its own solver options and with tight ones (bypass off, default trtol, 50 ps step), and compares every edge of RDY, WL0, WE, SAE and Q (scripts/compare_edges.py) |
+| `make crossings` | runs each block's shortest bench at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C (doc/crossings.rst) |
 
 The project needs `signoff`, the sign-off command installed on the design
 machine. It is the project's sign-off, and only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending` with its reason. The other tools are ngspice,
-Yosys (with its built-in SystemVerilog reader), Icarus Verilog, the sky130A
-PDK under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` installs pytest
+Yosys (with its built-in SystemVerilog reader), Icarus Verilog, Magic,
+Netgen and KLayout, the sky130A PDK under `PDK_ROOT`, and Python 3 with
+pytest. `.ci/run` installs pytest
 with make and patch (for the planted faults), and checks that the rest is on the
 machine.
 
@@ -119,9 +132,10 @@ sleeping macro draws little more than that cell's CLK input.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block; sram_core.spice is typed out by scripts/gen_core.py and sram_ctrl.spice, the synthesised controller, by scripts/netlist.py |
+| layout/ | the Magic script that draws the core |
 | rtl/ | the controller in SystemVerilog |
-| benches/ | ngspice decks, one a bench; macro_stimulus.spice is typed out by scripts/macro_pattern.py and checkerboard.inc by scripts/gen_core.py |
+| benches/ | ngspice decks, one a bench; macro_stimulus.spice is typed out by scripts/macro_pattern.py, checkerboard.inc by scripts/gen_core.py and the other *.inc files by scripts/gen_benches.py |
 | scripts/ | synthesis, netlist writer, generators and measurements |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the sign-off configurations (sram16x16.toml for the macro, sram_core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | unit tests, their inputs (cases/) and planted faults (faults/) |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the core's floorplan and picture, and the crossings |
