@@ -220,3 +220,122 @@ from 0.539 to 0.603 at fs_hot and from 0.154 to 0.165 at tt, because the
 longer pull-up lowers the footer-on leakage more than the sleep leakage, which
 the junctions set. At ss_cold it gave 100 uA with the footer on and V_SL at
 1011 mV, which was not explained. The change was reverted.
+
+Macro bench options that move edges
+-----------------------------------
+
+The macro bench ran with KLU, device bypass, trtol 20 and a 1 ns maximum step.
+At sf_cold those options moved the controller's flops with no clock edge as
+reset_n rose, so the slots ran one CLK period off and the bench counted 683
+wrong bits that were the solver's, and at fs_hot a cell flipped with its word
+line low. A refinement comparison now chooses the options: ``make refine``
+runs the bench's first 600 ns (every word written and read) at sf_cold and
+fs_hot with the bench's options and with tight ones (bypass off, default
+trtol, 50 ps maximum step), and scripts/compare_edges.py compares every edge
+of RDY, WL0, WE, SAE and Q[15:0] (at most 20 ps apart) and the Q words at each
+read.
+
+The runs below are on the clock-gated controller. The first six are on the
+schematic core, the last four on the extracted core; each candidate is
+compared with the 50 ps run on the same netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Options (bypass off, KLU)
+     - Worst edge difference
+     - Q words
+     - CPU time, 600 ns
+   * - sf_cold
+     - 1 ns step, default trtol
+     - 17,083 ps (RDY at 38.66 ns, not 55.74 ns)
+     - equal
+     - 746 s
+   * - sf_cold
+     - 0.1 ns step, default trtol
+     - 56 ps (Q)
+     - equal
+     - 699 s
+   * - sf_cold
+     - 50 ps step, default trtol (reference)
+     -
+     - 0 errors in 9 reads
+     - 924 s
+   * - fs_hot
+     - 1 ns step, default trtol
+     - 327 ps (WE)
+     - equal
+     - 256 s
+   * - fs_hot
+     - 0.1 ns step, default trtol
+     - 63 ps (Q)
+     - equal
+     - 474 s
+   * - fs_hot
+     - 50 ps step, default trtol (reference)
+     -
+     - 0 errors in 9 reads
+     - 815 s
+   * - sf_cold
+     - 0.5 ns step, trtol 1
+     - 46.9 ps
+     - equal
+     - 953 s
+   * - sf_cold
+     - 0.2 ns step, trtol 1
+     - 54.5 ps
+     - equal
+     - 977 s
+   * - fs_hot
+     - 0.5 ns step, trtol 1
+     - 15.5 ps
+     - equal
+     - 645 s
+   * - fs_hot
+     - 0.2 ns step, trtol 1
+     - 16.9 ps
+     - equal
+     - 698 s
+
+The 50 ps runs on the extracted core took 965 s at fs_hot. Only the tight
+options pass, so the bench runs at them. A tighter truncation tolerance
+(trtol 1) with a longer step was no faster, because the controller's edges
+every 5 ns keep the step short anyway, and it still failed at sf_cold.
+
+At 50 ps the whole bench (3.82 us, at least 76,400 steps at about 70 ms a
+step) needs about 100 CPU-minutes a corner, four times its 25-minute budget.
+The 2 us asleep alone needs 40,000 steps, although almost nothing moves,
+because ngspice holds one maximum step for the whole analysis. The runs of
+the whole bench at 50 ps that were started on the schematic core (tt, sf_cold,
+fs_hot) were stopped at 42 to 50 minutes, unfinished. The bench keeps its
+25-minute budget in sign-off, so the macro rows stand in signoff/pending
+without a figure.
+
+Controller clocked while asleep
+-------------------------------
+
+The controller kept 33 flops switching while the array slept, so the macro
+drew 67.2 uW asleep against 69.2 uW awake and idle (tt, the first landing's
+deck).
+
+Fix: every flop runs on a clock gated by sky130_fd_sc_hd__dlclkp_4, enabled
+by NOT(ASLEEP AND SLEEP). The ring stops in P1 while asleep, and RDY rises at
+the sixth CLK rising edge after SLEEP falls (Icarus, RTL and netlist). The
+macro's sleep power with the gated clock is not measured yet, because the
+macro bench does not finish at its refined options.
+
+No CPU time from ngspice 45
+---------------------------
+
+``rusage totcputime`` prints nothing in ngspice 45, so the macro bench never
+printed its CPU time. The decks now use ``rusage time``, which prints the
+total analysis time.
+
+Simulations killed for memory
+-----------------------------
+
+Each ngspice run of the macro deck holds about 2.8 GB from its start. With
+several sample runs of other benches on the machine, the 24 GB filled and the
+kernel stopped eight macro runs, the largest processes. Macro decks are run
+only with at least 3.5 GB free for each.

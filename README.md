@@ -25,34 +25,41 @@ sense enable, output latch). Supply is 1.62 to 1.98 V over -40 to 85 C.
 
 ## Results
 
-Every figure below comes from the schematic (the core is not drawn yet and
-carries estimated wire loads) and was made by one whole `make test` run on a
-clean clone of this tree, which ended SIGNOFF OPEN. A figure of the macro bench
-is its worst over the corners where it ran; the corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold and fs_hot (1.62 V,
--40 C and 85 C).
+The core (array, footer and clamp) is drawn, and every bench that holds it
+simulates its extracted netlist; the column blocks and the controller are
+schematic. The figures below come from single-bench runs (`signoff sim`) made
+while the core was drawn, each at the corner named, with the tree as
+committed. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot
+(1.98 V, 85 C), sf_cold and fs_hot (1.62 V, -40 C and 85 C). The whole
+sign-off run's own figures are in build/signoff/*/report.json after
+`make test`.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| macro_tt, errors at typical | 0 bits | 0 | tt | met |
-| macro, errors at every corner | 0 bits | 0 at four corners, 683 at sf_cold | sf_cold | open |
-| read_time, SAE to valid SO | 2.5 ns | 0.272 ns | ss_cold | met |
-| sleep_ratio | 0.25 | 0.154 (V_SL 424 mV) | tt, 85 C | met |
-| hold_snm, mean - 3 sigma | 50 mV | 167 mV worst where printed; 24 of 200 runs print no figure | fs_hot, -40 C | open |
-| retention, errors after 2 us asleep | 0 bits | 0 at four corners, 234 at sf_cold | sf_cold | open |
-| wake_time | 20 ns | 0.54 ns at four corners; no figure at ss_cold | sf_cold | open |
-| wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | open |
-| active_power | 500 uW | 295 uW | tt | met |
-| model_leak, ctrl_bench, ctrl_reset, flow rows | | not built yet | | open |
-| leak_per_bit (stretch) | 400 pA | 2.09 pA | ff_hot, 85 C | met |
-| read_snm (stretch), mean - 3 sigma | 100 mV | 162 mV | sf_cold | met |
+| Row | Limit | Figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| macro_tt, macro, retention | 0 bits | no figure: at the refined solver options the bench needs about 100 CPU-minutes a corner against its 25-minute budget | | | open |
+| active_power, sleep_power | 500 uW, 5 uW | no figure, from the same bench | tt | | open |
+| read_time, SAE to valid SO | 2.5 ns | 0.278 ns worst (tt 0.183, ff_hot 0.135, sf_cold 0.219, fs_hot 0.259) | ss_cold | extracted | met |
+| sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
+| hold_snm, mean - 3 sigma | 50 mV | 323.7 mV at tt, -40 C (20 of 20 samples); at ss_cold and fs_hot, -40 C, about half the samples give no figure | tt, -40 C | schematic | open |
+| wake_time | 20 ns | 0.36 (tt), 0.30 (ff_hot), 0.54 (sf_cold), 0.37 (fs_hot) ns; no figure at ss_cold | sf_cold | schematic | open |
+| wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | schematic | open |
+| model_leak, ctrl_bench, ctrl_reset, flow rows | | not built yet | | | open |
+| vssv_read (sram_core), VSSV rise in a read of one row | 60 mV | 38.5 mV (tt 25.2, ss_cold 16.5) | ff_hot | extracted | met |
+| sleep_ratio_hot (stretch, our own) | 0.25 | 0.716 (ss_cold 0.579, ff_hot 0.071, sf_cold 0.080) | fs_hot, 85 C | extracted | missed |
+| leak_per_bit (stretch) | 400 pA | 2.28 pA at ff, 1.62 V (crossing run) | ff, 85 C | extracted | met |
+| read_snm (stretch), mean - 3 sigma | 100 mV | 162 mV on the first landing's sign-off run | sf_cold | schematic | met |
 
-The open rows and their reasons are listed in `signoff/pending`, and the
-failures met on the way in `doc/failures.rst`. At sf_cold the controller's
-slots run one CLK period off the macro bench's fixed schedule, so its reads
-sample Q before it updates; the cause is not found yet. That run took
-`make test` 37 minutes on 8 cores (238 CPU minutes). One macro bench run took
-17.1 minutes at tt and 32.5 minutes at sf_cold.
+The drawn core is 4,612 um2 (sram_core.area_um2) and passes DRC in the kit's
+KLayout deck and Magic's full rules and LVS (`signoff run
+signoff/sram_core.toml`, SIGNOFF PASS). read_mc and read_mc_errors, rows of
+our own, hold the read bench's 20 mismatch samples at tt to the read time.
+
+The macro bench's solver options were chosen by a refinement comparison
+(doc/failures.rst, "Macro bench options that move edges"): only bypass off,
+the default trtol and a 50 ps step keep every edge within 20 ps, and at that
+step the whole bench does not finish in its budget. The open rows and their
+reasons are listed in `signoff/pending`, and the failures met on the way in
+`doc/failures.rst`.
 
 ## Blocks
 
