@@ -1,5 +1,5 @@
 sram16x16 macro bench: write, read, alternate, sleep 2 us, wake, read back
-.include benches/macro_body.inc
+.include benches/macro_body.spice
 
 * power over the alternating write and read window, and asleep with CLK running
 Bpower power_uw 0 v=-i(Vdd)*{vdd}*1e6

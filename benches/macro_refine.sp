@@ -1,5 +1,5 @@
 sram16x16 macro bench refinement: the first 600 ns with the macro bench's solver options
-.include benches/macro_body.inc
+.include benches/macro_body.spice
 
 * the macro bench's options; a unit test holds the two decks equal
 .option klu bypass=0

@@ -1,5 +1,5 @@
 sram16x16 macro bench refinement: the first 600 ns with bypass off, default trtol and a 50 ps step
-.include benches/macro_body.inc
+.include benches/macro_body.spice
 
 .option klu bypass=0
 .tran 0.05n 600n 0 0.05n

@@ -137,10 +137,14 @@ is not built yet, the row stands in ``signoff/pending``.
        at sf_cold and fs_hot against bypass off, default trtol and a 50 ps
        maximum step, every edge of RDY, WL0, WE, SAE and Q within 20 ps and
        the same Q values.
-     - ``make refine`` (benches/refine.sp and refine_tight.sp, compared by
-       scripts/compare_edges.py, tested in tests/test_compare_edges.py); the
-       comparison is recorded in doc/failures.rst. The macro and retention
-       rows at every corner.
+     - ``make refine`` (benches/macro_refine.sp and macro_refine_tight.sp,
+       compared by scripts/compare_edges.py, tested in
+       tests/test_compare_edges.py); the comparison is recorded in
+       doc/failures.rst. Only the tight options pass, and at them the whole
+       macro bench needs about 100 CPU-minutes a corner, so the macro and
+       retention rows stand in signoff/pending without a figure. The first
+       600 ns on the extracted core read back right at sf_cold, fs_hot and
+       both crossings (doc/crossings.rst).
    * - 15
      - serious
      - The snm bench held the array's ground current (tens of fA at -40 C) to
@@ -194,8 +198,10 @@ is not built yet, the row stands in ``signoff/pending``.
        saved 3 % of the macro's power.
      - The controller's clock is gated while asleep by the kit's
        sky130_fd_sc_hd__dlclkp, enabled by NOT(ASLEEP AND SLEEP).
-     - sleep_power, a row of our own on macro.sleep_uw; tests/test_sram_ctrl.py
-       (no gated edge while asleep, whole pulses after release).
+     - tests/test_sram_ctrl.py (no gated edge while asleep, whole pulses after
+       release, on the RTL and the netlist in Icarus). sleep_power, a row of
+       our own on macro.sleep_uw, has no figure yet: it comes from the macro
+       bench, which does not finish at its refined options.
 
 Floorplan review
 ----------------

@@ -170,7 +170,7 @@ def deck_settings(name):
     options = [line.split()[1:] for line in lines if line.lower().startswith(".option")]
     tran = [line.split() for line in lines if line.lower().startswith(".tran")]
     assert len(options) == 1 and len(tran) == 1, name
-    assert ".include benches/macro_body.inc" in lines, name
+    assert ".include benches/macro_body.spice" in lines, name
     fields = tran[0]
     return sorted(options[0]), fields[1], fields[3:]
 
