@@ -310,7 +310,9 @@ because ngspice holds one maximum step for the whole analysis. The runs of
 the whole bench at 50 ps that were started on the schematic core (tt, sf_cold,
 fs_hot) were stopped at 42 to 50 minutes, unfinished. The bench keeps its
 25-minute budget in sign-off, so the macro rows stand in signoff/pending
-without a figure.
+without a figure. One whole run at tt on the extracted core, outside CI with
+the time-out raised, took 6,460 s of CPU and read 0 errors, 0 errors after
+sleep, 309.1 uW active and 1.225 uW asleep with CLK running at the pin.
 
 Controller clocked while asleep
 -------------------------------

@@ -36,8 +36,8 @@ sign-off run's own figures are in build/signoff/*/report.json after
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| macro_tt, macro, retention | 0 bits | no figure: at the refined solver options the bench needs about 100 CPU-minutes a corner against its 25-minute budget | | | open |
-| active_power, sleep_power | 500 uW, 5 uW | no figure, from the same bench | tt | | open |
+| macro_tt, macro, retention | 0 bits | 0 errors and 0 errors after sleep at tt, in one whole run outside CI with the time-out raised (6,460 s CPU); in sign-off the bench stops at its 25-minute budget, so no corner has a figure there | tt | extracted | open |
+| active_power, sleep_power | 500 uW, 5 uW | 309.1 uW and 1.225 uW (CLK running at the pin), same run | tt | extracted | open |
 | read_time, SAE to valid SO | 2.5 ns | 0.278 ns worst (tt 0.183, ff_hot 0.135, sf_cold 0.219, fs_hot 0.259) | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
 | hold_snm, mean - 3 sigma | 50 mV | 323.7 mV at tt, -40 C (20 of 20 samples); at ss_cold and fs_hot, -40 C, about half the samples give no figure | tt, -40 C | schematic | open |
