@@ -52,7 +52,10 @@ sign-off run's own figures are in build/signoff/*/report.json after
 The drawn core is 4,612 um2 (sram_core.area_um2) and passes DRC in the kit's
 KLayout deck and Magic's full rules and LVS (`signoff run
 signoff/sram_core.toml`, SIGNOFF PASS). read_mc and read_mc_errors, rows of
-our own, hold the read bench's 20 mismatch samples at tt to the read time.
+our own, hold the read bench's 20 mismatch samples at tt to the read time. In
+the sign-off run of this tree 19 samples read right and sample 7 did not (no
+sense time in its first read); the cause is not yet known, and both rows stand
+in `signoff/pending`.
 
 The macro bench's solver options were chosen by a refinement comparison
 (doc/failures.rst, "Macro bench options that move edges"): only bypass off,
