@@ -124,10 +124,5 @@ def hold_level(low, high, vdd, node="vssv"):
     A hold margin depends on the solve only through the cells' states and the source line,
     so the ground current is not compared here, and the higher level is the worse for hold.
     """
-    for label, values in (("low", low), ("high", high)):
-        try:
-            check_cells(values, vdd, source_line=node)
-        except DcError as error:
-            raise DcError(f"{label} gmin solve: {error}")
-    compare_solves(low, high, node=node)
+    check_pair(low, high, vdd, node=node)
     return max(low[node], high[node])
