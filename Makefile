@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CTRL_DIR = build/ctrl
 comma := ,
 
-.PHONY: all ctrl generated layout unit signoff test crossings refine
+.PHONY: all ctrl generated layout unit signoff test crossings refine datasheet record
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated layout
@@ -86,3 +86,16 @@ crossings: ctrl generated layout
 		signoff sim -j 2 signoff/sram16x16.toml $$bench --corner ff_hot --at vdd=1.62 --samples 0 \
 			> $(CROSSINGS_DIR)/$$bench.ff_low.log 2>&1 || status=1; \
 	done; grep -H "" $(CROSSINGS_DIR)/*.log | grep -v "^[^:]*:Not a sign-off"; exit $$status
+
+# datasheet tables from the recorded sign-off run in doc/record
+datasheet:
+	$(PYTHON) scripts/datasheet.py write
+
+# record the last whole sign-off run (make test) for the datasheet and draw its
+# plots; RUN_NAME says which run it was
+RUN_NAME ?= the sign-off run in build/signoff
+
+record:
+	$(PYTHON) scripts/datasheet.py record build/signoff --name "$(RUN_NAME)"
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/sram16x16
+	$(PYTHON) scripts/datasheet.py write

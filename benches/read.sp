@@ -37,8 +37,10 @@ Xsae_driver sae_in 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_8
 * rows not read
 .include benches/idle_rows2.inc
 
-* SR latches at the complement of word 0
-.include benches/so_word0.inc
+* SR latches held at the complement of word 0 through the operating point
+* A nodeset is lost where the solve falls back to gmin stepping, and one
+* mismatch sample at tt then started its latches on the data they read.
+.include benches/so_word0_held.inc
 
 .tran 10p 42n 0 20p
 

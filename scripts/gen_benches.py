@@ -51,12 +51,12 @@ def idle_rows(first):
     return lines
 
 
-def latches_before_word0():
+def latches_before_word0(card=".nodeset"):
     lines = [HEADER, "* SR latches at the complement of word 0 (checkerboard), so every column must resolve"]
     for c in range(COLUMNS):
         # word 0 of the checkerboard stores 1 in even columns
         so, sob = ("0", "{vdd}") if c % 2 == 0 else ("{vdd}", "0")
-        lines.append(f".nodeset v(so{c})={so} v(xsa{c}.sob)={sob}")
+        lines.append(f"{card} v(so{c})={so} v(xsa{c}.sob)={sob}")
     return lines
 
 
@@ -73,6 +73,7 @@ FILES = {
     "idle_rows1.inc": lambda: idle_rows(1),
     "idle_rows2.inc": lambda: idle_rows(2),
     "so_word0.inc": latches_before_word0,
+    "so_word0_held.inc": lambda: latches_before_word0(".ic"),
     "q_loads.inc": output_loads,
 }
 

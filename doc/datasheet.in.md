@@ -1,0 +1,121 @@
+# sram16x16 datasheet
+
+sram16x16 is a 256-bit static memory, 16 words of 16 bits, for SKY130
+(sky130A) at 1.62 to 1.98 V and -40 to 85 C. It takes one access, a read or a
+write, every 20 ns from a 100 MHz clock. A sleep input turns off the footer
+under the array's source line, and a diode clamp then holds the line a few
+hundred millivolts up, so the array leaks about a quarter as much at 85 C and
+keeps its data. The macro is placed as one block with a single supply pair,
+VDD and VSS.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | 100 MHz clock, 50 % duty |
+| RST_N | in | reset, active low, asynchronous assertion, released on a CLK rising edge |
+| CEN | in | access enable, active low, sampled at a slot boundary |
+| WEN | in | write enable, active low, sampled with CEN |
+| A[3:0] | in | word address, sampled with CEN |
+| D[15:0] | in | write data, sampled with CEN |
+| Q[15:0] | out | read data, held until the next read |
+| SLEEP | in | sleep request, asynchronous, synchronised inside |
+| RDY | out | high while accesses are accepted |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The CLK pin drives one kit clock-gating cell (sky130_fd_sc_hd__dlclkp_4), so
+its load is that cell's CLK pin, 4.9 fF in the kit's typical Liberty.
+
+## Access slots
+
+An access slot is two CLK periods. Each slot runs four half-cycle phases: P0
+precharges the bit lines, P1 raises the word line (and the write drivers in a
+write), and P2 and P3 sense and latch the read data. CEN, WEN, A and D are
+sampled at the CLK rising edge that starts a slot, the slot boundary.
+
+```
+CLK      _/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+boundary  ^           ^           ^           ^
+phase     |P0 |P1 |P2 |P3 |P0 |P1 |P2 |P3 |P0 |
+CEN      ‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾
+A, WEN    =X= rd =X===========X= wr =X===========
+Q        ===========X== word read ==================
+```
+
+RDY rises only just after a slot boundary, after reset and after wake-up, so
+the slots can be found from it. The edge at which RDY rose starts no access,
+the next slot starts at the second CLK rising edge after it, and slots follow
+every second rising edge from there. For example, with RST_N released a little
+before the rising edge at 25 ns, RDY rises just after 55 ns and the first slot
+that takes a request starts at 75 ns. Q is valid at the boundary after the
+read's slot. A request while RDY is low is ignored, and Q holds.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 100 | 100 | MHz |
+| Load on each Q pin | | 10 | | fF |
+
+The characteristics below hold at the five corners of the sign-off: tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V,
+-40 C) and fs_hot (1.62 V, 85 C). The kit names a skew corner NMOS first, so
+sf is a slow NMOS with a fast PMOS.
+
+## Characteristics
+
+@record
+
+The array, footer and clamp are simulated as the extracted layout (parasitic
+capacitance only), the column blocks as schematics with their junction areas,
+and the controller as kit gates. Min, Typ and Max are taken over the corners and
+conditions listed beside each row. A row that the run could not measure is
+left empty and stands open in the project's pending list, with its reason.
+
+@characteristics
+
+## Sleep and wake
+
+When SLEEP is seen high at a slot boundary, RDY falls after that boundary. The
+request sampled at that boundary is still served, and the footer turns off one
+slot later. While asleep, the controller's clock is stopped by its clock gate,
+so the macro draws the array's leakage, the clamp's current and the clock
+gate's CLK input. Releasing SLEEP turns the footer on at once, without the
+clock, and the source line is back within 50 mV of ground in well under a
+nanosecond at every corner that was measured (wake time above). RDY returns two
+slots after the controller has seen SLEEP low.
+
+The array's leakage, with the footer on and off, and the source line's sleep
+level V_SL, from the leak bench (DC, bit lines precharged, gmin 1e-18 and a
+second solve a decade higher):
+
+@leakage
+
+The leakage is the array's alone. The whole macro's supply power asleep, with
+CLK running at the pin, was 1.225 uW at tt in one whole run of the macro bench
+outside the sign-off run (extracted core, 6,460 s of CPU), against 309.1 uW
+active at 50 MHz alternating reads and writes. In the sign-off run the macro
+bench stops at its 25-minute budget, so the macro's own sleep current at the
+other corners, and with CLK stopped, has not been measured.
+
+## Active power
+
+Active power at typical is 309.1 uW at 50 MHz alternating reads and writes of
+the checkerboard and its inverse (the run named above, outside the sign-off
+run). Its split between the controller, the bit lines and the sense path has
+not been measured. The design's budget for it was 150 uW for the controller's
+flops and clock, 30 uW for the decoder and word lines, 100 uW for the bit
+lines and precharge, 30 uW for the sense amplifiers and latches, 20 uW for the
+write drivers and 20 uW for the Q outputs, 350 uW in all.
+
+## Curves
+
+| Plot | File |
+|---|---|
+| Hold butterfly of a mismatched cell at the DC sleep level, worst sample | plots/hold_butterfly.png |
+| Array leakage against temperature, footer on and off, every corner | plots/leakage.png |
+| A read: SAE and the sense outputs | plots/read.png |
+| A wake-up: SLEEP, FOOT_EN, VSSV and the first read | plots/wake.png |
+| The drawn core | sram_core.png |

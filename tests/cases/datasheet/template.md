@@ -1,0 +1,7 @@
+# test sheet
+
+@record
+
+@characteristics
+
+@leakage
