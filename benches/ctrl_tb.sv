@@ -192,7 +192,6 @@ module ctrl_tb;
   integer  rdy_fall_rise = -10;
   logic    continuous_requests = 1'b0;
   integer  entry_row = -1;
-  integer  entry_kind = IDLE;
 
   always @(posedge RDY) if (checking) begin
     rdy_rises++;
@@ -208,7 +207,6 @@ module ctrl_tb;
     expect_true(SLEEP === 1'b1 || $realtime - sleep_fall_time < 45.0, "RDY falls only on a sleep request");
     if (continuous_requests)
       expect_true(slot_kind != IDLE, "the request at the boundary where RDY falls is served");
-    entry_kind = slot_kind;
     entry_row = slot_row;
   end
 
@@ -218,9 +216,8 @@ module ctrl_tb;
   always @(negedge FOOT_EN) if (checking) begin
     expect_true(SLEEP === 1'b1 && RST_N === 1'b1, "FOOT_EN falls only with SLEEP high, out of reset");
     expect_true(slot_kind == IDLE, "FOOT_EN falls with no access in flight");
-    if (near($realtime, sleep_rise_time)) begin
-      // SLEEP back high after a low glitch while asleep
-    end else begin
+    // a fall as SLEEP rises ends a low glitch while asleep
+    if (!near($realtime, sleep_rise_time)) begin
       sleep_entries++;
       expect_true(CLK === 1'b1 && $realtime - rise_time < 2.5 && rises == rdy_fall_rise + 2,
                   "FOOT_EN falls at the slot boundary after RDY falls");
