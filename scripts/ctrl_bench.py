@@ -77,9 +77,8 @@ def run_bench(label, design, model, params, work):
         raise BenchError(f"{label}: simulation ran past {TIMEOUT_S} s")
     log_path.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise BenchError(f"{label}: simulation exited with {run.returncode}\n{run.stderr.strip()}")
-    if "MODEL ERROR" in run.stdout:
-        raise BenchError(f"{label}: the model stopped: see {log_path}")
+        tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
+        raise BenchError(f"{label}: simulation exited with {run.returncode}\n{tail}")
     try:
         counts = parse_log(run.stdout)
     except BenchError as error:

@@ -96,3 +96,29 @@ def test_missing_model_fails(tmp_path):
     assert result.returncode != 0
     assert "absent.sv not found" in result.stderr
     assert " = " not in result.stdout
+
+
+STOPPING_MODEL = """
+module sram16x16_model #(parameter string PARAMS = "") (
+    input  logic VDD_OK, input logic [15:0] WL, input logic PRE_N, input logic WE,
+    input  logic [15:0] WD, input logic [15:0] WDB, input logic SAE, input logic FOOT_EN,
+    output logic [15:0] SO, output logic PRE_N_FAR
+);
+  initial $fatal(1, "cannot read %0s", PARAMS);
+endmodule
+"""
+
+
+def test_model_that_stops_fails(tmp_path):
+    model = tmp_path / "stopping_model.sv"
+    model.write_text(STOPPING_MODEL)
+    params = tmp_path / "params.txt"
+    params.write_text("write_ns 2\n")
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "--model", str(model), "--params", str(params), "--work", str(tmp_path)],
+        capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert "simulation exited" in result.stderr
+    assert "cannot read" in result.stderr
+    assert " = " not in result.stdout
