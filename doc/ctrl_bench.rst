@@ -8,7 +8,7 @@ transistor-level top level in spice/sram16x16.spice, so the controller sees an
 array that stores, splits its bit lines at a fitted rate, senses and sleeps.
 scripts/ctrl_bench.py compiles the bench twice, once on rtl/sram_ctrl.sv and once
 on the synthesised netlist build/ctrl/sram_ctrl.v that the macro simulates, both
-with the kit's functional cell models and a unit delay in every flop and latch.
+with the kit's functional cell models and a unit delay in every flop and output latch.
 The counts of both runs are added, and the sign-off reads them as
 ctrl.failures (row ctrl_bench) and ctrl.unknown_outputs (row ctrl_reset).
 
