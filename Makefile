@@ -20,7 +20,8 @@ ctrl: $(CTRL_DIR)/sram_ctrl.spice
 # generated files, built again for the rebuilt check of signoff
 generated:
 	mkdir -p build/generated/benches
-	$(PYTHON) scripts/gen_core.py -o build/generated/sram_core.spice --nodeset build/generated/benches/checkerboard.inc
+	$(PYTHON) scripts/gen_core.py -o build/generated/sram_core.spice --nodeset build/generated/benches/checkerboard.inc \
+		--held build/generated/benches/checkerboard_held.inc
 	$(PYTHON) scripts/gen_benches.py -o build/generated/benches
 	$(PYTHON) scripts/macro_pattern.py -o build/generated/macro_stimulus.spice
 

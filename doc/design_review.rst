@@ -44,8 +44,11 @@ is not built yet, the row stands in ``signoff/pending``.
      - RDY falls after boundary k, the request sampled at k is served, and
        ASLEEP is set at k+1.
      - rtl/sram_ctrl.sv; the macro bench raises SLEEP beside its last read and
-       offers one more write with RDY low, which must be ignored. The
-       controller's own bench over every slot position is not built yet.
+       offers one more write with RDY low, which must be ignored.
+       ctrl_bench (benches/ctrl_tb.sv in Icarus, on the RTL and the netlist)
+       raises SLEEP at 40 offsets across a slot and checks that the request at
+       the entry boundary is served and the next one ignored, with a caught
+       and an uncaught SLEEP glitch.
    * - 4
      - serious
      - A clamp ten times too wide moves the sleep ratio only to about 0.2, so
@@ -103,8 +106,9 @@ is not built yet, the row stands in ``signoff/pending``.
      - Two free toggles for the phase counter can come out of reset in the
        order P2, P1, P0 for good.
      - Twisted ring and a two-flop reset synchroniser.
-     - rtl/sram_ctrl.sv; the Icarus test of the controller. The controller's
-       own bench with reset at every offset is not built yet.
+     - rtl/sram_ctrl.sv; ctrl_reset (benches/ctrl_tb.sv releases RST_N at 40
+       offsets across a slot, on the RTL and the netlist, and counts every
+       unknown output from reset on).
    * - 12
      - moderate
      - The write budget was set at the easy corner; the hard write is fs_hot

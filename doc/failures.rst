@@ -341,3 +341,45 @@ Each ngspice run of the macro deck holds about 2.8 GB from its start. With
 several sample runs of other benches on the machine, the 24 GB filled and the
 kernel stopped eight macro runs, the largest processes. Macro decks are run
 only with at least 3.5 GB free for each.
+
+A read mismatch sample that started on its data
+-----------------------------------------------
+
+Mismatch sample 7 of the read bench at tt gave no sense time and 14 wrong
+bits. Its operating point needed gmin stepping, which drops nodesets, so most
+SR latches started on the data that they were about to read (two sat at 0.8 V)
+and their outputs never crossed 50 % while SAE was high. The check did its job,
+because a latch that starts on its data must not count as read. The read bench
+now holds the latches at the complement of word 0 with ``.ic`` through the
+operating point (benches/so_word0_held.inc), which a fallback solve cannot
+drop. Run by hand on that sample's deck, it read every bit right with a sense
+time of 0.186 ns and converged without gmin stepping. The wake bench keeps its
+nodesets, because its DC solves must find their own state.
+
+Hold margin at -40 C with the source line forced
+------------------------------------------------
+
+As a third attempt at the refused hold_snm samples, VSSV was held by a source
+and V_SL taken where the source's current crosses zero (ss_cold, -40 C, sample
+12, whose two free solves were 17 mV apart). Held directly, the current fell
+smoothly through zero at 740 mV (33, 19.5, 0.03 and -18.5 fA at 700, 720, 740
+and 760 mV), the same at gmin 1e-20 and 1e-19 to 0.3 %, and reltol 1e-6 did not
+change it. So the free solves' levels (787 to 814 mV) sat 50 to 70 mV too high.
+Switching the source in through a resistor after the free solve put a floor of
+a few fA on the current, so a secant search wandered over 5 mV. A line fitted
+through five held points would settle it, but it costs about ten more
+operating points a sample, some 25 minutes of CI on 8 cores for the 200
+samples. Not adopted yet; hold_snm stays in signoff/pending.
+
+Controller bench slips
+----------------------
+
+Icarus could not pass a string parameter down through another parameter
+("Unable to bind variable"), so the model's parameter file reaches it as the
+macro MODEL_PARAMS. In the first cut the slot-boundary event fired at every
+CLK rise, so half the requests overwrote each other and some rows were never
+written; it now fires at boundaries only, and no row is read before it is
+written. A SLEEP edge placed exactly at a sampling time was judged against
+stale values in the zero-delay simulation, so the bench's SLEEP offsets sit
+off CLK edges and sampling points. Reset releases do land on CLK edges, and
+either outcome must pass there.
