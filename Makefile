@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CTRL_DIR = build/ctrl
 comma := ,
 
-.PHONY: all ctrl generated layout unit signoff test crossings refine
+.PHONY: all ctrl generated layout unit signoff test crossings refine flow
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated layout
@@ -63,14 +63,27 @@ refine: ctrl generated layout
 			$(REFINE_OUT)/spec/refine/$$corner/refine.txt || status=1; \
 	done; exit $$status
 
-# controller netlist
-$(CTRL_DIR)/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth_ctrl.tcl
-	mkdir -p $(CTRL_DIR)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(CTRL_DIR) \
-		$(YOSYS) -q -l $(CTRL_DIR)/synth.log -c scripts/synth_ctrl.tcl
+# Controller netlist: the flow's routed netlist, with its resizer buffers, clock
+# tree and hold cells, is the logic that the macro simulates
+FLOW_WORK = $(CTRL_DIR)/flow
+FLOW_NETLIST = $(FLOW_WORK)/results/sky130hd/sram_ctrl/base/6_final.v
+FLOW_SOURCES = rtl/sram_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl \
+	flow/corner_report.tcl scripts/flow_bench.py
+
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	$(PYTHON) scripts/flow_bench.py --work $(FLOW_WORK)
+
+$(CTRL_DIR)/sram_ctrl.json: $(FLOW_NETLIST) scripts/import_ctrl.tcl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(CTRL_DIR) FLOW_NETLIST=$(FLOW_NETLIST) \
+		$(YOSYS) -q -l $(CTRL_DIR)/import.log -c scripts/import_ctrl.tcl
 
 $(CTRL_DIR)/sram_ctrl.spice: $(CTRL_DIR)/sram_ctrl.json scripts/netlist.py
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/netlist.py $< -o $@ --stats
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/netlist.py $< -o $@ \
+		--ports-like $(CTRL_DIR)/sram_ctrl_rtl_ports.json --stats
+
+# the stock flow on its own, as the flow bench runs it
+flow:
+	$(PYTHON) scripts/flow_bench.py --work build/flow
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench at
 # ss, 1.62 V, -40 C (the ss_cold corner) and at ff, 1.62 V, 85 C (ff_hot at low supply).

@@ -15,6 +15,7 @@ SUPPLIES = ["VDD", "VSS"]
 FLOP = re.compile(r"^sky130_fd_sc_hd__(df|edf|sdf)")
 LATCH = re.compile(r"^sky130_fd_sc_hd__dl[xr]")
 MOSFET = re.compile(r"\bsky130_fd_pr__(special_)?[np]fet_\w+")
+DEVICE = re.compile(r"\bsky130_fd_pr__\w+")
 
 
 class NetlistError(Exception):
@@ -22,7 +23,7 @@ class NetlistError(Exception):
 
 
 def read_cell_library(path):
-    """Port order and MOSFET count of every .subckt in the kit's cell netlist."""
+    """Port order, MOSFET and device counts of every .subckt in the kit's cell netlist."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -48,11 +49,13 @@ def read_cell_library(path):
             if len(fields) < 2:
                 raise NetlistError(f"{path}: .subckt line without a name")
             current = fields[1]
-            cells[current] = {"ports": fields[2:], "mosfets": 0}
+            cells[current] = {"ports": fields[2:], "mosfets": 0, "devices": 0}
         elif keyword == ".ends":
             current = None
-        elif current and keyword.startswith(("x", "m")) and MOSFET.search(line):
-            cells[current]["mosfets"] += 1
+        elif current and keyword.startswith(("x", "m")) and DEVICE.search(line):
+            cells[current]["devices"] += 1
+            if MOSFET.search(line):
+                cells[current]["mosfets"] += 1
 
     if not cells:
         raise NetlistError(f"{path}: no .subckt found")
@@ -78,6 +81,22 @@ def load_module(path, top):
         if not isinstance(module.get(key), dict):
             raise NetlistError(f"{path}: module {top} has no '{key}' object")
     return module, modules
+
+
+def order_ports(module, reference):
+    """Put the module's ports in the order of the reference module's, which must have the same ports."""
+    ports = module["ports"]
+    expected = reference["ports"]
+    if set(ports) != set(expected):
+        missing = sorted(set(expected) - set(ports))
+        extra = sorted(set(ports) - set(expected))
+        raise NetlistError(f"ports differ from the reference: missing {missing}, extra {extra}")
+    for name, port in expected.items():
+        if len(port.get("bits", [])) != len(ports[name].get("bits", [])):
+            raise NetlistError(f"port {name} has another width than in the reference")
+        if port.get("direction") != ports[name].get("direction"):
+            raise NetlistError(f"port {name} has another direction than in the reference")
+    module["ports"] = {name: ports[name] for name in expected}
 
 
 def legal_name(name):
@@ -161,7 +180,7 @@ def build_netlist(module, modules, library):
         raise NetlistError(f"undefined constant '{bit}'")
 
     instances = []
-    stats = {"cells": 0, "flops": 0, "latches": 0, "transistors": 0}
+    stats = {"cells": 0, "flops": 0, "latches": 0, "transistors": 0, "dropped": 0}
     instance_names = set()
     dangling = 0
 
@@ -171,6 +190,11 @@ def build_netlist(module, modules, library):
             raise NetlistError(
                 f"cell {cell_name}: type {cell_type or '(none)'} is not in the kit's cell library"
             )
+        # tap and fill cells hold no device, so they have nothing to simulate
+        if library[cell_type]["devices"] == 0:
+            stats["dropped"] += 1
+            continue
+
         kit_ports = library[cell_type]["ports"]
         connections = cell.get("connections", {})
         if not isinstance(connections, dict):
@@ -262,6 +286,7 @@ def main(argv=None):
     parser.add_argument("--top", default="sram_ctrl")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--ports-like", metavar="JSON", help="Yosys JSON whose top module gives the port order")
     parser.add_argument("--stats", action="store_true", help="print cell, flop and transistor counts")
     args = parser.parse_args(argv)
 
@@ -271,6 +296,9 @@ def main(argv=None):
             raise NetlistError(f"kit {args.kit} not found under {args.pdk_root}")
         library = read_cell_library(os.path.join(kit_dir, CELL_LIBRARY))
         module, modules = load_module(args.design, args.top)
+        if args.ports_like:
+            reference, _ = load_module(args.ports_like, args.top)
+            order_ports(module, reference)
         ports, instances, stats = build_netlist(module, modules, library)
         write_spice(args.output, args.design, args.top, ports, instances)
     except NetlistError as error:

@@ -1,4 +1,4 @@
-"""Icarus smoke test of sram_ctrl, on the RTL and on the synthesised netlist."""
+"""Icarus smoke test of sram_ctrl, on the RTL and on the routed netlist that the macro simulates."""
 
 import os
 import re
@@ -70,7 +70,7 @@ def test_rtl(tmp_path):
     check_log(simulate(ROOT / "rtl" / "sram_ctrl.sv", tmp_path))
 
 
-def test_synthesised_netlist(tmp_path):
+def test_routed_netlist(tmp_path):
     build_netlist()
     check_log(simulate(ROOT / "build" / "ctrl" / "sram_ctrl.v", tmp_path))
 
@@ -116,9 +116,21 @@ def test_spice_clock_gate():
     nand = next(words for words in cells if words[-1] == "sky130_fd_sc_hd__nand2_1" and words[7] == gate[2])
     assert sorted(nand[1:3]) == ["SLEEP", "asleep"]
 
-    # every flop on the gated clock, which nothing else loads; CLK drives only the gate
+    # Every flop hangs on the clock tree below the gate, which loads nothing
+    # but clock buffers and flops; CLK drives only the gate.
+    # kit line: .subckt sky130_fd_sc_hd__clkbuf_16 A VGND VNB VPB VPWR X
+    tree = {gated}
+    buffers = [words for words in cells if words[-1].startswith("sky130_fd_sc_hd__clkbuf_")]
+    grown = True
+    while grown:
+        grown = False
+        for words in buffers:
+            if words[1] in tree and words[6] not in tree:
+                tree.add(words[6])
+                grown = True
     flops = [words for words in cells if re.match(r"sky130_fd_sc_hd__(df|edf)", words[-1])]
     assert len(flops) == 33
-    assert all(words[1] == gated for words in flops)
-    assert sum(words[1:-1].count(gated) for words in cells) == len(flops) + 1
+    assert all(words[1] in tree for words in flops)
+    tree_buffers = [words for words in buffers if words[1] in tree]
+    assert sum(words[1:-1].count(net) for words in cells for net in tree) == len(flops) + 2 * len(tree_buffers) + 1
     assert sum(words[1:-1].count("CLK") for words in cells) == 1

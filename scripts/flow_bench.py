@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Take sram_ctrl through the stock OpenROAD flow and print its route and timing figures."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+STAGE_DIR = Path("sky130hd") / "sram_ctrl" / "base"
+CORNERS = ("slow", "fast")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+)\.?$", re.MULTILINE)
+ANTENNA_COUNT = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.?$", re.MULTILINE)
+DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
+INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", re.MULTILINE)
+
+
+class FlowError(Exception):
+    pass
+
+
+def read_report(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FlowError(f"report not readable: {path} ({error.strerror})")
+
+
+def count(pattern, text, what):
+    """The last count that a log prints for what."""
+    found = pattern.findall(text)
+    if not found:
+        raise FlowError(f"no line with the {what}")
+    try:
+        value = int(found[-1].rstrip("."))
+    except ValueError:
+        raise FlowError(f"the {what} is not a count: '{found[-1]}'")
+    if value < 0:
+        raise FlowError(f"the {what} is negative: {value}")
+    return value
+
+
+def route_violations(route_log, drc_report):
+    """Detailed-route DRC violations plus nets that break the antenna rule."""
+    drc = count(ROUTE_COUNT, route_log, "router's count of violations")
+    listed = len(DRC_ENTRY.findall(drc_report))
+    if listed != drc:
+        raise FlowError(f"the router counts {drc} violations but its DRC report lists {listed}")
+    antenna = count(ANTENNA_COUNT, route_log, "count of antenna net violations")
+    return drc + antenna
+
+
+def corner_slacks(text, corners=CORNERS):
+    """{corner: {"max": setup slack, "min": hold slack}} from the per-corner slack report."""
+    slacks = {}
+    corner = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "corner" and len(words) == 2:
+            corner = words[1]
+            if corner in slacks:
+                raise FlowError(f"line {number}: corner {corner} is reported twice")
+            slacks[corner] = {}
+            continue
+        match = re.fullmatch(rf"worst slack (max|min) ({NUMBER})", line.strip())
+        if not match or corner is None:
+            raise FlowError(f"line {number}: not a slack line: '{line.strip()}'")
+        side, value = match.groups()
+        if side in slacks[corner]:
+            raise FlowError(f"line {number}: {side} slack of corner {corner} is reported twice")
+        slacks[corner][side] = float(value)
+
+    for corner in corners:
+        if corner not in slacks:
+            raise FlowError(f"no slack for corner {corner}")
+        for side in ("max", "min"):
+            if side not in slacks[corner]:
+                raise FlowError(f"no {side} slack for corner {corner}")
+    extra = sorted(set(slacks) - set(corners))
+    if extra:
+        raise FlowError(f"unexpected corner {extra[0]} in the slack report")
+    return slacks
+
+
+def worst(slacks, side):
+    """The smallest slack of one side over every corner, and that corner."""
+    corner = min(sorted(slacks), key=lambda name: slacks[name][side])
+    return slacks[corner][side], corner
+
+
+def instances(netlist):
+    return {name.lstrip("\\"): master for master, name in INSTANCE.findall(netlist)}
+
+
+def lost_cells(synthesised, final):
+    """Kit cells instantiated in the RTL that the flow removed or swapped.
+
+    Synthesis names its own cells after a register ($) or with a leading
+    underscore, so every other instance in its netlist comes from the RTL.
+    """
+    before = {name: master for name, master in instances(synthesised).items()
+              if "$" not in name and not name.startswith("_")}
+    if not any(master.startswith("sky130_fd_sc_hd__dlclkp") for master in before.values()):
+        raise FlowError("the synthesised netlist holds no clock gate from the RTL")
+    after = instances(final)
+    return sorted(f"{name} ({master} became {after.get(name, 'nothing')})"
+                  for name, master in before.items() if after.get(name) != master)
+
+
+def run_flow(work):
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
+
+    # yosys-abc hangs under a long TMPDIR
+    environment = dict(os.environ, TMPDIR="/tmp")
+    command = ["make", "-f", str(Path(flow_home) / "Makefile"),
+               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work.resolve()}"]
+    with open(work / "flow.log", "w") as log:
+        result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = (work / "flow.log").read_text().splitlines()[-15:]
+        raise FlowError("the flow failed:\n" + "\n".join(tail))
+
+
+def figures(work):
+    work = Path(work)
+    logs = work / "logs" / STAGE_DIR
+    reports = work / "reports" / STAGE_DIR
+    results = work / "results" / STAGE_DIR
+
+    violations = route_violations(read_report(logs / "5_2_route.log"), read_report(reports / "5_route_drc.rpt"))
+    slacks = corner_slacks(read_report(reports / "6_corner_slack.rpt"))
+    lost = lost_cells(read_report(results / "1_2_yosys.v"), read_report(results / "6_final.v"))
+    if lost:
+        raise FlowError("the flow lost kit cells of the RTL: " + ", ".join(lost))
+    return violations, slacks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    default_work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
+    parser.add_argument("--work", default=str(default_work), help="flow folder, emptied first")
+    parser.add_argument("--reports-only", action="store_true", help="read the reports of an earlier run")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.reports_only:
+            run_flow(args.work)
+        violations, slacks = figures(args.work)
+    except FlowError as error:
+        print(f"flow_bench.py: error: {error}", file=sys.stderr)
+        return 1
+
+    setup, setup_corner = worst(slacks, "max")
+    hold, hold_corner = worst(slacks, "min")
+    for corner in sorted(slacks):
+        print(f"{corner}: setup slack {slacks[corner]['max']:.4f} ns, hold slack {slacks[corner]['min']:.4f} ns")
+    print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
+    print(f"route_violations = {violations}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
