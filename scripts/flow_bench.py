@@ -120,9 +120,9 @@ def run_flow(work):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not Path(flow_home, "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    if not Path(flow_home, "Makefile").is_file():
+        raise FlowError(f"no OpenROAD-flow-scripts Makefile under {flow_home} (set FLOW_HOME)")
 
     # yosys-abc hangs under a long TMPDIR
     environment = dict(os.environ, TMPDIR="/tmp")

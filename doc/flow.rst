@@ -1,0 +1,111 @@
+Controller flow
+===============
+
+The controller (rtl/sram_ctrl.sv) goes through the stock OpenROAD flow scripts
+on the sky130hd platform: synthesis, floorplan, placement, clock tree, routing
+and the final extraction and timing. The routed netlist that comes out is the
+controller that the macro simulates at transistor level, so every fan-out
+buffer, clock buffer and hold cell that the flow adds is in the SPICE runs as
+well.
+
+``make flow`` runs the flow in build/flow and prints its figures. The flow bench
+of signoff/sram16x16.toml runs the same script (scripts/flow_bench.py) in its
+own run folder. ``make ctrl`` runs it once more in build/ctrl/flow and converts
+the final netlist, through scripts/import_ctrl.tcl and scripts/netlist.py, to
+build/ctrl/sram_ctrl.spice and build/ctrl/sram_ctrl.v. The SPICE netlist is
+committed as spice/sram_ctrl.spice and held to the build by its rebuilt entry.
+The flow uses two cores and a fixed router seed, and three runs on this machine
+gave identical final netlists.
+
+Settings
+--------
+
+The flow's own files are in flow/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Corners
+     - slow (ss_100C_1v60) and fast (ff_n40C_1v95), both repaired
+   * - Clock
+     - CLK, 10 ns, 0.1 ns uncertainty
+   * - Derate
+     - 5 % early and late, on cells and nets
+   * - Slack margins
+     - 0.1 ns for setup and for hold
+   * - Maximum fan-out
+     - 10
+   * - Port buffers
+     - none (DONT_BUFFER_PORTS)
+   * - Utilisation
+     - 40 % of the core, placement density 0.65
+   * - Threads and seed
+     - NUM_CORES 2, OR_SEED 1
+
+The kit cells that the RTL instantiates (the clock gate, the word-line, write,
+sense and precharge drivers, the write-data buffers, the Q latches and the
+footer gate) drive the array and must reach the macro as written. A dont_touch
+on them would also stop the resizer from buffering the nets that load them, so
+instead the flow runs without timing-driven placement and without buffer
+removal, and the script checks that every one of them is in the final netlist
+with its own master. A run that loses or resizes one fails.
+
+Constraints
+-----------
+
+Port delays count from the mean clock arrival at the registers, using
+at_mean_arrival from the sign-off command's SDC helpers. Before the tree this is
+the ideal clock. After clock tree synthesis the SDC is read again and timing is
+repaired against the tree (SKIP_CTS_REPAIR_TIMING with flow/post_cts.tcl). The
+budgets follow the slot protocol. Requests (CEN, WEN, A, D) arrive 0.5 to 2 ns
+after the rising edge. PRE_N_FAR returns 0.2 to 1.5 ns after the falling edge
+that starts P1. Every output is due 2 ns before the next rising edge, so that a
+word line leaves most of its phase to the cell. The outputs carry estimated
+loads (WL 25 fF, WE 30 fF, SAE 50 fF, PRE_N and FOOT_EN 100 fF, others 10 fF).
+
+RST_N and SLEEP are false paths. Both pass two-flop synchronisers, and SLEEP
+reaches the footer and the clock gate enable without a clock on purpose. The Q
+latches are opened by a decoded phase, not by a clock, so the timer leaves their
+16 gates unclocked and SO to Q unconstrained. That path is timed at transistor
+level by the read and macro benches.
+
+Results
+-------
+
+One run of ``signoff sim signoff/sram16x16.toml flow --corner tt`` took 81 s
+of wall time (77 s of CPU) on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Setup slack, ns
+     - 0.156
+     - 0.947
+   * - Hold slack, ns
+     - 0.391
+     - 0.104
+   * - Routing violations (DRC and antenna)
+     - 0
+     - 0
+
+The worst setup path runs from the falling-edge ring flop through the word-line
+enable to WE. The routed netlist holds 203 cells (2,646 transistors) against 175
+from synthesis alone. The additions are a
+clock tree of five clkbuf_16 and three clkbuf_1 dummy loads below the clock
+gate, nine fan-out buffers (seven clkdlybuf4s15_1, two buf_6), one hold cell
+(dlygate4sd3_1) and one rebuffer. No net drives more than ten inputs.
+
+CLK pin load
+------------
+
+CLK drives only the clock gate (sky130_fd_sc_hd__dlclkp_4, pin CLK). Its
+Liberty capacitance is 4.88 fF at tt_025C_1v80 (rise 5.08 fF, fall 4.68 fF),
+4.57 fF at ss_100C_1v60 and 4.98 fF at ff_n40C_1v95. The flow's extraction of
+its own routed block adds 5.49 fF of wire from the pin to the gate, about
+10.4 fF in all at typical. The macro's transistor-level benches see the pin
+capacitance only, because the controller's wiring is not drawn in the macro.
