@@ -4,8 +4,13 @@ foreach corner $::env(CORNERS) {
   set scene [sta::find_scene $corner]
   puts $report "corner $corner"
   foreach side {max min} {
+    # a corner with no timed path gives an unbounded slack, written as none
     set slack [sta::time_sta_ui [sta::worst_slack_scene $scene $side]]
-    puts $report [format "worst slack %s %.4f" $side $slack]
+    if { abs($slack) > 1e6 } {
+      puts $report "worst slack $side none"
+    } else {
+      puts $report [format "worst slack %s %.4f" $side $slack]
+    }
   }
 }
 close $report

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 STAGE_DIR = Path("sky130hd") / "sram_ctrl" / "base"
 CORNERS = ("slow", "fast")
+# no path of a 10 ns block has slack near a microsecond
+SLACK_LIMIT_NS = 1000.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+)\.?$", re.MULTILINE)
@@ -76,6 +78,8 @@ def corner_slacks(text, corners=CORNERS):
         side, value = match.groups()
         if side in slacks[corner]:
             raise FlowError(f"line {number}: {side} slack of corner {corner} is reported twice")
+        if abs(float(value)) > SLACK_LIMIT_NS:
+            raise FlowError(f"line {number}: {side} slack of corner {corner} is unbounded: {value}")
         slacks[corner][side] = float(value)
 
     for corner in corners:

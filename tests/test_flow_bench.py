@@ -73,6 +73,13 @@ def test_unbounded_slack_fails():
         flow_bench.corner_slacks(case("flow_slack_garbled.rpt"))
 
 
+def test_huge_slack_fails():
+    # what the timer gives a corner with no timed path
+    text = case("flow_slack.rpt").replace("worst slack max 0.9472", "worst slack max 1e+30")
+    with pytest.raises(flow_bench.FlowError, match="unbounded"):
+        flow_bench.corner_slacks(text)
+
+
 def test_missing_corner_fails():
     with pytest.raises(flow_bench.FlowError, match="no slack for corner fast"):
         flow_bench.corner_slacks(case("flow_slack_one_corner.rpt"))
