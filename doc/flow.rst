@@ -100,6 +100,15 @@ clock tree of five clkbuf_16 and three clkbuf_1 dummy loads below the clock
 gate, nine fan-out buffers (seven clkdlybuf4s15_1, two buf_6), one hold cell
 (dlygate4sd3_1) and one rebuffer. No net drives more than ten inputs.
 
+In the macro
+------------
+
+The macro's first 600 ns (the refine deck, with the macro bench's solver
+options) was run once at tt on this netlist. It read all nine words that it
+samples right, RDY rose at 55.66 ns, and the run took 1,204 s of CPU time. The
+refinement of the solver options at sf_cold and fs_hot was not run again on
+this netlist.
+
 CLK pin load
 ------------
 

@@ -35,14 +35,14 @@ set_input_delay {*}$outside -min 0.5 $request_inputs
 set_input_delay {*}$outside -clock_fall -max 1.5 [get_ports PRE_N_FAR]
 set_input_delay {*}$outside -clock_fall -min 0.2 [get_ports PRE_N_FAR]
 
-# SO is caught by latches whose gate is a decoded phase, not a clock; the
-# sense timing is checked at transistor level.
+# SO is caught by latches whose gate is a decoded phase, not a clock, so the
+# timer leaves that path alone. The sense timing is checked at transistor level.
 set_input_delay {*}$outside -max 1.0 [get_ports {SO[*]}]
 set_input_delay {*}$outside -min 0.0 [get_ports {SO[*]}]
 
 # RST_N asserts asynchronously and is released through a two-flop
-# synchroniser; SLEEP passes its own synchroniser and reaches the footer and
-# clock gate enable without a clock by design.
+# synchroniser. SLEEP passes its own synchroniser, and it reaches the footer
+# and the clock gate enable without a clock by design.
 set_false_path -from [get_ports {RST_N SLEEP}]
 
 # array and user outputs
