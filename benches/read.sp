@@ -1,6 +1,7 @@
 sram16x16 read bench: word 0 then word 1, every column resolving both data
 .include benches/columns.inc
-.include benches/checkerboard.inc
+* cells held in the checkerboard through the operating point, as the latches below
+.include benches/checkerboard_held.inc
 
 * supply
 Vdd vdd_src 0 {vdd}

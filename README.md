@@ -73,7 +73,7 @@ reasons are listed in `signoff/pending`, and the failures met on the way in
 | sram_precharge | two pull-ups and an equaliser, pfet_01v8 | 1/0.15 um and 0.5/0.15 um |
 | sram_wdrv | two NMOS stacks, enable on the bit-line side | 1/0.15 um each |
 | sram_sa | StrongARM latch and NAND SR latch | tail 2/0.15 um, inputs 1/0.3 um, cross pairs 1/0.15 um, SR latch 0.84/0.15 um |
-| sram_ctrl | sky130_fd_sc_hd cells: 33 flops on a clock gated by one dlclkp, 16 output latches | synthesised by Yosys from rtl/sram_ctrl.sv |
+| sram_ctrl | sky130_fd_sc_hd cells: 33 flops on a clock gated by one dlclkp, a tree of five clkbuf_16 under it, 16 output latches, 203 cells | rtl/sram_ctrl.sv through the stock OpenROAD flow (doc/flow.rst); the routed netlist is what the macro simulates |
 
 The core (the array with its footer and clamp) is drawn in Magic by
 layout/sram_core.tcl from the kit's device generators, 4.83 by 3.37 um a cell
@@ -97,6 +97,10 @@ pulse would save read energy; it would not be needed for the sense margin.
 | `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run` whole on every configuration in signoff/ and prints `signoff/pending` |
 | `make refine` | runs the macro bench's first 600 ns at sf_cold and fs_hot with its own solver options and with tight ones (bypass off, default trtol, 50 ps step), and compares every edge of RDY, WL0, WE, SAE and Q (scripts/compare_edges.py) |
 | `make crossings` | runs each block's shortest bench at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C (doc/crossings.rst) |
+| `make ctrl` | takes the controller through the stock OpenROAD flow in build/ctrl/flow and converts its routed netlist to build/ctrl/sram_ctrl.spice |
+| `make flow` | runs the flow bench on its own in build/flow and prints its route count and slacks |
+| `make datasheet` | writes doc/datasheet.md from doc/datasheet.in.md and the recorded sign-off run in doc/record |
+| `make record RUN_NAME=...` | records the last whole sign-off run (build/signoff) into doc/record, draws the datasheet's plots into doc/plots and writes the datasheet |
 
 The project needs `signoff`, the sign-off command installed on the design
 machine. It is the project's sign-off, and only a run whose last line reads
@@ -141,11 +145,12 @@ sleeping macro draws little more than that cell's CLK input.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block; sram_core.spice is typed out by scripts/gen_core.py and sram_ctrl.spice, the synthesised controller, by scripts/netlist.py |
+| spice/ | one hand-written subcircuit a block; sram_core.spice is typed out by scripts/gen_core.py and sram_ctrl.spice, the routed controller, by scripts/netlist.py |
 | layout/ | the Magic script that draws the core |
 | rtl/ | the controller in SystemVerilog |
+| flow/ | the controller's OpenROAD flow settings and constraints |
 | benches/ | ngspice decks, one a bench; macro_stimulus.spice is typed out by scripts/macro_pattern.py, checkerboard.inc by scripts/gen_core.py and the other *.inc files by scripts/gen_benches.py |
 | scripts/ | synthesis, netlist writer, generators and measurements |
 | signoff/ | the sign-off configurations (sram16x16.toml for the macro, sram_core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | unit tests, their inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, the core's floorplan and picture, and the crossings |
+| doc/ | datasheet (with its template, record and plots), design review, design failures, the core's floorplan and picture, the crossings, the flow and the controller bench |
