@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CTRL_DIR = build/ctrl
 comma := ,
 
-.PHONY: all ctrl generated layout unit signoff test crossings refine
+.PHONY: all ctrl generated layout model unit signoff test crossings refine
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated layout
@@ -33,13 +33,23 @@ build/layout/sram_core.gds: layout/sram_core.tcl
 	@grep "^sram_core:" build/layout/magic.log
 	@test -s $@
 
+# Real-number model's parameters at typical, from the model bench's block runs and fit. The
+# controller's bench reads this file. The bench also runs its model and core checks here.
+MODEL_OUT = build/model/sim
+
+model: ctrl generated layout
+	mkdir -p build/model
+	rm -f build/model/params_tt.txt
+	$(SIGNOFF) sim -j 1 --out $(MODEL_OUT) signoff/sram16x16.toml model --corner tt
+	cp $(MODEL_OUT)/spec/model/tt/params.txt build/model/params_tt.txt
+
 unit: ctrl
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration; each prints its verdict last, and the open rows follow
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: ctrl generated layout
+signoff: ctrl generated layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
