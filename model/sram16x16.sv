@@ -17,7 +17,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
     output logic        PRE_N_FAR
 );
     localparam int TERMS = 5;
-    localparam int NAMES = 29;
+    localparam int NAMES = 31;
     localparam real WAKE_LEVEL_V = 0.05;
 
     // fitted and stated parameters
@@ -28,6 +28,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
     real footer_on_g1, footer_on_g2, vssv_cap_ff;
     real split_rate_v_per_ns, sense_threshold_v, sae_to_so_ns, pre_far_ns;
     real write_ns, access_limit_v, hold_limit_v;
+    real awake_current_a, awake_slope_per_v;
 
     // figures for a bench to print
     real v_sl;
@@ -52,7 +53,8 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         "array_supply_c0", "array_supply_c1", "array_supply_c2", "array_supply_c3", "array_supply_c4",
         "clamp_c0", "clamp_c1", "clamp_c2", "clamp_c3", "clamp_c4",
         "footer_on_g1", "footer_on_g2", "vssv_cap_ff", "split_rate_v_per_ns", "sense_threshold_v",
-        "sae_to_so_ns", "pre_far_ns", "write_ns", "access_limit_v", "hold_limit_v"
+        "sae_to_so_ns", "pre_far_ns", "write_ns", "access_limit_v", "hold_limit_v",
+        "awake_current_a", "awake_slope_per_v"
     };
     real values[NAMES];
 
@@ -76,6 +78,8 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         write_ns = values[26];
         access_limit_v = values[27];
         hold_limit_v = values[28];
+        awake_current_a = values[29];
+        awake_slope_per_v = values[30];
     endtask
 
     task automatic load_params();
@@ -155,13 +159,15 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         return 0.5 * (low + high);
     endfunction
 
-    // footer on, holding VSSV near VSS
-    function automatic real footer_on_current(input real v);
-        return v * (footer_on_g1 + footer_on_g2 * v);
+    // the array's current awake, with VSSV at the array's current over the footer's conductance
+    function automatic real footer_on_leakage_at();
+        real source_line;
+        source_line = awake_current_a / footer_on_g1;
+        return awake_current_a * $exp(awake_slope_per_v * source_line);
     endfunction
 
-    // time for the on footer to discharge VSSV from v_start to the wake level,
-    // the integral of C dV / (g1 V + g2 V^2)
+    // time for the on footer, I = g1 V + g2 V^2, to discharge VSSV from v_start to the
+    // wake level: the integral of C dV / I
     function automatic real wake_time_ns(input real v_start);
         real c;
         c = vssv_cap_ff * 1e-15;
@@ -206,7 +212,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         load_params();
         v_sl = solve_vsl();
         sleep_current = array_sleep_current(v_sl);
-        footer_on_leakage = array_sleep_current(0.0);
+        footer_on_leakage = footer_on_leakage_at();
         wake_ns = wake_time_ns(v_sl);
         sleep_tau_ns = sleep_time_constant_ns(v_sl);
         vssv_from = 0.0;

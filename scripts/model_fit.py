@@ -37,6 +37,9 @@ GMINS = (1e-21, 1e-20, 1e-19, 1e-18)
 # default 1 pA a sweep of one cell stopped iterating early and its current jumped by 25 %.
 ABSTOL = 1e-21
 
+# the log fits span this much either side of V_SL
+WINDOW_V = 0.15
+
 # a fit may miss its own block run by this share at any swept point
 FIT_SHARE = 0.03
 
@@ -52,7 +55,7 @@ POLYNOMIALS = ("array_source", "array_supply", "clamp")
 NAMES = (
     ["vdd", "temp", "sweep_min_v", "sweep_max_v"]
     + [f"{name}_c{k}" for name in POLYNOMIALS for k in range(TERMS)]
-    + ["footer_on_g1", "footer_on_g2", "vssv_cap_ff", "split_rate_v_per_ns", "sense_threshold_v",
+    + ["awake_current_a", "awake_slope_per_v", "footer_on_g1", "footer_on_g2", "vssv_cap_ff", "split_rate_v_per_ns", "sense_threshold_v",
        "sae_to_so_ns", "pre_far_ns", "write_ns", "access_limit_v", "hold_limit_v"]
 )
 
@@ -142,7 +145,13 @@ def sleep_point(params):
     supply = coefficients(params, "array_supply")
     vsl = solve_vsl(lambda v: log_current(source, v), lambda v: log_current(clamp, v),
                     params["sweep_min_v"], params["sweep_max_v"])
-    return vsl, math.exp(log_current(supply, vsl)), math.exp(log_current(supply, 0.0))
+    return vsl, math.exp(log_current(supply, vsl)), footer_on_leakage(params)
+
+
+def footer_on_leakage(params):
+    """The array's current with the footer on, where VSSV sits at the source current over g1."""
+    source_line = params["awake_current_a"] / params["footer_on_g1"]
+    return params["awake_current_a"] * math.exp(params["awake_slope_per_v"] * source_line)
 
 
 def error_pct(model, transistors):
@@ -430,20 +439,15 @@ def cell_fit(directory, header, vdd):
                 raise FitError(f"the cells' currents do not add up at {voltages[p]:.2f} V")
         results[label] = (list(voltages), source, supply)
 
-    voltages, source, supply = results["low"]
-    agree(source, results["high"][1], "the cells' source-line current")
-    agree(supply, results["high"][2], "the cells' supply current")
-
     # a checkerboard holds half its cells at each value
     share = CELLS / 2
-    fit = {
-        "array_source": fit_log_current(voltages, [share * value for value in source]),
-        "array_supply": fit_log_current(voltages, [share * value for value in supply]),
-    }
+    voltages = results["low"][0]
+    currents = {f"{name}_{label}": [share * value for value in results[label][column]]
+                for label in ("low", "high") for column, name in ((1, "source"), (2, "supply"))}
     cap = share * (printed(output, "cap_one") + printed(output, "cap_zero"))
     if cap <= 0:
         raise FitError(f"the cells' capacitance on the source line is not positive ({cap:.3e} F)")
-    return fit, cap, (voltages[0], voltages[-1]), gmin
+    return voltages, currents, cap, gmin
 
 
 def footer_fit(directory, header, vdd):
@@ -451,17 +455,29 @@ def footer_fit(directory, header, vdd):
     sweeps = {label: read_sweep(os.path.join(directory, f"clamp_{label}.txt"), ["i(vsrc)"]) for label in ("low", "high")}
     keep = [p for p, v in enumerate(sweeps["low"]["time"]) if v >= CLAMP_START - 1e-9]
     voltages = [sweeps["low"]["time"][p] for p in keep]
-    low = [sweeps["low"]["i(vsrc)"][p] for p in keep]
-    high = [sweeps["high"]["i(vsrc)"][p] for p in keep]
-    agree(low, high, "the clamp's current")
-    clamp = fit_log_current(voltages, low)
+    currents = {label: [sweeps[label]["i(vsrc)"][p] for p in keep] for label in ("low", "high")}
 
     on = read_sweep(os.path.join(directory, "footer_on.txt"), ["i(vsrc)"])
     g1, g2 = fit_footer_on(on["time"], on["i(vsrc)"])
     cap = printed(output, "cap_footer")
     if cap <= 0:
         raise FitError(f"the footer's capacitance on the source line is not positive ({cap:.3e} F)")
-    return clamp, (g1, g2), cap, (voltages[0], voltages[-1]), gmin
+    return voltages, currents, (g1, g2), cap, gmin
+
+
+def estimate_vsl(voltages, array, clamp):
+    """Where the swept array and clamp currents cross, interpolated in log between points."""
+    gaps = [math.log(a) - math.log(c) if a > 0 and c > 0 else None for a, c in zip(array, clamp)]
+    for k in range(1, len(voltages)):
+        if gaps[k - 1] is not None and gaps[k] is not None and gaps[k - 1] > 0 >= gaps[k]:
+            share = gaps[k - 1] / (gaps[k - 1] - gaps[k])
+            return voltages[k - 1] + share * (voltages[k] - voltages[k - 1])
+    raise FitError("the swept array and clamp currents do not cross")
+
+
+def window(voltages, centre, half=WINDOW_V):
+    """Indices of the points within half a window of the centre."""
+    return [k for k, v in enumerate(voltages) if abs(v - centre) <= half + 1e-9]
 
 
 def wire_cap(netlist, node="VSSV"):
@@ -512,13 +528,42 @@ def read_fit(directory, header, netlist, pdk_root, vdd):
 def fit(directory, header, netlist, pdk_root, vdd, temp):
     """Every block run and fit; returns the parameters and the gmin of each DC run."""
     params = {"vdd": vdd, "temp": temp}
-    arrays, cell_cap, (sweep_min, sweep_max), cell_gmin = cell_fit(directory, header, vdd)
-    clamp, (g1, g2), footer_cap, (clamp_min, clamp_max), footer_gmin = footer_fit(directory, header, vdd)
-    for name, values in list(arrays.items()) + [("clamp", clamp)]:
+    voltages, cells, cell_cap, cell_gmin = cell_fit(directory, header, vdd)
+    clamp_voltages, clamp, (g1, g2), footer_cap, footer_gmin = footer_fit(directory, header, vdd)
+
+    # The log polynomials are fitted about V_SL only: far from it the cells' source current
+    # can fall through zero, which no log fit follows.
+    common = [v for v in voltages if any(abs(v - c) < 1e-9 for c in clamp_voltages)]
+    array_common = [cells["source_low"][voltages.index(v)] for v in common]
+    clamp_common = [clamp["low"][[round(c, 6) for c in clamp_voltages].index(round(v, 6))] for v in common]
+    centre = estimate_vsl(common, array_common, clamp_common)
+    near = window(common, centre)
+    if len(near) < TERMS + 2:
+        raise FitError(f"too few swept points about V_SL ({centre:.3f} V) for the fit")
+    chosen = [voltages.index(common[k]) for k in near]
+    clamp_chosen = [[round(c, 6) for c in clamp_voltages].index(round(common[k], 6)) for k in near]
+    fitted_voltages = [voltages[k] for k in chosen]
+    for name in ("source", "supply"):
+        agree([cells[f"{name}_low"][k] for k in chosen], [cells[f"{name}_high"][k] for k in chosen],
+              f"the cells' {name} current")
+    agree([clamp["low"][k] for k in clamp_chosen], [clamp["high"][k] for k in clamp_chosen], "the clamp's current")
+    fits = {
+        "array_source": fit_log_current(fitted_voltages, [cells["source_low"][k] for k in chosen]),
+        "array_supply": fit_log_current(fitted_voltages, [cells["supply_low"][k] for k in chosen]),
+        "clamp": fit_log_current(fitted_voltages, [clamp["low"][k] for k in clamp_chosen]),
+    }
+    for name, values in fits.items():
         for k, value in enumerate(values):
             params[f"{name}_c{k}"] = value
-    params["sweep_min_v"] = max(sweep_min, clamp_min)
-    params["sweep_max_v"] = min(sweep_max, clamp_max)
+    params["sweep_min_v"], params["sweep_max_v"] = fitted_voltages[0], fitted_voltages[-1]
+
+    # awake, the footer holds VSSV within microvolts of VSS
+    agree(cells["supply_low"][:2], cells["supply_high"][:2], "the cells' supply current awake")
+    first, second = cells["supply_low"][0], cells["supply_low"][1]
+    if voltages[0] != 0 or first <= 0 or second <= 0:
+        raise FitError("the cells' sweep must start at 0 V with a positive supply current")
+    params["awake_current_a"] = first
+    params["awake_slope_per_v"] = math.log(second / first) / voltages[1]
     params["footer_on_g1"], params["footer_on_g2"] = g1, g2
     params["vssv_cap_ff"] = (cell_cap + footer_cap + wire_cap(netlist)) * 1e15
 

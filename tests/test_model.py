@@ -26,7 +26,7 @@ def straight_params():
     params.update(vdd=1.8, temp=27, sweep_min_v=0.1, sweep_max_v=0.7,
                   footer_on_g1=0.08, footer_on_g2=-0.06, vssv_cap_ff=1000, split_rate_v_per_ns=0.1,
                   sense_threshold_v=0.1, sae_to_so_ns=0.2, pre_far_ns=0.05, write_ns=2,
-                  access_limit_v=0.05, hold_limit_v=0.9)
+                  access_limit_v=0.05, hold_limit_v=0.9, awake_current_a=2e-9, awake_slope_per_v=-20.0)
     params["array_source_c0"], params["array_source_c1"] = ARRAY
     params["clamp_c0"], params["clamp_c1"] = CLAMP
     # the supply current is twice the source current
@@ -39,7 +39,7 @@ def test_vsl_of_straight_log_currents():
     vsl, sleep, footer_on = model_fit.sleep_point(params)
     assert vsl == pytest.approx(CROSSING_V, abs=1e-9)
     assert sleep == pytest.approx(2e-9 * math.exp(-20.0 * CROSSING_V), rel=1e-6)
-    assert footer_on == pytest.approx(2e-9, rel=1e-9)
+    assert footer_on == pytest.approx(2e-9 * math.exp(-20.0 * 2e-9 / 0.08), rel=1e-9)
 
 
 def test_vsl_needs_a_crossing():
