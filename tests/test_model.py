@@ -218,3 +218,16 @@ def test_sweep_reader(tmp_path):
     path.write_text(" v-sweep i(vsrc)\n 0 1e-12\n 0.02 x\n")
     with pytest.raises(FitError, match="not a number"):
         model_fit.read_sweep(str(path), ["i(vsrc)"])
+
+
+@needs_icarus
+def test_model_access_rules(tmp_path):
+    params_path = write_file(tmp_path / "params.txt", straight_params())
+    binary = tmp_path / "access.vvp"
+    sources = [os.path.join(ROOT, "model/sram16x16.sv"), os.path.join(ROOT, "tests/model_access_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), f'-DMODEL_PARAMS="{params_path}"',
+                    "-s", "model_access_tb"] + sources, check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    cases = dict(line.split()[1:3] for line in result.stdout.splitlines() if line.startswith("case "))
+    assert len(cases) == 9
+    assert [name for name, verdict in cases.items() if verdict != "right"] == []
