@@ -17,7 +17,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
     output logic        PRE_N_FAR
 );
     localparam int TERMS = 5;
-    localparam int NAMES = 31;
+    localparam int NAMES = 32;
     localparam real WAKE_LEVEL_V = 0.05;
 
     // fitted and stated parameters
@@ -28,7 +28,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
     real footer_on_g1, footer_on_g2, vssv_cap_ff;
     real split_rate_v_per_ns, sense_threshold_v, sae_to_so_ns, pre_far_ns;
     real write_ns, access_limit_v, hold_limit_v;
-    real awake_current_a, awake_slope_per_v;
+    real awake_current_a, awake_slope_per_v, array_source_scale_a;
 
     // figures for a bench to print
     real v_sl;
@@ -54,7 +54,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         "clamp_c0", "clamp_c1", "clamp_c2", "clamp_c3", "clamp_c4",
         "footer_on_g1", "footer_on_g2", "vssv_cap_ff", "split_rate_v_per_ns", "sense_threshold_v",
         "sae_to_so_ns", "pre_far_ns", "write_ns", "access_limit_v", "hold_limit_v",
-        "awake_current_a", "awake_slope_per_v"
+        "awake_current_a", "awake_slope_per_v", "array_source_scale_a"
     };
     real values[NAMES];
 
@@ -80,6 +80,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         hold_limit_v = values[28];
         awake_current_a = values[29];
         awake_slope_per_v = values[30];
+        array_source_scale_a = values[31];
     endtask
 
     task automatic load_params();
@@ -118,10 +119,11 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         return c0 + v * (c1 + v * (c2 + v * (c3 + v * c4)));
     endfunction
 
-    // current the array's cells push into VSSV, asleep, against the VSSV level
-    function automatic real array_source_log(input real v);
-        return log_poly(array_source_c[0], array_source_c[1], array_source_c[2], array_source_c[3],
-                        array_source_c[4], v);
+    // current the array's cells push into VSSV, asleep, against the VSSV level; it changes
+    // sign where the source line's junctions to the substrate take over
+    function automatic real array_source_current(input real v);
+        return array_source_scale_a * $sinh(log_poly(array_source_c[0], array_source_c[1], array_source_c[2],
+                                                     array_source_c[3], array_source_c[4], v));
     endfunction
 
     // current the array draws from VDD, bit lines and word lines, against the VSSV level
@@ -135,10 +137,6 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         return log_poly(clamp_c[0], clamp_c[1], clamp_c[2], clamp_c[3], clamp_c[4], v);
     endfunction
 
-    function automatic real array_source_current(input real v);
-        return $exp(array_source_log(v));
-    endfunction
-
     function automatic real clamp_current(input real v);
         return $exp(clamp_log(v));
     endfunction
@@ -148,12 +146,12 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         real low, high, middle;
         low = sweep_min_v;
         high = sweep_max_v;
-        if (array_source_log(low) <= clamp_log(low) || array_source_log(high) >= clamp_log(high))
+        if (array_source_current(low) <= clamp_current(low) || array_source_current(high) >= clamp_current(high))
             $fatal(1, "sram16x16_model: the array's and the clamp's currents do not cross between %g and %g V",
                    low, high);
         for (int step = 0; step < 60; step++) begin
             middle = 0.5 * (low + high);
-            if (array_source_log(middle) > clamp_log(middle)) low = middle;
+            if (array_source_current(middle) > clamp_current(middle)) low = middle;
             else high = middle;
         end
         return 0.5 * (low + high);

@@ -15,10 +15,12 @@ from model_fit import FitError  # noqa: E402
 ROOT = model_fit.ROOT
 
 # straight log currents: the array falls 20 per volt from ln 1 nA, the clamp rises 10 per
-# volt from ln 1 pA, so they meet at ln(1000) / 30 V
+# volt from ln 1 pA, so they meet at ln(1000) / 30 V. The array's source current is a signed
+# fit, scale * sinh(c0 + c1 V), which is 1 nA * exp(-20 V) to within 1e-9 here.
 ARRAY = (math.log(1e-9), -20.0)
 CLAMP = (math.log(1e-12), 10.0)
 CROSSING_V = math.log(1000.0) / 30.0
+SCALE = 1e-15
 
 
 def straight_params():
@@ -27,7 +29,8 @@ def straight_params():
                   footer_on_g1=0.08, footer_on_g2=-0.06, vssv_cap_ff=1000, split_rate_v_per_ns=0.1,
                   sense_threshold_v=0.1, sae_to_so_ns=0.2, pre_far_ns=0.05, write_ns=2,
                   access_limit_v=0.05, hold_limit_v=0.9, awake_current_a=2e-9, awake_slope_per_v=-20.0)
-    params["array_source_c0"], params["array_source_c1"] = ARRAY
+    params["array_source_scale_a"] = SCALE
+    params["array_source_c0"], params["array_source_c1"] = ARRAY[0] + math.log(2 / SCALE), ARRAY[1]
     params["clamp_c0"], params["clamp_c1"] = CLAMP
     # the supply current is twice the source current
     params["array_supply_c0"], params["array_supply_c1"] = ARRAY[0] + math.log(2), ARRAY[1]
@@ -55,6 +58,20 @@ def test_fit_recovers_known_log_polynomial():
     currents = numpy.exp(numpy.polyval(known[::-1], voltages))
     found = model_fit.fit_log_current(voltages, currents)
     assert found == pytest.approx(known, abs=1e-6)
+
+
+def test_signed_fit_follows_a_current_through_zero():
+    voltages = numpy.linspace(0.05, 0.35, 16)
+    currents = 5e-12 * numpy.exp(-5 * voltages) - 2e-12
+    scale = 1e-12
+    found = model_fit.fit_signed_current(voltages, currents, scale)
+    fitted = [model_fit.signed_current(scale, found, v) for v in voltages]
+    assert fitted == pytest.approx(list(currents), rel=0.02, abs=0.02 * scale)
+    crossing = math.log(2.5) / 5
+    assert model_fit.solve_vsl(lambda v: model_fit.signed_current(scale, found, v), lambda v: 0.0,
+                               0.05, 0.35) == pytest.approx(crossing, abs=1e-3)
+    with pytest.raises(FitError, match="misses"):
+        model_fit.fit_signed_current(voltages, numpy.where(voltages < 0.2, 1e-10, -1e-10), scale)
 
 
 def test_fit_refuses_a_bad_shape_and_non_positive_currents():
@@ -231,3 +248,15 @@ def test_model_access_rules(tmp_path):
     cases = dict(line.split()[1:3] for line in result.stdout.splitlines() if line.startswith("case "))
     assert len(cases) == 9
     assert [name for name, verdict in cases.items() if verdict != "right"] == []
+
+
+def test_core_nodesets_follow_the_netlist(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt sram_core BL0 VSSV\nX0 xr0c0_q xr0c0_qb VDD VDD sky130_fd_pr__pfet_01v8_hvt\n.ends\n")
+    lines = model_fit.core_nodesets(str(netlist))
+    assert lines[1].startswith(".nodeset v(xcore.xr0c0_q)={vdd} v(xcore.xr0c0_qb)=0")
+    netlist.write_text(".subckt sram_core BL0 VSSV\nXr0c0 BL0 BLB0 WL0 VDD VSSV VSS sram_cell\n.ends\n")
+    assert model_fit.core_nodesets(str(netlist))[1].startswith(".nodeset v(xcore.xr0c0.q)")
+    netlist.write_text(".subckt sram_core BL0 VSSV\nX0 net_29_125 net_29_275 VDD VDD sky130_fd_pr__pfet_01v8_hvt\n.ends\n")
+    with pytest.raises(FitError, match="names no cell node"):
+        model_fit.core_nodesets(str(netlist))
