@@ -46,7 +46,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         $fatal(1, "sram16x16_model: %s: %s", PARAMS, why);
     endtask
 
-    // names in the order of the fit's file
+    // parameter names, each given once in any order
     string names[NAMES] = '{
         "vdd", "temp", "sweep_min_v", "sweep_max_v",
         "array_source_c0", "array_source_c1", "array_source_c2", "array_source_c3", "array_source_c4",
@@ -183,7 +183,8 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
         return vssv_cap_ff * 1e-15 / slope * 1e9;
     endfunction
 
-    function automatic real sense_delay_ns(input real split);
+    // SAE to SO, as fitted from the read run at its own bit-line split
+    function automatic real sense_delay_ns();
         return sae_to_so_ns;
     endfunction
 
@@ -360,6 +361,6 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
             value = 'x;
         else
             value = memory[sensed_row];
-        SO <= #(sense_delay_ns(seen)) value;
+        SO <= #(sense_delay_ns()) value;
     end
 endmodule
