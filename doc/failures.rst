@@ -383,3 +383,46 @@ written. A SLEEP edge placed exactly at a sampling time was judged against
 stale values in the zero-delay simulation, so the bench's SLEEP offsets sit
 off CLK edges and sampling points. Reset releases do land on CLK edges, and
 either outcome must pass there.
+
+Model fit from a cell with estimated junctions
+----------------------------------------------
+
+The model's one-cell runs use spice/sram_cell.spice, whose junction areas were
+estimates made before the cell was drawn. The drawn cell's are larger (the
+access device's storage-node side is 0.0968 um2 extracted against 0.0588 um2
+estimated, and the junctions on VSSV 7 % more), and when hot those junctions
+set V_SL. At fs_hot the fitted model gave V_SL 189 mV and 267 pA against the
+extracted core's 134.5 mV and 414 pA, 35.5 % apart. The schematic cell now
+carries the drawn cell's junction areas, as its extraction gives them (LVS
+does not compare them), and the model bench at fs_hot then gave 1.37 %.
+A second fault showed on the way: with V_SL as low as 144 mV the fit's window
+reached below the clamp sweep's first point (0.1 V), and the bench reported
+too few held points where the cells held at all of them. The window now counts
+only points that both sweeps cover.
+
+Model fit and reference at -40 C
+--------------------------------
+
+At ss_cold and sf_cold one cell carries under 1 fA near V_SL (about 0.69 V at
+ss_cold), and the solver's floor is about 5e-17 A, so the current that a cell
+draws and the current that it returns differ by 6 to 7 %. The model bench's
+5 % check refuses the run and prints no figure. Lowering abstol made the
+solves land on the metastable root more often (11 of 46 points at 1e-21).
+Before that, with ngspice's default abstol of 1 pA, a one-cell sweep stopped
+iterating early and its current jumped by 25 %, so the cell runs use abstol
+1e-18 and vntol 1e-12. A .dc sweep at ss, -40 C carried both cells onto their
+metastable root at 0.58 V, so the cell runs solve one operating point a step
+and leave out, and count, points on that root. model_leak stays in
+signoff/pending at the two cold corners.
+
+The planted fault row_on_vss with the core drawn
+------------------------------------------------
+
+The fault puts a pull-down's source on VSS in spice/sram_cell.spice, the cell
+from which the model's one-cell runs come. With the core drawn, that schematic
+is also the reference that the extracted core is matched against, so the
+patched copy loses the match, and the extracted netlist keeps none of the
+schematic's net names. The model bench then cannot set or check a cell and
+stops before it prints (run by hand on a patched copy at tt). A crash is not
+a catch, so the fault has no [[fault]] entry yet and stands in
+signoff/pending.

@@ -16,7 +16,7 @@ LOGS = ("run.log", "post.log")
 
 # what each bench simulates, for the table's source column
 SOURCES = {
-    "macro": "extracted core, schematic columns, controller as kit gates",
+    "macro": "extracted core, schematic columns, routed controller as kit gates",
     "read": "extracted core, schematic columns",
     "leak": "extracted core, schematic precharge",
     "snm": "extracted core at DC, one schematic cell's butterfly",

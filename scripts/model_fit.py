@@ -329,11 +329,11 @@ def read_deck(header, netlist, pdk_root):
     if ".control" not in source:
         raise FitError(f"{path} has no control section")
     body = source[1:source.index(".control")]
-    nodesets = core_nodesets(netlist)
     expanded = []
     for line in body:
-        if line.strip() == ".include benches/checkerboard.inc":
-            expanded += nodesets
+        state = re.match(r"^\.include\s+(benches/checkerboard(?:_held)?\.inc)$", line.strip())
+        if state:
+            expanded += core_nodesets(netlist, state.group(1))
         else:
             expanded.append(re.sub(r"^\.include\s+(benches/\S+)",
                                    lambda m: f".include {os.path.join(ROOT, m.group(1))}", line))
@@ -352,9 +352,14 @@ def read_deck(header, netlist, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def core_nodesets(netlist):
-    """The checkerboard's nodesets, named as the core's netlist names the cells' nodes."""
-    path = os.path.join(ROOT, "benches/checkerboard.inc")
+# the checkerboard as nodesets for DC solves, and held by .ic through a transient's operating point
+CORE_STATES = {"benches/checkerboard.inc": ".nodeset", "benches/checkerboard_held.inc": ".ic"}
+
+
+def core_nodesets(netlist, include="benches/checkerboard.inc"):
+    """The checkerboard's nodesets (or .ic lines), named as the core's netlist names the cells' nodes."""
+    card = CORE_STATES[include]
+    path = os.path.join(ROOT, include)
     try:
         with open(netlist) as handle:
             text = handle.read()
@@ -368,7 +373,7 @@ def core_nodesets(netlist):
                        "an extracted core that does not match its schematic keeps none of its names")
     if flat:
         lines = [re.sub(r"(xcore\.xr\d+c\d+)\.(qb?)\)", r"\1_\2)", line) for line in lines]
-    if sum(line.startswith(".nodeset") for line in lines) != CELLS:
+    if sum(line.startswith(card + " ") for line in lines) != CELLS:
         raise FitError(f"{path} must set every cell of the checkerboard")
     return lines
 
@@ -604,7 +609,8 @@ def fit(directory, header, netlist, pdk_root, vdd, temp):
     clamp_common = [clamp["low"][[round(c, 6) for c in clamp_voltages].index(round(v, 6))] for v in common]
     centre = estimate_vsl(common, array_common, clamp_common)
     near = window(common, centre)
-    swept = window(sweep_points(), centre)
+    # the clamp is swept from CLAMP_START, so a low V_SL has fewer points below it
+    swept = window([v for v in sweep_points() if v >= CLAMP_START - 1e-9], centre)
     if len(near) < TERMS + 2 or len(near) < HELD_SHARE * len(swept):
         raise FitError(f"the cells hold at only {len(near)} of the {len(swept)} swept points "
                        f"about V_SL ({centre:.3f} V)")

@@ -257,6 +257,9 @@ def test_core_nodesets_follow_the_netlist(tmp_path):
     assert lines[1].startswith(".nodeset v(xcore.xr0c0_q)={vdd} v(xcore.xr0c0_qb)=0")
     netlist.write_text(".subckt sram_core BL0 VSSV\nXr0c0 BL0 BLB0 WL0 VDD VSSV VSS sram_cell\n.ends\n")
     assert model_fit.core_nodesets(str(netlist))[1].startswith(".nodeset v(xcore.xr0c0.q)")
+    held = model_fit.core_nodesets(str(netlist), "benches/checkerboard_held.inc")
+    assert held[1].startswith(".ic v(xcore.xr0c0.q)")
+    assert sum(line.startswith(".ic ") for line in held) == 256
     netlist.write_text(".subckt sram_core BL0 VSSV\nX0 net_29_125 net_29_275 VDD VDD sky130_fd_pr__pfet_01v8_hvt\n.ends\n")
     with pytest.raises(FitError, match="names no cell node"):
         model_fit.core_nodesets(str(netlist))

@@ -24,7 +24,10 @@ VDD and VSS.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The CLK pin drives one kit clock-gating cell (sky130_fd_sc_hd__dlclkp_4), so
-its load is that cell's CLK pin, 4.9 fF in the kit's typical Liberty.
+its load is that cell's CLK pin: 4.88 fF in the kit's typical Liberty
+(tt_025C_1v80), 4.57 fF at ss_100C_1v60 and 4.98 fF at ff_n40C_1v95. The
+controller's routed wiring to that pin adds 5.5 fF in the flow's own
+extraction, about 10.4 fF in all at typical.
 
 ## Access slots
 
@@ -70,7 +73,7 @@ sf is a slow NMOS with a fast PMOS.
 
 The array, footer and clamp are simulated as the extracted layout (parasitic
 capacitance only), the column blocks as schematics with their junction areas,
-and the controller as kit gates. Min, Typ and Max are taken over the corners and
+and the controller as the kit gates of its routed netlist. Min, Typ and Max are taken over the corners and
 conditions listed beside each row. A row that the run could not measure is
 left empty and stands open in the project's pending list, with its reason.
 
