@@ -46,12 +46,12 @@ Xsae_driver sae_in 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_8
 .tran 10p 42n 0 20p
 
 .control
-save v(sae) v(pre_n) v(wl0) v(wl1) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
+save v(sae) v(pre_n) v(wl0) v(wl1) v(bl0) v(blb0) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
 + v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata read.txt v(sae) v(pre_n) v(wl0) v(wl1) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
+wrdata read.txt v(sae) v(pre_n) v(wl0) v(wl1) v(bl0) v(blb0) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
 + v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
 * batch mode would run the netlist's analysis a second time
 quit

@@ -194,8 +194,14 @@ is not built yet, the row stands in ``signoff/pending``.
      - moderate
      - The synthesised controller drives 27 reset pins from one flop and 33
        clock pins from CLK unbuffered.
-     - Belongs to the controller's flow, which is not built yet.
-     - Open: flow rows in signoff/pending.
+     - The macro simulates the flow's routed netlist (doc/flow.rst): a tree
+       of five clkbuf_16 under the clock gate, nine fan-out buffers and a
+       hold cell, no net driving more than 10 inputs. The CLK pin's load is
+       given in doc/datasheet.md.
+     - flow_route, flow_setup and flow_hold (the flow bench); spice/sram_ctrl.spice
+       held to the routed netlist by its rebuilt entry; the macro bench's
+       first 600 ns at tt on that netlist (refine deck, one run outside CI,
+       1,204 s of CPU) read all 9 words right; ctrl_bench on that netlist.
    * - 21
      - serious
      - The controller kept clocking 33 flops while the array slept, so sleep

@@ -403,10 +403,11 @@ only points that both sweeps cover.
 Model fit and reference at -40 C
 --------------------------------
 
-At ss_cold and sf_cold one cell carries under 1 fA near V_SL (about 0.69 V at
-ss_cold), and the solver's floor is about 5e-17 A, so the current that a cell
-draws and the current that it returns differ by 6 to 7 %. The model bench's
-5 % check refuses the run and prints no figure. Lowering abstol made the
+At ss_cold and sf_cold the model's one-cell runs carry about 100 fA, and the
+current that the two cells draw and the current that they return differ by 5
+to 7 % (at ss_cold, 0.54 V: 180 fA drawn, 167 fA returned; at sf_cold, 0.56 V:
+123 and 116 fA). The model bench's 5 % check refuses the run and prints no
+figure. Where the rest of the current goes has not been found. Lowering abstol made the
 solves land on the metastable root more often (11 of 46 points at 1e-21).
 Before that, with ngspice's default abstol of 1 pA, a one-cell sweep stopped
 iterating early and its current jumped by 25 %, so the cell runs use abstol

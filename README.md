@@ -43,7 +43,9 @@ sign-off run's own figures are in build/signoff/*/report.json after
 | hold_snm, mean - 3 sigma | 50 mV | 323.7 mV at tt, -40 C (20 of 20 samples); at ss_cold and fs_hot, -40 C, about half the samples give no figure | tt, -40 C | schematic | open |
 | wake_time | 20 ns | 0.36 (tt), 0.30 (ff_hot), 0.54 (sf_cold), 0.37 (fs_hot) ns; no figure at ss_cold | sf_cold | schematic | open |
 | wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | schematic | open |
-| model_leak, ctrl_bench, ctrl_reset, flow rows | | not built yet | | | open |
+| model_leak | 20 % | 0.22 % (tt), 0.49 % (ff_hot), 1.37 % (fs_hot); no figure at ss_cold and sf_cold, where a cell's current is under the solver's floor | fs_hot | model against extracted | open |
+| ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt | | logic | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.156 ns (slow), hold 0.104 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | vssv_read (sram_core), VSSV rise in a read of one row | 60 mV | 38.5 mV (tt 25.2, ss_cold 16.5) | ff_hot | extracted | met |
 | sleep_ratio_hot (stretch, our own) | 0.25 | 0.716 (ss_cold 0.579, ff_hot 0.071, sf_cold 0.080) | fs_hot, 85 C | extracted | missed |
 | leak_per_bit (stretch) | 400 pA | 2.28 pA at ff, 1.62 V (crossing run) | ff, 85 C | extracted | met |
@@ -52,10 +54,10 @@ sign-off run's own figures are in build/signoff/*/report.json after
 The drawn core is 4,612 um2 (sram_core.area_um2) and passes DRC in the kit's
 KLayout deck and Magic's full rules and LVS (`signoff run
 signoff/sram_core.toml`, SIGNOFF PASS). read_mc and read_mc_errors, rows of
-our own, hold the read bench's 20 mismatch samples at tt to the read time. In
-the sign-off run of this tree 19 samples read right and sample 7 did not (no
-sense time in its first read); the cause is not yet known, and both rows stand
-in `signoff/pending`.
+our own, hold the read bench's 20 mismatch samples at tt to the read time.
+Sample 7 once started its latches and cells on the data that they read,
+because its operating point fell back to gmin stepping, which drops nodesets.
+The read bench now holds them by `.ic` (doc/failures.rst).
 
 The macro bench's solver options were chosen by a refinement comparison
 (doc/failures.rst, "Macro bench options that move edges"): only bypass off,
