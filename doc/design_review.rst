@@ -255,3 +255,62 @@ rules for numbers, and ran nothing.
      - The columns' VDD lines were never joined.
      - A metal3 strap above row 15 joins them.
      - LVS of the drawn core.
+
+Model, controller bench and flow
+--------------------------------
+
+The cases that the model, the controller's own bench, the flow and the
+datasheet must hold, with the run that covers each today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Covered by
+     - State
+   * - The model's sleep current within 20 % of the extracted core's, at
+       every corner
+     - model_leak (scripts/model_bench.py: one-cell, footer and clamp, and
+       read runs, the fit, the model in Icarus, the core at DC)
+     - met at tt (0.22 %), ff_hot (0.49 %) and fs_hot (1.37 %) in single
+       bench runs; no figure at ss_cold and sf_cold (signoff/pending)
+   * - The model's equations: V_SL from two log-linear currents, a fit of
+       known coefficients, bad parameter files, the error arithmetic, the
+       access rules
+     - tests/test_model.py (Python and Icarus)
+     - passing
+   * - A circuit slip that moves the model's figure (row_on_vss)
+     - a patched copy run by hand at tt
+     - the bench stops (no names on the extracted core), so not caught; in
+       signoff/pending
+   * - Random reads and writes against a reference memory
+     - ctrl_bench (benches/ctrl_tb.sv, RTL and routed netlist in Icarus,
+       seed 1862)
+     - 0 failures
+   * - SLEEP raised at every slot position, released at every phase, glitches
+       caught and missed, requests asleep and waking, no gated clock edge
+       while asleep and a whole first pulse (findings 3 and 21)
+     - ctrl_bench, the same runs
+     - 0 failures
+   * - RST_N released at every offset within a slot, every output known from
+       reset on (finding 11)
+     - ctrl_reset, the same runs
+     - 0 unknown outputs
+   * - SAE raised in P1 with the word line (sae_early)
+     - the faults check of signoff/sram16x16.toml; run by hand on a patched
+       copy with the fitted model: 15,248 failures and 19,581 unknown outputs
+     - caught
+   * - Routed with no violation, no negative slack at the slow and fast
+       Liberty corners with a 5 % derate
+     - flow_route, flow_setup and flow_hold (scripts/flow_bench.py)
+     - met: 0 violations, setup 0.156 ns, hold 0.104 ns
+   * - The routed logic is the simulated logic, buffered as a product's
+       (finding 20)
+     - spice/sram_ctrl.spice from the flow's final netlist, held by its
+       rebuilt entry; the refine deck's 600 ns at tt on it
+     - 9 of 9 reads right (one run outside CI)
+   * - Datasheet numbers from one recorded sign-off run
+     - scripts/datasheet.py (tests/test_datasheet.py), `make record` and
+       `make datasheet`
+     - doc/record holds the run named in doc/datasheet.md

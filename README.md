@@ -25,6 +25,9 @@ sense enable, output latch). Supply is 1.62 to 1.98 V over -40 to 85 C.
 
 ## Results
 
+The datasheet for placing the macro is doc/datasheet.md, written by `make
+datasheet` from the sign-off run recorded in doc/record.
+
 The core (array, footer and clamp) is drawn, and every bench that holds it
 simulates its extracted netlist; the column blocks and the controller are
 schematic. The figures below come from single-bench runs (`signoff sim`) made
