@@ -211,6 +211,22 @@ does not converge at gmin 1e-20. The core with precharge alone converges (V_SL
 691 mV), and adding only the write drivers makes it fail. Not fixed; wake_time
 and wake_read stand in signoff/pending at ss_cold.
 
+Wake bench at ss_cold, third round
+----------------------------------
+
+With the node voltage tolerance vntol at 1 mV (1 uV by default) in place of
+the nodesets, the ss_cold sleep state converges by direct Newton at both gmin
+values (one run outside CI, extracted core, at the tree of this note). The two
+solves put V_SL at 696.1 and 703.2 mV and the core's ground current at 10.2
+and 11.7 fA, every cell holding. They are 7.1 mV apart, over the bench's
+5 mV check, so the bench still prints no figure: the array's current there is
+about ten femtoamps, and the higher gmin moves it by 14 %, as in the hold
+margin's solves at -40 C. The transient from that state woke in 0.85 ns and
+read 0 errors, a figure that no check accepted. A voltage tolerance of 1 mV
+would also loosen every transient step of the bench, which no refinement run
+has judged, so the deck keeps the default. wake_time and wake_read stay in
+signoff/pending at ss_cold.
+
 A longer pull-up raises the sleep ratio
 ---------------------------------------
 
@@ -302,6 +318,17 @@ The 50 ps runs on the extracted core took 965 s at fs_hot. Only the tight
 options pass, so the bench runs at them. A tighter truncation tolerance
 (trtol 1) with a longer step was no faster, because the controller's edges
 every 5 ns keep the step short anyway, and it still failed at sf_cold.
+
+The same comparison on the routed controller (the flow's netlist, extracted
+core, one run each outside CI, eight simulations on the machine): at fs_hot
+the 50 ps reference took 1,039 s, trtol 1 with a 0.2 ns step 936 s (worst edge
+44.8 ps, on Q14) and trtol 1 with a 0.1 ns step 1,049 s (42.4 ps); the Q words
+were equal at 9 of 9 reads in each. At sf_cold the two trtol 1 runs took 1,119
+and 1,218 s, and the reference was stopped by the machine running out of
+memory (each run of the macro netlist holds about 3 GB), so sf_cold has no
+comparison on this netlist. A 100 ns run at tt spent 72 % of its time loading
+the matrix, that is evaluating the transistors' models, so neither a
+longer step nor a looser tolerance brings the bench near its budget.
 
 At 50 ps the whole bench (3.82 us, at least 76,400 steps at about 70 ms a
 step) needs about 100 CPU-minutes a corner, four times its 25-minute budget.
