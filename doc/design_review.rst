@@ -165,7 +165,9 @@ is not built yet, the row stands in ``signoff/pending``.
      - The wake bench's DC sleep state does not converge at ss_cold.
      - Nodesets from a converged solve at a higher gmin, tighter iteration
        limits and pinned cells were tried; none converges at gmin 1e-20 once
-       the write drivers are in the deck.
+       the write drivers are in the deck. A 1 mV node voltage tolerance
+       converges, but its two gmin solves are 7.1 mV apart, over the 5 mV
+       check.
      - Not closed: wake_time and wake_read stand in signoff/pending at
        ss_cold (doc/failures.rst). They print at the other four corners.
    * - 17

@@ -12,7 +12,7 @@ import tomllib
 CONFIGS = ("sram16x16", "sram_core")
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 # what each bench simulates, for the table's source column
 SOURCES = {
@@ -187,7 +187,89 @@ def conditions(points):
     return "; ".join(wheres)
 
 
-def characteristics(rows, values):
+def run_conditions(folder):
+    """A run folder's name as (corner, {parameter: value}, sample): 'ss_cold_temp_-40_vdd_1.62_sample_3'
+    -> ('ss_cold', {'temp': -40.0, 'vdd': 1.62}, 3)."""
+    for corner in sorted(CORNERS, key=len, reverse=True):
+        if folder == corner or folder.startswith(corner + "_"):
+            break
+    else:
+        raise DatasheetError(f"run folder {folder!r} names no corner")
+    words = folder[len(corner):].split("_")[1:]
+    if len(words) % 2:
+        raise DatasheetError(f"run folder {folder!r} is not corner_key_value...")
+    parameters, sample = {}, None
+    for key, text in zip(words[::2], words[1::2]):
+        try:
+            number_value = float(text)
+        except ValueError:
+            raise DatasheetError(f"run folder {folder!r}: {key} is not a number ({text!r})")
+        if key == "sample":
+            sample = int(number_value)
+        else:
+            parameters[key] = number_value
+    return corner, parameters, sample
+
+
+def run_label(folder):
+    corner, parameters, sample = run_conditions(folder)
+    words = [corner] + [f"{key}={value:g}" for key, value in parameters.items()]
+    return " ".join(words) + (f" sample {sample}" if sample is not None else "")
+
+
+def row_runs(row, figures):
+    """The bench figures of the runs that a row asks for, as (folder, value): its corners, every
+    combination of its at conditions, and mismatch samples where it has them."""
+    bench, name = row["figure"].split(".", 1)
+    corners = row.get("corners", CORNERS)
+    wanted = {key: {float(value) for value in (values if isinstance(values, list) else [values])}
+              for key, values in row.get("at", {}).items()}
+    runs = []
+    for figure_bench, folder, figure_name, value in figures:
+        if figure_bench != bench or figure_name != name:
+            continue
+        corner, parameters, sample = run_conditions(folder)
+        if corner not in corners or set(parameters) != set(wanted):
+            continue
+        if any(parameters[key] not in values for key, values in wanted.items()):
+            continue
+        if (sample is None) != ("samples" not in row):
+            continue
+        runs.append((folder, value))
+    return runs
+
+
+def expected_runs(row):
+    count = len(row.get("corners", CORNERS)) * row.get("samples", 1)
+    for values in row.get("at", {}).values():
+        count *= len(values) if isinstance(values, list) else 1
+    return count
+
+
+def unjudged(row, figures):
+    """Where-measured text for a row that the run gave no figure: what its bench printed."""
+    runs = row_runs(row, figures)
+    expected = expected_runs(row)
+    unit = row.get("unit", "")
+    # a stretch row gates nothing, so it is never open
+    state = "a stretch row without a figure" if row.get("stretch") else "open"
+    if not runs:
+        return None, f"no figure in this run (0 of {expected} runs printed one); {state}"
+    lower_is_worse = "min" in row and "max" not in row
+    worst = min(value for _, value in runs) if lower_is_worse else max(value for _, value in runs)
+    if "samples" in row:
+        return None, (f"no row figure in this run: {len(runs)} of {expected} sample runs printed one, "
+                      f"the worst single sample {number(worst)} {unit}; {state}").replace("  ", " ")
+    corners = [corner for corner in row.get("corners", CORNERS)
+               if not any(run_conditions(folder)[0] == corner for folder, _ in runs)]
+    labels = sorted(runs, key=lambda run: (CORNERS.index(run_conditions(run[0])[0]), run[0]))
+    text = "; ".join(run_label(folder) for folder, _ in labels)
+    missing = f"; no figure at {', '.join(corners)}" if corners else ""
+    points = [(run_label(folder), value) for folder, value in runs]
+    return spread(points, lower_is_worse), f"{text}{missing}; {len(runs)} of {expected} runs printed one; {state}"
+
+
+def characteristics(rows, values, figures=()):
     lines = ["| Characteristic | Min | Typ | Max | Unit | Limit | Where measured | Source |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -195,7 +277,11 @@ def characteristics(rows, values):
         bench = row["figure"].split(".")[0]
         about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
         if not points:
-            lines.append(f"| {about} | | | | {row.get('unit', '')} | {limit_text(row)} | not measured in this run | |")
+            found, where = unjudged(row, figures)
+            least, typical, greatest = found or (None, None, None)
+            source = SOURCES.get(bench, bench) if found else ""
+            lines.append(f"| {about} | {number(least)} | {number(typical)} | {number(greatest)} | "
+                         f"{row.get('unit', '')} | {limit_text(row)} | {where} | {source} |")
             continue
         least, typical, greatest = spread(points, lower_is_worse="min" in row and "max" not in row)
         lines.append(f"| {about} | {number(least)} | {number(typical)} | {number(greatest)} | "
@@ -236,7 +322,7 @@ def write(record_dir, template, out, configs):
     values, figures, source = read_record(record_dir)
     rows = spec_rows(configs)
     blocks = {
-        "@characteristics": characteristics(rows, values),
+        "@characteristics": characteristics(rows, values, figures),
         "@leakage": leakage(figures),
         "@record": [f"The figures in the tables come from {source}."],
     }

@@ -52,7 +52,43 @@ def test_mismatch_rows_keep_their_corner(tmp_path):
 def test_row_without_figures_says_so(tmp_path):
     cells = row_of(write_sheet(tmp_path), "Whole macro")
     assert cells[1:4] == ["", "", ""]
-    assert "not measured" in cells[6]
+    assert cells[6] == "no figure in this run (0 of 5 runs printed one); open"
+
+
+def test_open_row_shows_what_its_bench_printed(tmp_path):
+    cells = row_of(write_sheet(tmp_path), "Wake time")
+    # the run at tt, 85 C belongs to no condition of this row and is left out
+    assert cells[1:4] == ["0.4", "0.5", "0.75"]
+    assert cells[6] == "tt; ff_hot; sf_cold; fs_hot; no figure at ss_cold; 4 of 5 runs printed one; open"
+    assert cells[7] == "extracted core, schematic columns"
+
+
+def test_open_sampled_row_gives_count_and_worst(tmp_path):
+    cells = row_of(write_sheet(tmp_path), "Hold margin")
+    assert cells[1:4] == ["", "", ""]
+    assert cells[6] == "no row figure in this run: 3 of 8 sample runs printed one, the worst single sample 200 mV; open"
+
+
+def test_open_row_worst_in_both_orders():
+    row = {"figure": "wake.wake_ns", "max": 20, "unit": "ns", "corners": ["tt", "ss_cold"]}
+    figures = [("wake", "tt", "wake_ns", 0.3), ("wake", "ss_cold", "wake_ns", 0.9)]
+    assert datasheet.unjudged(row, figures)[0] == (0.3, 0.3, 0.9)
+    assert datasheet.unjudged(row, figures[::-1])[0] == (0.3, 0.3, 0.9)
+    hold = {"figure": "snm.hold_mv", "min": 50, "unit": "mV", "samples": 2, "corners": ["tt"]}
+    samples = [("snm", "tt_sample_1", "hold_mv", 90.0), ("snm", "tt_sample_2", "hold_mv", 60.0)]
+    assert "the worst single sample 60 mV" in datasheet.unjudged(hold, samples)[1]
+    assert "the worst single sample 60 mV" in datasheet.unjudged(hold, samples[::-1])[1]
+    hold["stretch"] = True
+    assert datasheet.unjudged(hold, samples)[1].endswith("; a stretch row without a figure")
+
+
+def test_run_folder_conditions():
+    assert datasheet.run_conditions("ss_cold_temp_-40_vdd_1.62_sample_3") == ("ss_cold", {"temp": -40.0, "vdd": 1.62}, 3)
+    assert datasheet.run_conditions("tt") == ("tt", {}, None)
+    assert datasheet.run_label("fs_hot_temp_85") == "fs_hot temp=85"
+    for garbled in ("nokit_temp_85", "tt_temp_hot", "tt_temp", "ttx"):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.run_conditions(garbled)
 
 
 def test_leakage_table(tmp_path):

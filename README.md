@@ -30,29 +30,31 @@ datasheet` from the sign-off run recorded in doc/record.
 
 The core (array, footer and clamp) is drawn, and every bench that holds it
 simulates its extracted netlist; the column blocks and the controller are
-schematic. The figures below come from single-bench runs (`signoff sim`) made
-while the core was drawn, each at the corner named, with the tree as
-committed. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot
-(1.98 V, 85 C), sf_cold and fs_hot (1.62 V, -40 C and 85 C). The whole
-sign-off run's own figures are in build/signoff/*/report.json after
-`make test`.
+schematic. The figures below come from one CI run (`.ci/run` on a clean clone
+of commit 908f7ed, whose circuits are those committed here), the run recorded
+in doc/record, except where a row names another run. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold and
+fs_hot (1.62 V, -40 C and 85 C). A later sign-off run's own figures are in
+build/signoff/*/report.json after `make test`.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| macro_tt, macro, retention | 0 bits | 0 errors and 0 errors after sleep at tt, in one whole run outside CI with the time-out raised (6,460 s CPU); in sign-off the bench stops at its 25-minute budget, so no corner has a figure there | tt | extracted | open |
-| active_power, sleep_power | 500 uW, 5 uW | 309.1 uW and 1.225 uW (CLK running at the pin), same run | tt | extracted | open |
+| macro_tt, macro, retention | 0 bits | no figure in CI: the bench stops at its 25-minute budget at every corner. One whole run at tt outside CI, with the time-out raised and the controller before the flow, took 6,460 s of CPU and read 0 errors, 0 errors after sleep | tt | extracted | open |
+| active_power, sleep_power | 500 uW, 5 uW | no figure in CI, for the same reason; 309.1 uW and 1.225 uW (CLK running at the pin) in that run outside CI | tt | extracted | open |
 | read_time, SAE to valid SO | 2.5 ns | 0.278 ns worst (tt 0.183, ff_hot 0.135, sf_cold 0.219, fs_hot 0.259) | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
-| hold_snm, mean - 3 sigma | 50 mV | 323.7 mV at tt, -40 C (20 of 20 samples); at ss_cold and fs_hot, -40 C, about half the samples give no figure | tt, -40 C | schematic | open |
-| wake_time | 20 ns | 0.36 (tt), 0.30 (ff_hot), 0.54 (sf_cold), 0.37 (fs_hot) ns; no figure at ss_cold | sf_cold | schematic | open |
-| wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | schematic | open |
+| hold_snm, mean - 3 sigma | 50 mV | 176 of 200 sample runs printed a margin: 20 of 20 at every corner and temperature except ss_cold, -40 C (7 of 20) and fs_hot, -40 C (9 of 20); the lowest single margin 221.5 mV (fs_hot, -40 C) | fs_hot, -40 C | extracted core, schematic butterfly | open |
+| wake_time | 20 ns | 0.49 (tt), 0.41 (ff_hot), 0.75 (sf_cold), 0.44 (fs_hot) ns; no figure at ss_cold | sf_cold | extracted | open |
+| wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | extracted | open |
 | model_leak | 20 % | 0.22 % (tt), 0.49 % (ff_hot), 1.37 % (fs_hot); no figure at ss_cold and sf_cold, where a cell's current is under the solver's floor | fs_hot | model against extracted | open |
 | ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt | | logic | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.156 ns (slow), hold 0.104 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| read_mc, read_mc_errors (our own) | 2.5 ns, 0 bits | 0.1892 ns worst of 20 mismatch samples, 0 errors in each | tt | extracted | met |
 | vssv_read (sram_core), VSSV rise in a read of one row | 60 mV | 38.5 mV (tt 25.2, ss_cold 16.5) | ff_hot | extracted | met |
 | sleep_ratio_hot (stretch, our own) | 0.25 | 0.716 (ss_cold 0.579, ff_hot 0.071, sf_cold 0.080) | fs_hot, 85 C | extracted | missed |
-| leak_per_bit (stretch) | 400 pA | 2.28 pA at ff, 1.62 V (crossing run) | ff, 85 C | extracted | met |
-| read_snm (stretch), mean - 3 sigma | 100 mV | 162 mV on the first landing's sign-off run | sf_cold | schematic | met |
+| leak_per_bit (stretch) | 400 pA | 2.64 pA | ff_hot | extracted | met |
+| leak_temp, vsl_temp (stretch, our own) | 400 pA; 200 to 700 mV | 12 of 15 runs printed: at most 3.07 pA a bit; V_SL 134.5 to 675.5 mV, below 200 mV at ss_cold and fs_hot, 85 C; no figure at tt, ss_cold and fs_hot, -40 C | every corner, -40, 27, 85 C | extracted | no figure; V_SL missed |
+| read_snm (stretch), mean - 3 sigma | 100 mV | 162.4 mV | sf_cold | schematic | met |
 
 The drawn core is 4,612 um2 (sram_core.area_um2) and passes DRC in the kit's
 KLayout deck and Magic's full rules and LVS (`signoff run

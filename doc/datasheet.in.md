@@ -4,8 +4,9 @@ sram16x16 is a 256-bit static memory, 16 words of 16 bits, for SKY130
 (sky130A) at 1.62 to 1.98 V and -40 to 85 C. It takes one access, a read or a
 write, every 20 ns from a 100 MHz clock. A sleep input turns off the footer
 under the array's source line, and a diode clamp then holds the line a few
-hundred millivolts up, so the array leaks about a quarter as much at 85 C and
-keeps its data. The macro is placed as one block with a single supply pair,
+hundred millivolts up, so the array leaks about a quarter as much at typical
+and 85 C (0.23 of its leakage with the footer on; up to 0.72 at the fs_hot
+corner, see "Sleep and wake") and keeps its data. The macro is placed as one block with a single supply pair,
 VDD and VSS.
 
 ## Pins
@@ -74,8 +75,11 @@ sf is a slow NMOS with a fast PMOS.
 The array, footer and clamp are simulated as the extracted layout (parasitic
 capacitance only), the column blocks as schematics with their junction areas,
 and the controller as the kit gates of its routed netlist. Min, Typ and Max are taken over the corners and
-conditions listed beside each row. A row that the run could not measure is
-left empty and stands open in the project's pending list, with its reason.
+conditions listed beside each row. A row that the run could not judge at
+every corner and condition it names stands open in the project's pending list,
+with its reason; its Where column then says which runs printed a figure, and
+Min, Typ and Max are taken over those runs alone (left empty for a row of
+mismatch samples, whose statistic needs every sample).
 
 @characteristics
 
@@ -98,7 +102,8 @@ second solve a decade higher):
 
 The leakage is the array's alone. The whole macro's supply power asleep, with
 CLK running at the pin, was 1.225 uW at tt in one whole run of the macro bench
-outside the sign-off run (extracted core, 6,460 s of CPU), against 309.1 uW
+outside the sign-off run (extracted core, the controller before it was taken
+through the flow, 6,460 s of CPU), against 309.1 uW
 active at 50 MHz alternating reads and writes. In the sign-off run the macro
 bench stops at its 25-minute budget, so the macro's own sleep current at the
 other corners, and with CLK stopped, has not been measured.
