@@ -218,8 +218,8 @@ def run_label(folder):
 
 
 def row_runs(row, figures):
-    """The bench figures of the runs that a row asks for, as (folder, value): its corners, every
-    combination of its at conditions, and mismatch samples where it has them."""
+    """The bench figures of the runs that a row asks for, as (corner, label, value): its corners,
+    every combination of its at conditions, and mismatch samples where it has them."""
     bench, name = row["figure"].split(".", 1)
     corners = row.get("corners", CORNERS)
     wanted = {key: {float(value) for value in (values if isinstance(values, list) else [values])}
@@ -235,7 +235,7 @@ def row_runs(row, figures):
             continue
         if (sample is None) != ("samples" not in row):
             continue
-        runs.append((folder, value))
+        runs.append((corner, run_label(folder), value))
     return runs
 
 
@@ -246,27 +246,32 @@ def expected_runs(row):
     return count
 
 
+def lower_is_worse(row):
+    return "min" in row and "max" not in row
+
+
 def unjudged(row, figures):
     """Where-measured text for a row that the run gave no figure: what its bench printed."""
     runs = row_runs(row, figures)
     expected = expected_runs(row)
-    unit = row.get("unit", "")
+    unit = f" {row['unit']}" if row.get("unit") else ""
     # a stretch row gates nothing, so it is never open
     state = "a stretch row without a figure" if row.get("stretch") else "open"
     if not runs:
         return None, f"no figure in this run (0 of {expected} runs printed one); {state}"
-    lower_is_worse = "min" in row and "max" not in row
-    worst = min(value for _, value in runs) if lower_is_worse else max(value for _, value in runs)
+    values = [value for _, _, value in runs]
+    worst = min(values) if lower_is_worse(row) else max(values)
     if "samples" in row:
         return None, (f"no row figure in this run: {len(runs)} of {expected} sample runs printed one, "
-                      f"the worst single sample {number(worst)} {unit}; {state}").replace("  ", " ")
-    corners = [corner for corner in row.get("corners", CORNERS)
-               if not any(run_conditions(folder)[0] == corner for folder, _ in runs)]
-    labels = sorted(runs, key=lambda run: (CORNERS.index(run_conditions(run[0])[0]), run[0]))
-    text = "; ".join(run_label(folder) for folder, _ in labels)
-    missing = f"; no figure at {', '.join(corners)}" if corners else ""
-    points = [(run_label(folder), value) for folder, value in runs]
-    return spread(points, lower_is_worse), f"{text}{missing}; {len(runs)} of {expected} runs printed one; {state}"
+                      f"the worst single sample {number(worst)}{unit}; {state}")
+    printed = {corner for corner, _, _ in runs}
+    missing = [corner for corner in row.get("corners", CORNERS) if corner not in printed]
+    labels = sorted((CORNERS.index(corner), label) for corner, label, _ in runs)
+    text = "; ".join(label for _, label in labels)
+    if missing:
+        text += f"; no figure at {', '.join(missing)}"
+    points = [(label, value) for _, label, value in runs]
+    return spread(points, lower_is_worse(row)), f"{text}; {len(runs)} of {expected} runs printed one; {state}"
 
 
 def characteristics(rows, values, figures=()):
@@ -283,7 +288,7 @@ def characteristics(rows, values, figures=()):
             lines.append(f"| {about} | {number(least)} | {number(typical)} | {number(greatest)} | "
                          f"{row.get('unit', '')} | {limit_text(row)} | {where} | {source} |")
             continue
-        least, typical, greatest = spread(points, lower_is_worse="min" in row and "max" not in row)
+        least, typical, greatest = spread(points, lower_is_worse(row))
         lines.append(f"| {about} | {number(least)} | {number(typical)} | {number(greatest)} | "
                      f"{row.get('unit', '')} | {limit_text(row)} | {conditions(points)} | {SOURCES.get(bench, bench)} |")
     return lines
@@ -300,11 +305,14 @@ def leakage(figures):
              "|---|---|---|---|---|---|"]
     keyed = []
     for where, found in runs.items():
-        match = re.match(r"^(\w+?)(?:_temp_(-?\d+))?(?:_vdd_[\d.]+)?$", where)
-        if not match or match.group(1) not in CORNERS:
+        try:
+            corner, parameters, sample = run_conditions(where)
+        except DatasheetError:
             raise DatasheetError(f"leak run {where!r} names no corner")
-        temperature = int(match.group(2)) if match.group(2) else None
-        keyed.append((CORNERS.index(match.group(1)), temperature if temperature is not None else 999, where, found))
+        if sample is not None or not set(parameters) <= {"temp", "vdd"}:
+            raise DatasheetError(f"leak run {where!r} names no corner")
+        temperature = int(parameters["temp"]) if "temp" in parameters else 999
+        keyed.append((CORNERS.index(corner), temperature, where, found))
     for _, temperature, where, found in sorted(keyed):
         corner = CORNERS[_]
         shown = "corner's own" if temperature == 999 else str(temperature)
