@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CTRL_DIR = build/ctrl
 comma := ,
 
-.PHONY: all ctrl generated layout model unit signoff test crossings refine flow datasheet record
+.PHONY: all ctrl generated layout model unit signoff test crossings refine flow datasheet record macro-long
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated layout
@@ -110,6 +110,22 @@ crossings: ctrl generated layout
 		signoff sim -j 2 signoff/sram16x16.toml $$bench --corner ff_hot --at vdd=1.62 --samples 0 \
 			> $(CROSSINGS_DIR)/$$bench.ff_low.log 2>&1 || status=1; \
 	done; grep -H "" $(CROSSINGS_DIR)/*.log | grep -v "^[^:]*:Not a sign-off"; exit $$status
+
+# The whole macro bench outside CI. At its refined options it needs about two CPU-hours
+# a corner, against the 25-minute budget that CI gives it, so it runs here from a copy
+# of the configuration with a longer time-out. Results go to doc/macro_long.rst.
+MACRO_LONG_DIR = build/macro_long
+MACRO_LONG_MINUTES = 240
+MACRO_LONG_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
+MACRO_LONG_JOBS ?= 5
+
+macro-long: ctrl generated layout
+	mkdir -p $(MACRO_LONG_DIR)
+	$(PYTHON) scripts/bench_minutes.py signoff/sram16x16.toml --bench macro \
+		--minutes $(MACRO_LONG_MINUTES) -o $(MACRO_LONG_DIR)/sram16x16.toml
+	$(SIGNOFF) sim -j $(MACRO_LONG_JOBS) --out $(MACRO_LONG_DIR)/sim $(MACRO_LONG_DIR)/sram16x16.toml \
+		macro --corner $(MACRO_LONG_CORNERS) > $(MACRO_LONG_DIR)/sim.log 2>&1; \
+		status=$$?; cat $(MACRO_LONG_DIR)/sim.log; exit $$status
 
 # datasheet tables from the recorded sign-off run in doc/record
 datasheet:
