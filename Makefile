@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CTRL_DIR = build/ctrl
 comma := ,
 
-.PHONY: all ctrl generated layout model unit signoff test crossings refine flow datasheet record macro-long
+.PHONY: all ctrl generated layout model unit signoff test crossings refine flow datasheet record macro-long power
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated layout
@@ -111,7 +111,7 @@ crossings: ctrl generated layout
 			> $(CROSSINGS_DIR)/$$bench.ff_low.log 2>&1 || status=1; \
 	done; grep -H "" $(CROSSINGS_DIR)/*.log | grep -v "^[^:]*:Not a sign-off"; exit $$status
 
-# The whole macro bench outside CI. At its refined options it needs about two CPU-hours
+# The whole macro bench outside CI. At its refined options it needs about 100 CPU-minutes
 # a corner, against the 25-minute budget that CI gives it, so it runs here from a copy
 # of the configuration with a longer time-out. Results go to doc/macro_long.rst.
 MACRO_LONG_DIR = build/macro_long
@@ -126,6 +126,18 @@ macro-long: ctrl generated layout
 	$(SIGNOFF) sim -j $(MACRO_LONG_JOBS) --out $(MACRO_LONG_DIR)/sim $(MACRO_LONG_DIR)/sram16x16.toml \
 		macro --corner $(MACRO_LONG_CORNERS) > $(MACRO_LONG_DIR)/sim.log 2>&1; \
 		status=$$?; cat $(MACRO_LONG_DIR)/sim.log; exit $$status
+
+# Supply power of the controller, the array, the precharge (the bit lines' charge) and
+# the sense amplifiers, outside CI: over the macro bench's alternating window, and over
+# its sleep window with CLK held low at the pin. Results go to doc/datasheet.in.md.
+POWER_DIR = build/power
+POWER_CORNERS ?= tt
+
+power: ctrl layout
+	mkdir -p $(POWER_DIR)
+	$(PYTHON) scripts/split_supply.py spice/sram16x16.spice -o $(POWER_DIR)/sram16x16_split.spice
+	$(PYTHON) scripts/macro_pattern.py --clock-stop -o $(POWER_DIR)/macro_stimulus_still.spice
+	$(SIGNOFF) sim -j 1 --out $(POWER_DIR)/sim signoff/sram16x16.toml power --corner $(POWER_CORNERS)
 
 # datasheet tables from the recorded sign-off run in doc/record
 datasheet:

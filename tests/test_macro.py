@@ -163,20 +163,59 @@ def test_missing_supply_fails(tmp_path):
 
 
 
-def deck_settings(name):
+def deck_settings(name, body=".include benches/macro_body.spice"):
     """The .option line and the .tran fields other than the stop time of a bench deck."""
     with open(os.path.join(ROOT, "benches", name)) as handle:
         lines = handle.read().splitlines()
     options = [line.split()[1:] for line in lines if line.lower().startswith(".option")]
     tran = [line.split() for line in lines if line.lower().startswith(".tran")]
     assert len(options) == 1 and len(tran) == 1, name
-    assert ".include benches/macro_body.spice" in lines, name
+    assert body in lines, name
     fields = tran[0]
     return sorted(options[0]), fields[1], fields[3:]
 
 
 def test_refinement_deck_runs_the_bench_options():
     assert deck_settings("macro_refine.sp") == deck_settings("macro.sp")
+
+
+def test_power_deck_runs_the_bench_options_and_loads():
+    assert deck_settings("macro_power.sp", ".include build/power/sram16x16_split.spice") == deck_settings("macro.sp")
+    with open(os.path.join(ROOT, "benches", "macro_body.spice")) as handle:
+        body = [line for line in handle.read().splitlines() if line.startswith((".include benches/q", "Vdd", "Rvdd"))]
+    with open(os.path.join(ROOT, "benches", "macro_power.sp")) as handle:
+        power = handle.read().splitlines()
+    assert len(body) == 3
+    assert all(line in power for line in body)
+    assert ".include build/power/macro_stimulus_still.spice" in power
+
+
+def test_clock_stop_changes_only_the_clock():
+    running = macro_pattern.stimulus().splitlines()
+    still = macro_pattern.stimulus(clock_stop=True).splitlines()
+    assert [line for line in running if "clk" not in line.lower()] == \
+        [line for line in still if "clk" not in line.lower() and not line.startswith("* held low")]
+    assert "Rclk clk_src CLK 50" in still
+    assert any(line.startswith("Bclk clk_src 0 v=v(clk_run)*v(clk_gate)") for line in still)
+
+
+def test_clock_stops_low_after_the_footer_and_restarts_before_sleep_falls():
+    _, times = macro_pattern.schedule()
+    stop, restart = macro_pattern.clock_stop_window()
+    asleep = times["power_stop"]
+    assert asleep + 2 * macro_pattern.SLOT_NS <= stop < asleep + 2 * macro_pattern.SLOT_NS + macro_pattern.CLOCK_NS
+    assert times["sleep_power_start"] > stop and times["sleep_power_stop"] < restart
+    assert times["sleep_fall"] - 2 * macro_pattern.CLOCK_NS < restart < times["sleep_fall"]
+    # each gate edge sits in a low phase of CLK, away from both clock edges
+    for time in (stop, restart):
+        phase = (time - macro_pattern.FIRST_RISE_NS) % macro_pattern.CLOCK_NS
+        assert macro_pattern.CLOCK_NS / 2 + 2 * macro_pattern.EDGE_NS < phase < macro_pattern.CLOCK_NS - macro_pattern.EDGE_NS
+
+
+def test_clock_stop_option_writes_the_gated_clock(tmp_path):
+    output = tmp_path / "still.spice"
+    macro_pattern.main(["--clock-stop", "-o", str(output)])
+    assert "Vclk_gate clk_gate 0 pwl(0 1 1402.400n 1 1402.600n 0 3342.400n 0 3342.600n 1)" in output.read_text()
 
 
 def test_tight_refinement_deck():

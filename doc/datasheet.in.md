@@ -88,8 +88,8 @@ mismatch samples, whose statistic needs every sample).
 When SLEEP is seen high at a slot boundary, RDY falls after that boundary. The
 request sampled at that boundary is still served, and the footer turns off one
 slot later. While asleep, the controller's clock is stopped by its clock gate,
-so the macro draws the array's leakage, the clamp's current and the clock
-gate's CLK input. Releasing SLEEP turns the footer on at once, without the
+so the macro draws the leakage of the array, the sense amplifiers and the
+logic, and the switching inside the clock gate on CLK. Releasing SLEEP turns the footer on at once, without the
 clock, and the source line is back within 50 mV of ground in well under a
 nanosecond at every corner that was measured (wake time above). RDY returns two
 slots after the controller has seen SLEEP low.
@@ -100,23 +100,66 @@ second solve a decade higher):
 
 @leakage
 
-The leakage is the array's alone. The whole macro's supply power asleep, with
-CLK running at the pin, was 1.225 uW at tt in one whole run of the macro bench
-outside the sign-off run (extracted core, the controller before it was taken
-through the flow, 6,460 s of CPU), against 309.1 uW
-active at 50 MHz alternating reads and writes. In the sign-off run the macro
-bench stops at its 25-minute budget, so the macro's own sleep current at the
-other corners, and with CLK stopped, has not been measured.
+The leakage is the array's alone. The whole macro's supply power asleep comes
+from two runs outside the sign-off run, both on the extracted core and the
+routed controller, over the middle microsecond of a 2 us sleep. With CLK
+running at 100 MHz at the pin, from `make macro-long` (commit fd3b157, every
+corner, doc/macro_long.rst):
+
+| Corner | Asleep, CLK running (uW) | Active (uW) |
+|---|---|---|
+| tt | 1.226 | 408.5 |
+| ss_cold | 0.989 | 312.3 |
+| ff_hot | 4.257 | 565.0 |
+| sf_cold | 0.922 | 308.3 |
+| fs_hot | 1.855 | 339.9 |
+
+With CLK held low at the pin from two slots after the sleep entry, from `make
+power` (one supply meter a block group, tt and ff_hot, one run each on the
+circuits committed here; the other corners were not run):
+
+| Block group (supply pin) | tt (nW) | ff_hot (nW) |
+|---|---|---|
+| Sense amplifiers | 18.0 | 2,342 |
+| Controller | 6.4 | 79.1 |
+| Array, footer and clamp | 2.3 | 6.2 |
+| Precharge | 2.3 | 5.9 |
+| Whole macro | 29.1 | 2,434 |
+
+At tt nearly all of the sleep power with CLK running is the clock gate's own
+switching, so a system that stops CLK while the macro sleeps draws about forty
+times less. Once the clock is stopped, the largest share is the sense
+amplifiers'. They sit on VSS, outside the footer. The likely path is through
+each one's 2 um tail device, which is off while the precharged bit lines hold
+the input pair on, but no run has measured the devices one by one. At ff_hot
+the sense amplifiers draw 2.3 uW, most of the macro's sleep power with or
+without the clock. The array's sleep power differs from the DC
+leakage above because VSSV is still rising towards V_SL in that microsecond.
 
 ## Active power
 
-Active power at typical is 309.1 uW at 50 MHz alternating reads and writes of
-the checkerboard and its inverse (the run named above, outside the sign-off
-run). Its split between the controller, the bit lines and the sense path has
-not been measured. The design's budget for it was 150 uW for the controller's
-flops and clock, 30 uW for the decoder and word lines, 100 uW for the bit
-lines and precharge, 30 uW for the sense amplifiers and latches, 20 uW for the
-write drivers and 20 uW for the Q outputs, 350 uW in all.
+Active power at 50 MHz alternating reads and writes of the checkerboard and its
+inverse is given above for every corner. Its split by supply pin, from the same `make
+power` runs, whose totals equal the macro bench's to 0.01 uW:
+
+| Block group (supply pin) | tt (uW) | Share at tt | ff_hot (uW) | Share at ff_hot |
+|---|---|---|---|---|
+| Controller | 309.0 | 76 % | 440.6 | 78 % |
+| Precharge (the bit lines) | 70.6 | 17 % | 81.0 | 14 % |
+| Sense amplifiers | 22.3 | 5 % | 30.6 | 5 % |
+| Array, footer and clamp | 6.6 | 2 % | 12.9 | 2 % |
+| Whole macro | 408.5 | | 565.0 | |
+
+The controller's share holds its flops and clock tree, the decoder and the
+word-line drivers, the write-data lines into the write drivers and the Q
+outputs with their 10 fF loads. The bit lines' charge, pulled out by the cells
+in a read and by the write drivers in a write, is drawn back through the
+precharge. The design's budget was 150 uW for the controller's flops and
+clock, 30 uW for the decoder and word lines, 100 uW for the bit lines and
+precharge, 30 uW for the sense amplifiers and latches, 20 uW for the write
+drivers and 20 uW for the Q outputs, 350 uW in all. The controller, with the
+clock tree that the flow built for it, is over its share of that budget. The
+limit of 500 uW at tt holds, and ff_hot at 1.98 V is 565.0 uW.
 
 ## Curves
 
