@@ -148,7 +148,9 @@ is not built yet, the row stands in ``signoff/pending``.
        macro bench needs about 100 CPU-minutes a corner, so the macro and
        retention rows stand in signoff/pending without a figure. The first
        600 ns on the extracted core read back right at sf_cold, fs_hot and
-       both crossings (doc/crossings.rst).
+       both crossings (doc/crossings.rst). ``make macro-long`` ran the whole
+       bench at all five corners outside CI (doc/macro_long.rst): 0 errors
+       and 0 errors after sleep at each, in 5,728 to 6,295 s of CPU a corner.
    * - 15
      - serious
      - The snm bench held the array's ground current (tens of fA at -40 C) to
@@ -212,8 +214,11 @@ is not built yet, the row stands in ``signoff/pending``.
        sky130_fd_sc_hd__dlclkp, enabled by NOT(ASLEEP AND SLEEP).
      - tests/test_sram_ctrl.py (no gated edge while asleep, whole pulses after
        release, on the RTL and the netlist in Icarus). sleep_power, a row of
-       our own on macro.sleep_uw, has no figure yet: it comes from the macro
-       bench, which does not finish at its refined options.
+       our own on macro.sleep_uw, has no figure in CI: it comes from the macro
+       bench, which does not finish at its refined options. Outside CI,
+       ``make macro-long`` (doc/macro_long.rst) gave 1.226 uW asleep against
+       408.5 uW active at tt, CLK running, and ``make power`` 0.029 uW at tt
+       with CLK held low at the pin.
 
 Floorplan review
 ----------------
