@@ -22,6 +22,17 @@ class NetlistError(Exception):
     pass
 
 
+def statements(lines):
+    """SPICE lines with their '+' continuations joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
 def read_cell_library(path):
     """Port order, MOSFET and device counts of every .subckt in the kit's cell netlist."""
     try:
@@ -30,13 +41,7 @@ def read_cell_library(path):
     except OSError as error:
         raise NetlistError(f"cell library not readable: {path} ({error.strerror})")
 
-    # join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = statements(text.splitlines())
 
     cells = {}
     current = None
