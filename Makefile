@@ -130,14 +130,15 @@ macro-long: ctrl generated layout
 # Supply power of the controller, the array, the precharge (the bit lines' charge) and
 # the sense amplifiers, outside CI: over the macro bench's alternating window, and over
 # its sleep window with CLK held low at the pin. Results go to doc/datasheet.in.md.
-POWER_DIR = build/power
+# benches/macro_power.sp includes its two generated inputs from build/power by name.
 POWER_CORNERS ?= tt
+POWER_OUT ?= build/power/sim
 
 power: ctrl layout
-	mkdir -p $(POWER_DIR)
-	$(PYTHON) scripts/split_supply.py spice/sram16x16.spice -o $(POWER_DIR)/sram16x16_split.spice
-	$(PYTHON) scripts/macro_pattern.py --clock-stop -o $(POWER_DIR)/macro_stimulus_still.spice
-	$(SIGNOFF) sim -j 1 --out $(POWER_DIR)/sim signoff/sram16x16.toml power --corner $(POWER_CORNERS)
+	mkdir -p build/power
+	$(PYTHON) scripts/split_supply.py spice/sram16x16.spice -o build/power/sram16x16_split.spice
+	$(PYTHON) scripts/macro_pattern.py --clock-stop -o build/power/macro_stimulus_still.spice
+	$(SIGNOFF) sim -j 1 --out $(POWER_OUT) signoff/sram16x16.toml power --corner $(POWER_CORNERS)
 
 # datasheet tables from the recorded sign-off run in doc/record
 datasheet:
