@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who read only the
 specification, the locked limits and the plan. A second review of the plan
-added one case on the reset protocol (13), and a review of the first landing
-added 14 to 21. The table keeps each finding, the
+added one case on the reset protocol (13), a review of the first landing
+added 14 to 21, and a fresh review of the changed plan gave 36, whose flow
+part is listed here. The table keeps each finding, the
 fix taken and what covers it in this tree today. Where the cover is a row that
 is not built yet, the row stands in ``signoff/pending``.
 
@@ -199,7 +200,7 @@ is not built yet, the row stands in ``signoff/pending``.
      - The synthesised controller drives 27 reset pins from one flop and 33
        clock pins from CLK unbuffered.
      - The macro simulates the flow's routed netlist (doc/flow.rst): a tree
-       of five clkbuf_16 under the clock gate, nine fan-out buffers and a
+       of five clkbuf_16 under the clock gate, seven fan-out buffers and a
        hold cell, no net driving more than 10 inputs. The CLK pin's load is
        given in doc/datasheet.md.
      - flow_route, flow_setup and flow_hold (the flow bench); spice/sram_ctrl.spice
@@ -219,6 +220,23 @@ is not built yet, the row stands in ``signoff/pending``.
        ``make macro-long`` (doc/macro_long.rst) gave 1.226 uW asleep against
        408.5 uW active at tt, CLK running, and ``make power`` 0.029 uW at tt
        with CLK held low at the pin.
+   * - 36
+     - serious
+     - A row select that settles after P1 has begun passes a bench whose
+       decoder runs at unit delay, while in silicon the old word line pulses
+       as the write drivers carry the next word and overwrites it. The flow
+       timed every output against the whole period, at ss_100C_1v60 and
+       ff_n40C_1v95 only.
+     - WL[15:0] and WE are timed against the falling edge that starts P1 as
+       well as the rising edge that ends it, 2 ns outside at both, and
+       ss_n40C_1v60 is a third corner. The row gate drivers now take
+       PRE_N_FAR directly (doc/flow.rst), because the old path missed by
+       0.19 ns at the cold corner.
+     - flow_setup and flow_hold at all three corners (``signoff sim
+       signoff/sram16x16.toml flow --corner tt``): setup 0.321 ns at cold,
+       0.501 ns at slow on the falling-edge check, hold 0.104 ns at fast;
+       tests/test_flow_bench.py refuses a report without the cold corner.
+       The mixed bench's part of the fix is not in this tree.
 
 Floorplan review
 ----------------
@@ -308,10 +326,15 @@ datasheet must hold, with the run that covers each today.
      - the faults check of signoff/sram16x16.toml; run by hand on a patched
        copy with the fitted model: 15,248 failures and 19,581 unknown outputs
      - caught
-   * - Routed with no violation, no negative slack at the slow and fast
-       Liberty corners with a 5 % derate
+   * - Routed with no violation, no negative slack at ss_100C_1v60,
+       ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate
      - flow_route, flow_setup and flow_hold (scripts/flow_bench.py)
-     - met: 0 violations, setup 0.156 ns, hold 0.104 ns
+     - met: 0 violations, setup 0.321 ns, hold 0.104 ns
+   * - Word lines and WE settle inside P1: paths from the slot boundary
+       2 ns before the falling edge, paths from the falling edge 2 ns before
+       the next rising edge (finding 36)
+     - flow_setup, with the output delays of flow/constraint.sdc
+     - met: 0.501 ns at slow and 0.527 ns at cold against the falling edge
    * - The routed logic is the simulated logic, buffered as a product's
        (finding 20)
      - spice/sram_ctrl.spice from the flow's final netlist, held by its

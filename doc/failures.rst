@@ -454,3 +454,20 @@ schematic's net names. The model bench then cannot set or check a cell and
 stops before it prints (run by hand on a patched copy at tt). A crash is not
 a catch, so the fault has no [[fault]] entry yet and stands in
 signoff/pending.
+
+Word-line path over the half cycle at ss_n40C_1v60
+--------------------------------------------------
+
+With ss_n40C_1v60 added to the flow's corners, setup slack at that corner was
+-0.188 ns (``make flow``). The failing path ran from PRE_N_FAR, which returns
+1.5 ns into P1, through the three-input row enable gate, the row gate buffer
+(buf_4) and a fan-out buffer that the flow had added for its 17 loads, to a word
+line. That left about 1.2 ns for four cells. Splitting the buffer into two
+drivers of nine and eight loads removed the fan-out buffer, but the resizer then
+swapped both RTL buf_4 for buf_6, which the flow script refuses, and cold
+still missed by 0.161 ns.
+
+Fix: the row gate drivers are sky130_fd_sc_hd__and2_4 cells that take
+``phase1 & access`` and PRE_N_FAR, so the late input passes two cells to a word
+line. The cold corner's setup slack is now 0.321 ns, and no RTL cell is
+resized.

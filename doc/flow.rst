@@ -28,7 +28,8 @@ The flow's own files are in flow/.
    * - Setting
      - Value
    * - Corners
-     - slow (ss_100C_1v60) and fast (ff_n40C_1v95), both repaired
+     - slow (ss_100C_1v60), cold (ss_n40C_1v60) and fast (ff_n40C_1v95),
+       all three repaired
    * - Clock
      - CLK, 10 ns, 0.1 ns uncertainty
    * - Derate
@@ -65,6 +66,30 @@ that starts P1. Every output is due 2 ns before the next rising edge, so that a
 word line leaves most of its phase to the cell. The outputs carry estimated
 loads (WL 25 fF, WE 30 fF, SAE 50 fF, PRE_N and FOOT_EN 100 fF, others 10 fF).
 
+The word lines and WE rise in P1, the half cycle from the falling edge to the
+next rising edge, and each is timed against both ends of it. A path launched at
+the falling edge (the ring flop ring_f, and PRE_N_FAR) must reach the port 2 ns
+before the rising edge that ends P1, which is the rising-edge budget above. A
+path launched at the slot boundary (the address flops through the decoder, and
+access and write) must reach the port 2 ns before the falling edge that starts
+P1. This second budget comes from an output delay on WL[15:0] and WE against
+the falling edge (``-clock_fall -add_delay``, 2.0 ns maximum, 0.0 ns minimum).
+We keep the same 2 ns outside at both edges. Without the falling-edge check a
+row select that is still moving when the row gate rises would pass the timer,
+because the rising edge alone gives it the whole period. In silicon the old
+word line would then pulse while the write drivers already carry the next
+word's data, and overwrite the old word.
+
+The cold slow corner is timed as well, because at 1.6 V the kit's cells can be
+slower at -40 C than at 100 C. The path from PRE_N_FAR to the word lines was the
+one that broke there. It first ran through a three-input gate, the row gate
+buffer and a fan-out buffer that the flow added for its 17 loads, and missed by
+0.19 ns at the cold corner. The RTL now gates PRE_N_FAR in the row gate
+drivers themselves: two sky130_fd_sc_hd__and2_4 cells take ``phase1 & access``
+and PRE_N_FAR, and drive nine loads (WL0 to WL7 and WE) and eight loads (WL8 to
+WL15). The late input then passes two cells on its way to a word line, and no
+net needs a fan-out buffer.
+
 RST_N and SLEEP are false paths. Both pass two-flop synchronisers, and SLEEP
 reaches the footer and the clock gate enable without a clock on purpose. The Q
 latches are opened by a decoded phase, not by a clock, so the timer leaves their
@@ -74,40 +99,72 @@ level by the read and macro benches.
 Results
 -------
 
-One run of ``signoff sim signoff/sram16x16.toml flow --corner tt`` took 81 s
-of wall time (77 s of CPU) on two cores.
+The figures below come from one run of ``signoff sim signoff/sram16x16.toml
+flow --corner tt --out build/flow/sim`` with the half-cycle constraints and the
+cold corner, which took 75 s of wall time (78 s of CPU) on two cores. Two more
+runs of the same sources (``make flow`` and ``make ctrl``) gave the same
+slacks.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - slow
+     - cold
      - fast
    * - Setup slack, ns
-     - 0.156
-     - 0.947
+     - 0.501
+     - 0.321
+     - 1.097
    * - Hold slack, ns
-     - 0.391
+     - 0.546
+     - 0.514
      - 0.104
    * - Routing violations (DRC and antenna)
      - 0
      - 0
+     - 0
 
-The worst setup path runs from the falling-edge ring flop through the word-line
-enable to WE. The routed netlist holds 203 cells (2,646 transistors) against 175
-from synthesis alone. The additions are a
-clock tree of five clkbuf_16 and three clkbuf_1 dummy loads below the clock
-gate, nine fan-out buffers (seven clkdlybuf4s15_1, two buf_6), one hold cell
-(dlygate4sd3_1) and one rebuffer. No net drives more than ten inputs.
+The worst setup paths were read from the final database, with its extracted
+parasitics, in an OpenROAD session of our own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst path to WL or WE
+     - Slack, ns
+   * - slow
+     - address[0] flop, decoder, WL[2], against the falling edge
+     - 0.501
+   * - cold
+     - PRE_N_FAR, row gate, WE, against the rising edge
+     - 0.321
+   * - cold
+     - address[0] flop, decoder, WL[2], against the falling edge
+     - 0.527
+   * - fast
+     - PRE_N_FAR, row gate, WE, against the rising edge
+     - 1.097
+
+At the slow corner the new falling-edge check is the binding one. The worst
+hold path is the SLEEP synchroniser's second flop at the fast corner.
+
+The routed netlist holds 201 cells (2,628 transistors) against 184 from
+synthesis alone. The additions are a clock tree of five clkbuf_16 and three
+clkbuf_1 dummy loads below the clock gate, seven fan-out buffers
+(clkdlybuf4s15_1), one hold cell (dlygate4sd3_1) and one rebuffer. No net drives
+more than ten inputs.
 
 In the macro
 ------------
 
 The macro's first 600 ns (the refine deck, with the macro bench's solver
-options) was run once at tt on this netlist. It read all nine words that it
-samples right, RDY rose at 55.66 ns, and the run took 1,204 s of CPU time. The
-refinement of the solver options at sf_cold and fs_hot was not run again on
-this netlist.
+options) was run once at tt on the netlist before the half-cycle change (one
+row gate buffer and a fan-out buffer). It read all nine words that it samples
+right, RDY rose at 55.66 ns, and the run took 1,204 s of CPU time. That run and
+the refinement of the solver options at sf_cold and fs_hot were not repeated
+on the present netlist.
 
 CLK pin load
 ------------
@@ -115,6 +172,6 @@ CLK pin load
 CLK drives only the clock gate (sky130_fd_sc_hd__dlclkp_4, pin CLK). Its
 Liberty capacitance is 4.88 fF at tt_025C_1v80 (rise 5.08 fF, fall 4.68 fF),
 4.57 fF at ss_100C_1v60 and 4.98 fF at ff_n40C_1v95. The flow's extraction of
-its own routed block adds 5.49 fF of wire from the pin to the gate, about
-10.4 fF in all at typical. The macro's transistor-level benches see the pin
+its own routed block adds 5.27 fF of wire from the pin to the gate, about
+10.2 fF in all at typical. The macro's transistor-level benches see the pin
 capacitance only, because the controller's wiring is not drawn in the macro.

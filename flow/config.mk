@@ -10,9 +10,11 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/sram_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
-# timing at the kit's slow and fast corners, repaired at both
-export CORNERS = slow fast
+# Timing at the kit's two slow corners and its fast corner, repaired at all
+# three. At 1.6 V the cold slow corner can be the slower one.
+export CORNERS = slow cold fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

@@ -48,3 +48,12 @@ set_false_path -from [get_ports {RST_N SLEEP}]
 # array and user outputs
 set_output_delay {*}$outside -max 2.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# The word lines and WE rise in P1, the half cycle from the falling edge to the
+# next rising edge. The edge above bounds the paths launched at the falling
+# edge. Those launched at the slot boundary (address, access, write) must also
+# settle 2 ns before P1 starts, or a row select still moving when row_gate
+# rises pulses the old word line while the write drivers carry the new data.
+set row_outputs [get_ports {WL[*] WE}]
+set_output_delay {*}$outside -clock_fall -max 2.0 -add_delay $row_outputs
+set_output_delay {*}$outside -clock_fall -min 0.0 -add_delay $row_outputs

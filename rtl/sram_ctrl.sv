@@ -138,20 +138,26 @@ module sram_ctrl (
 
   // Word lines and write enable wait for PRE_N at the far end of its net, so
   // the precharge devices are off before a row or a write driver turns on.
-  logic row_enable, row_gate;
+  logic row_armed;
+  logic [1:0] row_gate;
   logic [15:0] row_select;
 
-  assign row_enable = phase1 & access & PRE_N_FAR;
+  assign row_armed = phase1 & access;
   assign row_select = 16'b1 << address;
 
-  // row_gate fans out to all 17 drivers
-  sky130_fd_sc_hd__buf_4 row_gate_driver (.A(row_enable), .X(row_gate));
-
-  for (genvar row = 0; row < 16; row++) begin : word_line
-    sky130_fd_sc_hd__and2_4 driver (.A(row_gate), .B(row_select[row]), .X(WL[row]));
+  // PRE_N_FAR arrives late in P1, so it passes one gate only on its way to a
+  // row driver. The two gate drivers take nine and eight loads, below the
+  // fan-out limit, because a fan-out buffer after them broke the half cycle
+  // at ss_n40C_1v60.
+  for (genvar half = 0; half < 2; half++) begin : row_gate_driver
+    sky130_fd_sc_hd__and2_4 driver (.A(row_armed), .B(PRE_N_FAR), .X(row_gate[half]));
   end
 
-  sky130_fd_sc_hd__and2_4 write_driver (.A(row_gate), .B(write), .X(WE));
+  for (genvar row = 0; row < 16; row++) begin : word_line
+    sky130_fd_sc_hd__and2_4 driver (.A(row_gate[row / 8]), .B(row_select[row]), .X(WL[row]));
+  end
+
+  sky130_fd_sc_hd__and2_4 write_driver (.A(row_gate[0]), .B(write), .X(WE));
 
   // write data
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : write_data

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 STAGE_DIR = Path("sky130hd") / "sram_ctrl" / "base"
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "cold", "fast")
 # no path of a 10 ns block has slack near a microsecond
 SLACK_LIMIT_NS = 1000.0
 

@@ -56,8 +56,12 @@ def test_garbled_route_count_fails():
 
 def test_slacks_by_corner():
     slacks = flow_bench.corner_slacks(case("flow_slack.rpt"))
-    assert slacks == {"slow": {"max": 0.1562, "min": 0.3907}, "fast": {"max": 0.9472, "min": 0.1041}}
-    assert flow_bench.worst(slacks, "max") == (0.1562, "slow")
+    assert slacks == {
+        "slow": {"max": 0.5014, "min": 0.5463},
+        "cold": {"max": 0.3206, "min": 0.5139},
+        "fast": {"max": 1.0972, "min": 0.1041},
+    }
+    assert flow_bench.worst(slacks, "max") == (0.3206, "cold")
     assert flow_bench.worst(slacks, "min") == (0.1041, "fast")
 
 
@@ -68,6 +72,23 @@ def test_worst_in_the_other_order():
     assert flow_bench.worst(slacks, "min") == (-0.03, "slow")
 
 
+def test_worst_hold_at_cold():
+    text = case("flow_slack.rpt").replace("worst slack min 0.5139", "worst slack min -0.0200")
+    assert flow_bench.worst(flow_bench.corner_slacks(text), "min") == (-0.02, "cold")
+
+
+def test_report_without_cold_corner_fails():
+    # the report of a flow that still times ss_100C_1v60 and ff_n40C_1v95 only
+    with pytest.raises(flow_bench.FlowError, match="no slack for corner cold"):
+        flow_bench.corner_slacks(case("flow_slack_without_cold.rpt"))
+
+
+def test_cold_corner_without_setup_fails():
+    text = case("flow_slack.rpt").replace("worst slack max 0.3206\n", "")
+    with pytest.raises(flow_bench.FlowError, match="no max slack for corner cold"):
+        flow_bench.corner_slacks(text)
+
+
 def test_unbounded_slack_fails():
     with pytest.raises(flow_bench.FlowError, match="not a slack line"):
         flow_bench.corner_slacks(case("flow_slack_garbled.rpt"))
@@ -75,13 +96,13 @@ def test_unbounded_slack_fails():
 
 def test_huge_slack_fails():
     # what the timer gives a corner with no timed path
-    text = case("flow_slack.rpt").replace("worst slack max 0.9472", "worst slack max 1e+30")
+    text = case("flow_slack.rpt").replace("worst slack max 1.0972", "worst slack max 1e+30")
     with pytest.raises(flow_bench.FlowError, match="unbounded"):
         flow_bench.corner_slacks(text)
 
 
 def test_missing_corner_fails():
-    with pytest.raises(flow_bench.FlowError, match="no slack for corner fast"):
+    with pytest.raises(flow_bench.FlowError, match="no slack for corner cold"):
         flow_bench.corner_slacks(case("flow_slack_one_corner.rpt"))
 
 
@@ -152,7 +173,7 @@ def test_figures_printed(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "route_violations = 0" in lines
-    assert "setup_slack_ns = 0.1562" in lines
+    assert "setup_slack_ns = 0.3206" in lines
     assert "hold_slack_ns = 0.1041" in lines
 
 
@@ -161,6 +182,13 @@ def test_missing_report_fails(tmp_path, missing):
     result = run_folder(tmp_path, skip=missing)
     assert result.returncode != 0
     assert missing in result.stderr
+    assert "slack_ns =" not in result.stdout
+
+
+def test_run_without_cold_corner_fails(tmp_path):
+    result = run_folder(tmp_path, slack="flow_slack_without_cold.rpt")
+    assert result.returncode != 0
+    assert "no slack for corner cold" in result.stderr
     assert "slack_ns =" not in result.stdout
 
 

@@ -47,8 +47,8 @@ build/signoff/*/report.json after `make test`.
 | wake_time | 20 ns | 0.49 (tt), 0.41 (ff_hot), 0.75 (sf_cold), 0.44 (fs_hot) ns; no figure at ss_cold | sf_cold | extracted | open |
 | wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | extracted | open |
 | model_leak | 20 % | 0.22 % (tt), 0.49 % (ff_hot), 1.37 % (fs_hot); no figure at ss_cold and sf_cold, where a cell's current is under the solver's floor | fs_hot | model against extracted | open |
-| ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt | | logic | met |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.156 ns (slow), hold 0.104 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt, before the row gate drivers took PRE_N_FAR; since then only the Icarus smoke tests (tests/test_sram_ctrl.py) have run, with 0 failures | | logic | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.321 ns (cold), hold 0.104 ns (fast); word lines and WE timed against both ends of P1 | ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | routed | met |
 | read_mc, read_mc_errors (our own) | 2.5 ns, 0 bits | 0.1892 ns worst of 20 mismatch samples, 0 errors in each | tt | extracted | met |
 | vssv_read (sram_core), VSSV rise in a read of one row | 60 mV | 38.5 mV (tt 25.2, ss_cold 16.5) | ff_hot | extracted | met |
 | sleep_ratio_hot (stretch, our own) | 0.25 | 0.716 (ss_cold 0.579, ff_hot 0.071, sf_cold 0.080) | fs_hot, 85 C | extracted | missed |
@@ -80,7 +80,7 @@ reasons are listed in `signoff/pending`, and the failures met on the way in
 | sram_precharge | two pull-ups and an equaliser, pfet_01v8 | 1/0.15 um and 0.5/0.15 um |
 | sram_wdrv | two NMOS stacks, enable on the bit-line side | 1/0.15 um each |
 | sram_sa | StrongARM latch and NAND SR latch | tail 2/0.15 um, inputs 1/0.3 um, cross pairs 1/0.15 um, SR latch 0.84/0.15 um |
-| sram_ctrl | sky130_fd_sc_hd cells: 33 flops on a clock gated by one dlclkp, a tree of five clkbuf_16 under it, 16 output latches, 203 cells | rtl/sram_ctrl.sv through the stock OpenROAD flow (doc/flow.rst); the routed netlist is what the macro simulates |
+| sram_ctrl | sky130_fd_sc_hd cells: 33 flops on a clock gated by one dlclkp, a tree of five clkbuf_16 under it, 16 output latches, 201 cells | rtl/sram_ctrl.sv through the stock OpenROAD flow (doc/flow.rst); the routed netlist is what the macro simulates |
 
 The core (the array with its footer and clamp) is drawn in Magic by
 layout/sram_core.tcl from the kit's device generators, 4.83 by 3.37 um a cell

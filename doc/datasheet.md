@@ -28,8 +28,8 @@ VDD and VSS.
 The CLK pin drives one kit clock-gating cell (sky130_fd_sc_hd__dlclkp_4), so
 its load is that cell's CLK pin: 4.88 fF in the kit's typical Liberty
 (tt_025C_1v80), 4.57 fF at ss_100C_1v60 and 4.98 fF at ff_n40C_1v95. The
-controller's routed wiring to that pin adds 5.5 fF in the flow's own
-extraction, about 10.4 fF in all at typical.
+controller's routed wiring to that pin adds 5.3 fF in the flow's own
+extraction, about 10.2 fF in all at typical.
 
 ## Access slots
 
