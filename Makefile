@@ -8,14 +8,30 @@ SIGNOFF ?= signoff
 
 CTRL_DIR = build/ctrl
 comma := ,
+space := $(subst ,, )
 
-.PHONY: all ctrl generated layout model unit signoff test crossings refine flow datasheet record macro-long power
+.PHONY: all ctrl mixed generated layout model unit signoff test crossings refine compare flow datasheet record macro-long power
 
 # main job: the whole macro at typical, with its figures
-all: ctrl generated layout
+all: ctrl mixed generated layout
 	signoff sim signoff/sram16x16.toml macro --corner tt
 
 ctrl: $(CTRL_DIR)/sram_ctrl.spice
+
+# The macro bench's controller: its analog-facing cells as transistors and the rest
+# as kit cells in Icarus, coupled through ngspice's d_cosim
+MIXED_DIR = build/mixed
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+mixed: $(MIXED_DIR)/sram_ctrl_logic.vvp
+
+$(MIXED_DIR)/sram_ctrl_logic.v: $(CTRL_DIR)/sram_ctrl.spice scripts/mixed_ctrl.py spice/sram16x16.spice
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/mixed_ctrl.py $(CTRL_DIR)/sram_ctrl.spice --out $(MIXED_DIR)
+
+# the kit's functional models need a unit delay on their flops, or data races through two on one edge
+$(MIXED_DIR)/sram_ctrl_logic.vvp: $(MIXED_DIR)/sram_ctrl_logic.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s sram_ctrl_logic -o $@ \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $<
 
 # generated files, built again for the rebuilt check of signoff
 generated:
@@ -44,34 +60,59 @@ model: ctrl generated layout
 	$(SIGNOFF) sim -j 1 --out $(MODEL_OUT) signoff/sram16x16.toml model --corner tt
 	cp $(MODEL_OUT)/spec/model/tt/params.txt build/model/params_tt.txt
 
-unit: ctrl
+unit: ctrl mixed
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration; each prints its verdict last, and the open rows follow
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: ctrl generated layout model
+signoff: ctrl mixed generated layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit layout signoff
 
-# Solver options of the macro bench against tight ones (bypass off, default
-# trtol, 50 ps step) over its first 600 ns; run again whenever the options change
+# Solver options of the macro bench against tight ones (bypass off, default trtol,
+# 50 ps step) over its first 600 ns, on the bench's own mixed netlist; run again
+# whenever the options change. The 50 ps reference is itself compared with a 25 ps
+# run, with every offset printed and no tolerance.
 REFINE_OUT = build/signoff/refine
-REFINE_CORNERS = sf_cold,fs_hot
+REFINE_CORNERS = sf_cold fs_hot
+FINE_CORNER = sf_cold
 REFINE_VDD = 1.62
 
-refine: ctrl generated layout
-	$(SIGNOFF) sim -j 3 --out $(REFINE_OUT) signoff/sram16x16.toml refine refine_tight \
-		--corner $(REFINE_CORNERS)
-	@status=0; for corner in $(subst $(comma), ,$(REFINE_CORNERS)); do \
+refine: ctrl mixed generated layout
+	$(SIGNOFF) sim -j 4 --out $(REFINE_OUT) signoff/sram16x16.toml refine refine_tight \
+		--corner $(subst $(space),$(comma),$(REFINE_CORNERS))
+	$(SIGNOFF) sim -j 1 --out $(REFINE_OUT)_fine signoff/sram16x16.toml refine_fine --corner $(FINE_CORNER)
+	@status=0; for corner in $(REFINE_CORNERS); do \
 		echo "refinement at $$corner:"; \
 		grep -h 'Total analysis time' $(REFINE_OUT)/spec/refine/$$corner/run.log \
 			$(REFINE_OUT)/spec/refine_tight/$$corner/run.log || status=1; \
 		$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) \
 			$(REFINE_OUT)/spec/refine_tight/$$corner/refine.txt \
 			$(REFINE_OUT)/spec/refine/$$corner/refine.txt || status=1; \
+	done; \
+	echo "the 50 ps reference against a 25 ps run at $(FINE_CORNER):"; \
+	$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) --offsets \
+		$(REFINE_OUT)_fine/spec/refine_fine/$(FINE_CORNER)/refine.txt \
+		$(REFINE_OUT)/spec/refine_tight/$(FINE_CORNER)/refine.txt || status=1; \
+	exit $$status
+
+# The mixed bench against the whole controller as transistors over the same 600 ns:
+# every edge's offset, the Q words, and in both the time from the last row select
+# settling to its word line's rise
+COMPARE_OUT = build/signoff/compare
+COMPARE_CORNERS = ss_cold sf_cold fs_hot
+
+compare: ctrl mixed generated layout
+	$(SIGNOFF) sim -j 6 --out $(COMPARE_OUT) signoff/sram16x16.toml refine reference \
+		--corner $(subst $(space),$(comma),$(COMPARE_CORNERS))
+	@status=0; for corner in $(COMPARE_CORNERS); do \
+		echo "mixed against all transistors at $$corner:"; \
+		$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) --offsets \
+			$(COMPARE_OUT)/spec/reference/$$corner/reference.txt \
+			$(COMPARE_OUT)/spec/refine/$$corner/refine.txt || status=1; \
 	done; exit $$status
 
 # Controller netlist: the flow's routed netlist, with its resizer buffers, clock
@@ -111,9 +152,9 @@ crossings: ctrl generated layout
 			> $(CROSSINGS_DIR)/$$bench.ff_low.log 2>&1 || status=1; \
 	done; grep -H "" $(CROSSINGS_DIR)/*.log | grep -v "^[^:]*:Not a sign-off"; exit $$status
 
-# The whole macro bench outside CI. At its refined options it needs about 100 CPU-minutes
-# a corner, against the 25-minute budget that CI gives it, so it runs here from a copy
-# of the configuration with a longer time-out. Results go to doc/macro_long.rst.
+# The whole macro bench with the whole controller as transistors, outside CI. At the 50 ps
+# reference it needs about 100 CPU-minutes a corner, so it runs here from a copy of the
+# configuration with a longer time-out. Results go to doc/macro_long.rst.
 MACRO_LONG_DIR = build/macro_long
 MACRO_LONG_MINUTES = 240
 MACRO_LONG_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
@@ -121,10 +162,10 @@ MACRO_LONG_JOBS ?= 5
 
 macro-long: ctrl generated layout
 	mkdir -p $(MACRO_LONG_DIR)
-	$(PYTHON) scripts/bench_minutes.py signoff/sram16x16.toml --bench macro \
+	$(PYTHON) scripts/bench_minutes.py signoff/sram16x16.toml --bench macro_full \
 		--minutes $(MACRO_LONG_MINUTES) -o $(MACRO_LONG_DIR)/sram16x16.toml
 	$(SIGNOFF) sim -j $(MACRO_LONG_JOBS) --out $(MACRO_LONG_DIR)/sim $(MACRO_LONG_DIR)/sram16x16.toml \
-		macro --corner $(MACRO_LONG_CORNERS) > $(MACRO_LONG_DIR)/sim.log 2>&1; \
+		macro_full --corner $(MACRO_LONG_CORNERS) > $(MACRO_LONG_DIR)/sim.log 2>&1; \
 		status=$$?; cat $(MACRO_LONG_DIR)/sim.log; exit $$status
 
 # Supply power of the controller, the array, the precharge (the bit lines' charge) and

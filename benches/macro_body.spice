@@ -1,5 +1,4 @@
-* sram16x16 macro bench body, shared by the macro bench and its refinement decks
-.include spice/sram16x16.spice
+* sram16x16 macro bench body: stimulus, supply, the macro and its loads; each deck includes its top level first
 .include benches/macro_stimulus.spice
 
 * supply with a little source resistance

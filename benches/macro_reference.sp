@@ -1,4 +1,5 @@
 sram16x16 macro reference: the first 600 ns all at transistor level, bypass off, default trtol, 50 ps step
+.include spice/sram16x16.spice
 .include benches/macro_body.spice
 
 .option klu bypass=0

@@ -32,14 +32,14 @@ def edges(times, values, threshold):
     return found
 
 
-def edge_differences(reference, candidate, vdd, signals=SIGNALS):
-    """Worst edge time difference in seconds for each signal; a differing edge list raises."""
+def edge_offsets(reference, candidate, vdd, signals=SIGNALS):
+    """Each signal's edge times in the candidate less those in the reference, in seconds; a differing edge list raises."""
     for waves, role in ((reference, "reference"), (candidate, "candidate")):
         for name in ["time"] + list(signals):
             if name not in waves:
                 raise CompareError(f"the {role} waveforms lack {name}")
 
-    worst = {}
+    offsets = {}
     for name in signals:
         first = edges(reference["time"], reference[name], vdd / 2)
         second = edges(candidate["time"], candidate[name], vdd / 2)
@@ -52,8 +52,47 @@ def edge_differences(reference, candidate, vdd, signals=SIGNALS):
                 raise CompareError(
                     f"{name}: edge at {time_a * 1e9:.3f} ns rises in one run and falls in the other"
                 )
-        worst[name] = max(abs(time_a - time_b) for (time_a, _), (time_b, _) in zip(first, second))
-    return worst
+        offsets[name] = [time_b - time_a for (time_a, _), (time_b, _) in zip(first, second)]
+    return offsets
+
+
+def edge_differences(reference, candidate, vdd, signals=SIGNALS):
+    """Worst edge time difference in seconds for each signal; a differing edge list raises."""
+    return {name: max(abs(offset) for offset in offsets)
+            for name, offsets in edge_offsets(reference, candidate, vdd, signals).items()}
+
+
+def row_select_margins(waves, vdd, rows=macro_pattern.WORDS, band_share=0.1):
+    """For each word line rise, the time in seconds from the last row select settling to the rise.
+
+    A row select has settled once it stays within band_share of VDD of the level it holds
+    when the word line rises through VDD/2.
+    """
+    selects = [f"v(xdut.xctrl.row_select_{row}_)" for row in range(rows)]
+    lines = [f"v(xdut.wl{row})" for row in range(rows)]
+    for name in ["time"] + selects + lines:
+        if name not in waves:
+            raise CompareError(f"the waveforms lack {name}")
+    times = waves["time"]
+
+    margins = []
+    for row, line in enumerate(lines):
+        for time, sense in edges(times, waves[line], vdd / 2):
+            if sense < 0:
+                continue
+            settled = times[0]
+            for select in selects:
+                final = macro_check.value_at(times, waves[select], time)
+                for index in range(len(times) - 1, -1, -1):
+                    if times[index] > time:
+                        continue
+                    if abs(waves[select][index] - final) > band_share * vdd:
+                        settled = max(settled, times[min(index + 1, len(times) - 1)])
+                        break
+            margins.append((row, time, time - settled))
+    if not margins:
+        raise CompareError("no word line rises in the waveforms")
+    return margins
 
 
 def q_words(waves, vdd, sample_times, bits=macro_pattern.BITS):
@@ -100,23 +139,57 @@ def compare(reference, candidate, vdd, sample_times, tolerance_ps=TOLERANCE_PS):
     return lines, passed
 
 
+def report(reference, candidate, vdd, sample_times):
+    """(lines, same) for two benches that may differ in their controller: every edge's offset, Q words and row-select margins."""
+    offsets = edge_offsets(reference, candidate, vdd)
+    if not sample_times:
+        raise CompareError("no read is sampled within the simulated time")
+    words_a = q_words(reference, vdd, sample_times)
+    words_b = q_words(candidate, vdd, sample_times)
+
+    lines = []
+    for name, values in offsets.items():
+        picoseconds = [value * 1e12 for value in values]
+        lines.append(f"{name}: {len(values)} edges, candidate later by {min(picoseconds):.1f} to "
+                     f"{max(picoseconds):.1f} ps, mean {sum(picoseconds) / len(picoseconds):.1f} ps")
+    same = sum(a == b and a is not None for a, b in zip(words_a, words_b))
+    lines.append(f"Q words equal at {same} of {len(sample_times)} read samples")
+    for waves, role in ((reference, "reference"), (candidate, "candidate")):
+        margins = row_select_margins(waves, vdd)
+        row, time, margin = min(margins, key=lambda item: item[2])
+        lines.append(f"{role}: last row select settled {margin * 1e9:.3f} ns before its word line rose "
+                     f"at the closest of {len(margins)} rises (WL{row} at {time * 1e9:.3f} ns)")
+    return lines, same == len(sample_times)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("reference", help="wrdata file of the run with tight options")
     parser.add_argument("candidate", help="wrdata file of the run with the options under test")
     parser.add_argument("--vdd", type=float, required=True, help="supply in V")
     parser.add_argument("--tolerance-ps", type=float, default=TOLERANCE_PS)
+    parser.add_argument("--offsets", action="store_true",
+                        help="report every edge's offset and the row-select margins with no tolerance, "
+                             "for two benches whose controllers differ")
     args = parser.parse_args(argv)
 
     try:
         reference = macro_check.read_waveforms(args.reference)
         candidate = macro_check.read_waveforms(args.candidate)
         stop = min(reference["time"][-1], candidate["time"][-1])
-        lines, passed = compare(reference, candidate, args.vdd, read_samples(stop), args.tolerance_ps)
+        if args.offsets:
+            lines, same = report(reference, candidate, args.vdd, read_samples(stop))
+        else:
+            lines, passed = compare(reference, candidate, args.vdd, read_samples(stop), args.tolerance_ps)
     except (macro_check.WaveformError, CompareError) as error:
         sys.exit(f"compare_edges: {error}")
 
     print("\n".join(lines))
+    if args.offsets:
+        if not same:
+            sys.exit("compare_edges: the two benches read different Q words")
+        print("edge sequences and Q words agree")
+        return
     if not passed:
         sys.exit(f"compare_edges: the runs differ by more than {args.tolerance_ps:g} ps or in Q")
     print("edges and Q words agree")

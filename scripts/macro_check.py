@@ -9,6 +9,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import macro_pattern  # noqa: E402
 
+# what ngspice prints when the controller's logic did not load into d_cosim
+COSIM_FAILURES = ("mismatched XSPICE/co-simulator", "d_cosim failed", "Cannot open shared library", "cp: cannot")
+
 LOW_SHARE = 0.2
 HIGH_SHARE = 0.8
 RDY_LEAD_NS = 1.0
@@ -88,12 +91,39 @@ def count_errors(waves, vdd, reads, bits=macro_pattern.BITS):
     return {group: expected[group] - correct[group] for group in expected}
 
 
-def post_inputs(program, file_name, argv=None, description=None):
+def check_cosim_log(path):
+    """Raise WaveformError when the run's log shows that the logic simulation did not load."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveformError(f"cannot read the run's log {path}: {error.strerror}")
+    for line in text.splitlines():
+        if any(failure in line for failure in COSIM_FAILURES):
+            raise WaveformError(f"the controller's logic did not load: {line.strip()}")
+
+
+def post_inputs(program, file_name, argv=None, description=None, cosim=False):
     """Waveform path and VDD from the arguments, or from signoff's run folder and supply."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--waves", help=f"wrdata file (default: $SIGNOFF_DIR/{file_name})")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    if cosim:
+        parser.add_argument("--log", help="the run's ngspice log, checked for a logic simulation that "
+                                          "did not load (default: $SIGNOFF_DIR/run.log)")
+        parser.add_argument("--cosim", action="store_true", help="the bench runs the controller's logic in Icarus")
     args = parser.parse_args(argv)
+    if cosim and args.cosim:
+        log = args.log
+        if log is None:
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                sys.exit(f"{program}: give --log or set SIGNOFF_DIR")
+            log = os.path.join(folder, "run.log")
+        try:
+            check_cosim_log(log)
+        except WaveformError as error:
+            sys.exit(f"{program}: {error}")
 
     path = args.waves
     if path is None:
@@ -111,7 +141,7 @@ def post_inputs(program, file_name, argv=None, description=None):
 
 
 def main(argv=None):
-    path, vdd = post_inputs("macro_check", "macro.txt", argv, __doc__)
+    path, vdd = post_inputs("macro_check", "macro.txt", argv, __doc__, cosim=True)
 
     try:
         errors = count_errors(read_waveforms(path), vdd, macro_pattern.expected_reads())

@@ -1,5 +1,6 @@
 """Tests of scripts/compare_edges.py on piecewise-linear waveforms with known edges."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -199,3 +200,82 @@ def test_script_missing_file_fails(tmp_path):
     result = run_script(reference, tmp_path / "absent.txt")
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+def test_offsets_carry_their_sign():
+    late = compare_edges.edge_offsets(waves_of(base_edges()), waves_of(shifted("v(xdut.sae)", 30e-12)), VDD)
+    early = compare_edges.edge_offsets(waves_of(base_edges()), waves_of(shifted("v(xdut.sae)", -30e-12)), VDD)
+    assert late["v(xdut.sae)"] == pytest.approx([30e-12, 30e-12], abs=1e-13)
+    assert early["v(xdut.sae)"] == pytest.approx([-30e-12, -30e-12], abs=1e-13)
+    assert late["v(rdy)"] == pytest.approx([0.0, 0.0], abs=1e-13)
+
+
+def select_waves(select_steps, word_line_rise):
+    """Row selects stepping (row, time s, level) with 100 ps ramps, and WL0 rising at one time."""
+    grid = sorted({0.0, 20e-9, word_line_rise - RAMP / 2, word_line_rise + RAMP / 2}
+                  | {time + offset for _, time, _ in select_steps for offset in (-RAMP / 2, RAMP / 2)})
+    waves = {"time": grid}
+    for row in range(16):
+        steps = [(time, level) for step_row, time, level in select_steps if step_row == row]
+        values = []
+        for point in grid:
+            level = 0.0
+            for time, new in steps:
+                if point >= time + RAMP / 2:
+                    level = new * VDD
+            values.append(level)
+        waves[f"v(xdut.xctrl.row_select_{row}_)"] = values
+        rise = word_line_rise if row == 0 else None
+        waves[f"v(xdut.wl{row})"] = [VDD if rise and point >= rise + RAMP / 2 else 0.0 for point in grid]
+    return waves
+
+
+@pytest.mark.parametrize("late_row", [0, 1])
+def test_row_select_margin_takes_the_last_select_to_settle(late_row):
+    early_row = 1 - late_row
+    steps = [(late_row, 11.5e-9, 1 if late_row == 0 else 0), (early_row, 10e-9, 1 if early_row == 0 else 0)]
+    if late_row == 1 or early_row == 1:
+        steps.insert(0, (1, 1e-9, 1))
+    margins = compare_edges.row_select_margins(select_waves(steps, 12e-9), VDD)
+    assert len(margins) == 1
+    row, time, margin = margins[0]
+    assert row == 0
+    assert time == pytest.approx(12e-9, abs=1e-12)
+    # settled at the end of the late ramp, 11.55 ns
+    assert margin == pytest.approx(0.45e-9, abs=1e-12)
+
+
+def test_row_select_margin_needs_the_selects():
+    waves = select_waves([(0, 10e-9, 1)], 12e-9)
+    del waves["v(xdut.xctrl.row_select_7_)"]
+    with pytest.raises(compare_edges.CompareError, match="row_select_7_"):
+        compare_edges.row_select_margins(waves, VDD)
+
+
+def with_selects(waves):
+    """Row 0 selected throughout, the other rows idle."""
+    for row in range(16):
+        waves[f"v(xdut.xctrl.row_select_{row}_)"] = [VDD if row == 0 else 0.0 for _ in waves["time"]]
+        if row:
+            waves[f"v(xdut.wl{row})"] = [0.0 for _ in waves["time"]]
+    return waves
+
+
+def test_offsets_report(tmp_path):
+    reference = write_waves(tmp_path / "a.txt", with_selects(waves_of(base_edges())))
+    candidate = write_waves(tmp_path / "b.txt", with_selects(waves_of(shifted("v(xdut.we)", 400e-12))))
+    result = subprocess.run([sys.executable, SCRIPT, reference, candidate, "--vdd", str(VDD), "--offsets"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "v(xdut.we): 2 edges, candidate later by 400.0 to 400.0 ps" in result.stdout
+    equal = re.search(r"Q words equal at (\d+) of (\d+)", result.stdout)
+    assert equal and equal.group(1) == equal.group(2) != "0"
+
+
+def test_offsets_report_refuses_different_words(tmp_path):
+    reference = write_waves(tmp_path / "a.txt", with_selects(waves_of(base_edges())))
+    candidate = write_waves(tmp_path / "b.txt", with_selects(waves_of(shifted("v(q3)", 20e-9))))
+    result = subprocess.run([sys.executable, SCRIPT, reference, candidate, "--vdd", str(VDD), "--offsets"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "different Q words" in result.stderr

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -152,6 +153,34 @@ def test_missing_vector_fails(tmp_path):
     assert "lack v(q0)" in result.stderr
 
 
+def test_cosim_log_clean_run_prints_figures(tmp_path):
+    path = tmp_path / "macro.txt"
+    write_waves(path, synthetic_waves(macro_pattern.expected_reads()))
+    log = tmp_path / "run.log"
+    log.write_text("Override trtol to 7 for xspice 'A' devices\nTotal analysis time (seconds) = 600.1\n")
+    result = run_check("--waves", str(path), "--vdd", "1.8", "--cosim", "--log", str(log))
+    assert result.returncode == 0, result.stderr
+    assert "errors = 0" in result.stdout
+
+
+def test_logic_that_did_not_load_fails(tmp_path):
+    path = tmp_path / "macro.txt"
+    write_waves(path, synthetic_waves(macro_pattern.expected_reads()))
+    log = tmp_path / "run.log"
+    log.write_text("Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 21/0.\n")
+    result = run_check("--waves", str(path), "--vdd", "1.8", "--cosim", "--log", str(log))
+    assert result.returncode != 0
+    assert "did not load" in result.stderr
+
+
+def test_missing_cosim_log_fails(tmp_path):
+    path = tmp_path / "macro.txt"
+    write_waves(path, synthetic_waves(macro_pattern.expected_reads()))
+    result = run_check("--waves", str(path), "--vdd", "1.8", "--cosim", "--log", str(tmp_path / "none.log"))
+    assert result.returncode != 0
+    assert "cannot read the run's log" in result.stderr
+
+
 def test_missing_supply_fails(tmp_path):
     path = tmp_path / "macro.txt"
     path.write_text("time v(rdy)\n0 1.8\n1e-9 1.8\n")
@@ -163,7 +192,10 @@ def test_missing_supply_fails(tmp_path):
 
 
 
-def deck_settings(name, body=".include benches/macro_body.spice"):
+MIXED_BODY = ".include benches/macro_body_mixed.spice"
+
+
+def deck_settings(name, body=MIXED_BODY):
     """The .option line and the .tran fields other than the stop time of a bench deck."""
     with open(os.path.join(ROOT, "benches", name)) as handle:
         lines = handle.read().splitlines()
@@ -175,8 +207,39 @@ def deck_settings(name, body=".include benches/macro_body.spice"):
     return sorted(options[0]), fields[1], fields[3:]
 
 
+def control_settings(name):
+    """The control section's set lines of a bench deck."""
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        return [line for line in handle.read().splitlines() if line.startswith("set xtrtol")]
+
+
 def test_refinement_deck_runs_the_bench_options():
     assert deck_settings("macro_refine.sp") == deck_settings("macro.sp")
+    assert control_settings("macro_refine.sp") == control_settings("macro.sp")
+
+
+def test_mixed_decks_copy_the_logic_and_read_the_mixed_top():
+    for name in ("macro.sp", "macro_refine.sp", "macro_refine_tight.sp", "macro_refine_fine.sp"):
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            lines = handle.read().splitlines()
+        assert ".include build/mixed/sram16x16_mixed.spice" in lines, name
+        assert "shell cp $ROOT/build/mixed/sram_ctrl_logic.vvp sram_ctrl_logic.vvp" in lines, name
+
+
+def test_full_deck_runs_the_whole_controller_at_the_reference():
+    options, step, rest = deck_settings("macro_full.sp", ".include benches/macro_body.spice")
+    assert "bypass=0" in options and step == "0.05n" and rest == ["0", "0.05n"]
+
+
+def test_logic_clock_crosses_with_the_stimulus_clock():
+    with open(os.path.join(ROOT, "benches", "macro_body_mixed.spice")) as handle:
+        text = handle.read()
+    phase = float(re.search(r"init_phase=([0-9.]+)", text).group(1))
+    frequency = float(re.search(r"freq_array=\[([0-9.e+]+) ", text).group(1))
+    assert frequency == pytest.approx(1e9 / macro_pattern.CLOCK_NS)
+    # d_osc rises where its phase passes 180 degrees, checked by hand in ngspice 45
+    first_rise = ((180.0 - phase) % 360.0) / 360.0 * macro_pattern.CLOCK_NS
+    assert first_rise == pytest.approx(macro_pattern.FIRST_RISE_NS + macro_pattern.EDGE_NS / 2, abs=1e-6)
 
 
 def test_power_deck_runs_the_bench_options_and_loads():

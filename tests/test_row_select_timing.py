@@ -191,8 +191,11 @@ def vectors(head):
 def test_reference_deck_runs_the_tight_options():
     lines = deck_lines()
     tight = deck_lines("macro_refine_tight.sp")
-    for prefix in (".include", ".option", ".tran"):
+    for prefix in (".option", ".tran"):
         assert [line for line in lines if line.startswith(prefix)] == [line for line in tight if line.startswith(prefix)]
+    # the reference holds the whole controller as transistors, the tight run the mixed one
+    assert ".include spice/sram16x16.spice" in lines
+    assert ".include build/mixed/sram16x16_mixed.spice" in tight
 
 
 def test_reference_deck_saves_and_writes_what_the_measurement_reads():
