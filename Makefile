@@ -24,6 +24,8 @@ generated:
 		--held build/generated/benches/checkerboard_held.inc
 	$(PYTHON) scripts/gen_benches.py -o build/generated/benches
 	$(PYTHON) scripts/macro_pattern.py -o build/generated/macro_stimulus.spice
+	$(PYTHON) scripts/power_pattern.py -o build/generated/power_stimulus.spice
+	$(PYTHON) scripts/split_supply.py spice/sram16x16.spice -o build/generated/sram16x16_split.spice
 
 # drawn core; the GDS is built here and never committed
 layout: build/layout/sram_core.gds
@@ -127,18 +129,12 @@ macro-long: ctrl generated layout
 		macro --corner $(MACRO_LONG_CORNERS) > $(MACRO_LONG_DIR)/sim.log 2>&1; \
 		status=$$?; cat $(MACRO_LONG_DIR)/sim.log; exit $$status
 
-# Supply power of the controller, the array, the precharge (the bit lines' charge) and
-# the sense amplifiers, outside CI: over the macro bench's alternating window, and over
-# its sleep window with CLK held low at the pin. Results go to doc/datasheet.in.md.
-# benches/macro_power.sp includes its two generated inputs from build/power by name.
-POWER_CORNERS ?= tt
+# The power bench at tt on its own: active and sleep power with the split by supply
+# group, and the read errors of its own pairs
 POWER_OUT ?= build/power/sim
 
-power: ctrl layout
-	mkdir -p build/power
-	$(PYTHON) scripts/split_supply.py spice/sram16x16.spice -o build/power/sram16x16_split.spice
-	$(PYTHON) scripts/macro_pattern.py --clock-stop -o build/power/macro_stimulus_still.spice
-	$(SIGNOFF) sim -j 1 --out $(POWER_OUT) signoff/sram16x16.toml power --corner $(POWER_CORNERS)
+power: ctrl generated layout
+	$(SIGNOFF) sim -j 1 --out $(POWER_OUT) signoff/sram16x16.toml power --corner tt
 
 # datasheet tables from the recorded sign-off run in doc/record
 datasheet:

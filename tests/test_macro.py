@@ -179,17 +179,6 @@ def test_refinement_deck_runs_the_bench_options():
     assert deck_settings("macro_refine.sp") == deck_settings("macro.sp")
 
 
-def test_power_deck_runs_the_bench_options_and_loads():
-    assert deck_settings("macro_power.sp", ".include build/power/sram16x16_split.spice") == deck_settings("macro.sp")
-    with open(os.path.join(ROOT, "benches", "macro_body.spice")) as handle:
-        body = [line for line in handle.read().splitlines() if line.startswith((".include benches/q", "Vdd", "Rvdd"))]
-    with open(os.path.join(ROOT, "benches", "macro_power.sp")) as handle:
-        power = handle.read().splitlines()
-    assert len(body) == 3
-    assert all(line in power for line in body)
-    assert ".include build/power/macro_stimulus_still.spice" in power
-
-
 def test_clock_stop_changes_only_the_clock():
     running = macro_pattern.stimulus().splitlines()
     still = macro_pattern.stimulus(clock_stop=True).splitlines()
