@@ -43,7 +43,10 @@ Xsae_driver sae_in 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_8
 * mismatch sample at tt then started its latches on the data they read.
 .include benches/so_word0_held.inc
 
-.tran 10p 42n 0 20p
+* KLU cuts the factor time about eightfold. trtol 0.5 keeps the step short at
+* every edge, so it may grow to 100 ps between them (doc/failures.rst).
+.option klu trtol=0.5
+.tran 10p 42n 0 100p
 
 .control
 save v(sae) v(pre_n) v(wl0) v(wl1) v(bl0) v(blb0) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
@@ -53,6 +56,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata read.txt v(sae) v(pre_n) v(wl0) v(wl1) v(bl0) v(blb0) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
 + v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
+rusage time
 * batch mode would run the netlist's analysis a second time
 quit
 .endc

@@ -214,11 +214,29 @@ is not built yet, the row stands in ``signoff/pending``.
        sky130_fd_sc_hd__dlclkp, enabled by NOT(ASLEEP AND SLEEP).
      - tests/test_sram_ctrl.py (no gated edge while asleep, whole pulses after
        release, on the RTL and the netlist in Icarus). sleep_power, a row of
-       our own on macro.sleep_uw, has no figure in CI: it comes from the macro
-       bench, which does not finish at its refined options. Outside CI,
-       ``make macro-long`` (doc/macro_long.rst) gave 1.226 uW asleep against
-       408.5 uW active at tt, CLK running, and ``make power`` 0.029 uW at tt
-       with CLK held low at the pin.
+       our own on power.sleep_uw: the power bench at tt (one run outside CI,
+       commit 8cf6e07) gave 1.355 uW asleep against 409.0 uW active, CLK
+       running at the pin. Outside CI, ``make macro-long``
+       (doc/macro_long.rst) gave 1.226 uW asleep over the middle microsecond
+       of its 2 us sleep, and an earlier deck with CLK held low at the pin
+       0.029 uW at tt.
+   * - 33
+     - serious
+     - (fresh review of the changed plan) The power bench at tt, with the
+       whole controller as transistors, can use only the 50 ps reference,
+       because options proven on another netlist do not carry to it. At
+       about 2.3 CPU-seconds a simulated nanosecond, the macro bench's
+       alternating window (640 ns) with reset, entry and 200 ns asleep would
+       take about 30 CPU-minutes.
+     - benches/power.sp simulates 327.6 ns at the 50 ps reference: the array
+       starts in the checkerboard by ``.ic``, RST_N is released before the
+       first CLK edge, one warm-up write-read pair and four measured pairs
+       cover both data words, and after SLEEP the bench stays 67.5 ns past
+       the closing of the clock gate, averaging sleep power over five CLK
+       periods of it.
+     - The power bench at tt (one run outside CI, commit 8cf6e07): 643 s of
+       CPU (10.7 minutes, 7,037 time points), 409.0 uW active, 1.355 uW
+       asleep, 0 errors; rows active_power, sleep_power and power_errors.
 
 Floorplan review
 ----------------

@@ -454,3 +454,160 @@ schematic's net names. The model bench then cannot set or check a cell and
 stops before it prints (run by hand on a patched copy at tt). A crash is not
 a catch, so the fault has no [[fault]] entry yet and stands in
 signoff/pending.
+
+Cell states below the top level of the power bench
+--------------------------------------------------
+
+The power bench's first run stopped at once with an ``.ic`` syntax error: every
+one of its 256 ``.ic`` cards named ``xdut.xcore.xr0c0.q`` and the like, which
+the extracted core does not have. signoff gives the schematic's names to a
+probe of a block that the deck places itself (the read bench's
+``xcore.xr0c0.q`` becomes ``xcore.xr0c0_q``), but not to one inside an
+included top level. The power bench's stimulus now names the extracted
+nodes, ``xdut.xcore.xr0c0_q``, and its first transient solution showed all
+256 cells in the checkerboard with Q and QB at the rails.
+
+Read bench over its CPU budget
+------------------------------
+
+The read bench runs 25 times in CI (five corners for read_time and 20
+mismatch samples at tt for read_mc and read_mc_errors), and one run at tt
+took 265 s of CPU here against a budget of 72 s a run. Its log (``rusage``)
+showed where the time went at tt: about 9 s reading the
+kit's models, 29 s in the operating point and 226 s in the transient. The
+operating point took only 28 Newton iterations, because the cells and the SR
+latches are held by ``.ic`` and the bench has no nodesets, but each
+iteration was slow because the default sparse solver spent most of its time
+factoring the matrix of 12,669 equations. The transient took 2,145 steps of
+20 ps (6,352 iterations), of which 132 s were factoring and 69 s evaluating
+the devices.
+
+Fix: the bench uses KLU, a truncation tolerance of 0.5 in place of 7, and a
+100 ps maximum step. KLU alone gave the same sense_ns to 0.1 ps at tt and cut
+the run to 93 s. The step was then chosen by a refinement against the former
+20 ps step, and against a 10 ps step because the 20 ps step turned out to be
+1.1 to 3.1 ps from it. Every figure must stay within 5 ps of the references.
+That is 0.2 % of the 2.5 ns limit and about the 20 ps step's own error, and it
+is far below the 2.2 ns margin of the worst corner. The table gives sense_ns
+in ns, each from one run on the extracted core. The 20 ps figures away from
+tt are those of the CI run recorded in doc/record (commit 908f7ed), whose deck
+and netlist are those used here; at tt the same figure was reproduced to 0.1
+ps with both solvers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or sample
+     - 20 ps (former)
+     - 10 ps, KLU
+     - 30 ps, KLU
+     - 100 ps, KLU, trtol 1
+     - 100 ps, KLU, trtol 0.5 (adopted)
+   * - tt
+     - 0.1825
+     - 0.1804
+     - 0.1854
+     - 0.1813
+     - 0.1801
+   * - ss_cold
+     - 0.2782
+     - 0.2771
+     - 0.2785
+     - 0.2798
+     - 0.2763
+   * - ff_hot
+     - 0.1351
+     - 0.1320
+     - 0.1377
+     - 0.1322
+     - 0.1319
+   * - sf_cold
+     - 0.2186
+     - 0.2181
+     - 0.2183
+     - 0.2192
+     - 0.2160
+   * - fs_hot
+     - 0.2588
+     - 0.2577
+     - 0.2632
+     - 0.2599
+     - 0.2586
+   * - tt, sample 1
+     - 0.1873
+     - not run
+     - 0.1888
+     - 0.1862
+     - 0.1844
+   * - tt, sample 2
+     - 0.1874
+     - not run
+     - 0.1891
+     - 0.1878
+     - 0.1849
+   * - tt, sample 3
+     - 0.1849
+     - not run
+     - 0.1858
+     - 0.1838
+     - 0.1827
+   * - tt, sample 4
+     - 0.1848
+     - not run
+     - not run
+     - 0.1847
+     - 0.1825
+
+Every run read 0 bits wrong. At tt, KLU with the default tolerance gave
+0.1829 ns at 25 ps, 0.1906 ns at 50 ps and 0.1914 ns at 100 ps, so with trtol
+7 the figure drifts as the step grows, because the step stays at its maximum
+through the sense amplifier's fast edge. With trtol 1 the step shrinks at
+each edge by itself (0.1815 ns at 50 ps, 0.1813 ns at 100 ps and 0.1819 ns at
+200 ps), but at ss_cold and fs_hot it stayed 2.7 and 2.2 ps from the 10 ps
+run. With trtol 0.5 every corner is within 2.1 ps of the 10 ps run (sf_cold,
+the others within 0.9 ps) and within 3.2 ps of the 20 ps run (ff_hot, where
+the 20 ps run is itself 3.1 ps off). The four mismatch samples moved by
+-2.2 to -2.9 ps from the 20 ps run, about as much as the typical corner.
+
+CPU time of one run at tt (user time of ``signoff sim``, other simulations on
+the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Steps
+     - Newton iterations
+     - CPU time
+   * - sparse solver, 20 ps (former)
+     - 2,145
+     - 6,380
+     - 265 s
+   * - KLU, 20 ps
+     - 2,145
+     - 6,379
+     - 93 s
+   * - KLU, 25 ps
+     - 1,725
+     - 5,180
+     - 72 s
+   * - KLU, 30 ps
+     - 1,448
+     - 4,350
+     - 63 s
+   * - KLU, trtol 1, 100 ps
+     - 526
+     - 1,834
+     - 37 s
+   * - KLU, trtol 0.5, 100 ps (adopted)
+     - 572
+     - 2,069
+     - 42 s
+
+The window stays at 42 ns. Nothing measured lies before 5 ns or after the
+second fall of SAE at 40.3 ns, and shifting every source 4 ns earlier gave the
+same figure (0.1825 ns at 20 ps, 0.1829 ns at 25 ps) with 12 % fewer steps,
+but at a 100 ps maximum step the quiet start costs only about 50 steps. The
+operating point is left as it is. The model bench's read run copies this
+bench's body, so it now runs with KLU and trtol 0.5 too, at its own 20 ps
+step. It was not run again here.

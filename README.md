@@ -40,7 +40,7 @@ build/signoff/*/report.json after `make test`.
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | macro_tt, macro, retention | 0 bits | no figure in CI: the bench stops at its 25-minute budget at every corner. Outside CI, `make macro-long` (commit fd3b157, doc/macro_long.rst) read 0 errors and 0 errors after sleep at all five corners, in 5,728 to 6,295 s of CPU a corner | every corner | extracted | open |
-| active_power, sleep_power | 500 uW, 5 uW | no figure in CI, for the same reason. In that run outside CI: 408.5 uW active and 1.226 uW asleep with CLK running at the pin (tt); at the other corners 308.3 to 565.0 uW active (ff_hot highest) and 0.922 to 4.257 uW asleep | tt | extracted | open |
+| active_power, sleep_power, power_errors (the last two our own) | 500 uW, 5 uW, 0 bits | no figure in that CI run, which predates the power bench. The power bench (one run at tt outside CI, commit 8cf6e07, 643 s of CPU): 409.0 uW active, 1.355 uW asleep with CLK running at the pin, 0 errors. The macro bench outside CI (`make macro-long`) read 308.3 to 565.0 uW active (ff_hot highest) and 0.922 to 4.257 uW asleep at the five corners | tt | extracted | met in that run |
 | read_time, SAE to valid SO | 2.5 ns | 0.278 ns worst (tt 0.183, ff_hot 0.135, sf_cold 0.219, fs_hot 0.259) | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
 | hold_snm, mean - 3 sigma | 50 mV | 176 of 200 sample runs printed a margin: 20 of 20 at every corner and temperature except ss_cold, -40 C (7 of 20) and fs_hot, -40 C (9 of 20); the lowest single margin 221.5 mV (fs_hot, -40 C) | fs_hot, -40 C | extracted core, schematic butterfly | open |
@@ -62,7 +62,11 @@ signoff/sram_core.toml`, SIGNOFF PASS). read_mc and read_mc_errors, rows of
 our own, hold the read bench's 20 mismatch samples at tt to the read time.
 Sample 7 once started its latches and cells on the data that they read,
 because its operating point fell back to gmin stepping, which drops nodesets.
-The read bench now holds them by `.ic` (doc/failures.rst).
+The read bench now holds them by `.ic` (doc/failures.rst). The read bench has since moved
+to KLU, a truncation tolerance of 0.5 and a 100 ps maximum step, which brought
+a run from 265 s to about 42 s of CPU and moved sense_ns by 0.2 to 3.2 ps from
+the 20 ps figures above at every corner (doc/failures.rst, "Read bench over
+its CPU budget").
 
 The macro bench's solver options were chosen by a refinement comparison
 (doc/failures.rst, "Macro bench options that move edges"): only bypass off,
@@ -104,7 +108,7 @@ pulse would save read energy; it would not be needed for the sense margin.
 | `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run` whole on every configuration in signoff/ and prints `signoff/pending` |
 | `make refine` | runs the macro bench's first 600 ns at sf_cold and fs_hot with its own solver options and with tight ones (bypass off, default trtol, 50 ps step), and compares every edge of RDY, WL0, WE, SAE and Q (scripts/compare_edges.py) |
 | `make macro-long` | runs the whole macro bench at every corner outside CI, from a copy of the configuration with a 240-minute time-out, in build/macro_long (doc/macro_long.rst) |
-| `make power` | runs the macro bench's stimulus at tt with one supply meter for each of the controller, array, precharge and sense amplifiers, over the alternating window and asleep with CLK held low (doc/datasheet.md) |
+| `make power` | runs the power bench at tt: the whole macro with the routed controller as transistors, five write-read pairs and 50 ns asleep, printing active and sleep power with one supply meter for each of the controller, array, precharge and sense amplifiers, and its read errors |
 | `make crossings` | runs each block's shortest bench at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C (doc/crossings.rst) |
 | `make ctrl` | takes the controller through the stock OpenROAD flow in build/ctrl/flow and converts its routed netlist to build/ctrl/sram_ctrl.spice |
 | `make flow` | runs the flow bench on its own in build/flow and prints its route count and slacks |

@@ -100,11 +100,37 @@ second solve a decade higher):
 
 @leakage
 
-The leakage is the array's alone. The whole macro's supply power asleep comes
-from two runs outside the sign-off run, both on the extracted core and the
-routed controller, over the middle microsecond of a 2 us sleep. With CLK
-running at 100 MHz at the pin, from `make macro-long` (commit fd3b157, every
-corner, doc/macro_long.rst):
+The leakage is the array's alone. The whole macro's supply power comes from
+the power bench (benches/power.sp), which runs outside the recorded sign-off
+run here: one run at tt on commit 8cf6e07, extracted core, routed controller
+as transistors, 50 ps reference step. The array starts in the checkerboard,
+one warm-up pair writes the inverse of word 0 and reads it back, four more
+pairs do the same to words 1 to 4 (both data words), and then SLEEP is
+raised. Active power is averaged over the four measured pairs (160 ns) and
+sleep power over five CLK periods from 12.5 ns after the clock gate has
+closed, with CLK running at 100 MHz at the pin. Each block group has its own
+supply pin:
+
+| Block group (supply pin) | Active (uW) | Share | Asleep, CLK running (uW) |
+|---|---|---|---|
+| Controller | 309.1 | 76 % | 1.228 |
+| Precharge (the bit lines) | 70.6 | 17 % | -0.001 |
+| Sense amplifiers | 22.7 | 6 % | 0.125 |
+| Array, footer and clamp | 6.6 | 2 % | 0.002 |
+| Whole macro | 409.0 | | 1.355 |
+
+The same bench read all 80 bits of its five reads right. At tt nearly all of
+the sleep power with CLK running is the clock gate's own switching, so a
+system that stops CLK while the macro sleeps draws much less. The sense
+amplifiers' share is still falling in that window, because they sit on VSS,
+outside the footer, and their inner nodes are settling after the last read.
+The array's sleep power is small because VSSV has only begun to rise towards
+V_SL, 70 ns into the sleep.
+
+The other corners come from one whole run of the macro bench at every corner
+outside CI (`make macro-long`, commit fd3b157, doc/macro_long.rst), over its
+alternating window and over the middle microsecond of its 2 us sleep, CLK
+running at the pin:
 
 | Corner | Asleep, CLK running (uW) | Active (uW) |
 |---|---|---|
@@ -114,9 +140,9 @@ corner, doc/macro_long.rst):
 | sf_cold | 0.922 | 308.3 |
 | fs_hot | 1.855 | 339.9 |
 
-With CLK held low at the pin from two slots after the sleep entry, from `make
-power` (one supply meter a block group, tt and ff_hot, one run each on the
-circuits committed here; the other corners were not run):
+An earlier deck of the macro bench's stimulus with CLK held low at the pin
+from two slots after the sleep entry (commit 4a5571f, since replaced by the
+power bench) gave the sleep power of each block group at tt and ff_hot:
 
 | Block group (supply pin) | tt (nW) | ff_hot (nW) |
 |---|---|---|
@@ -126,40 +152,29 @@ circuits committed here; the other corners were not run):
 | Precharge | 2.3 | 5.9 |
 | Whole macro | 29.1 | 2,434 |
 
-At tt nearly all of the sleep power with CLK running is the clock gate's own
-switching, so a system that stops CLK while the macro sleeps draws about forty
-times less. Once the clock is stopped, the largest share is the sense
-amplifiers'. They sit on VSS, outside the footer. The likely path is through
-each one's 2 um tail device, which is off while the precharged bit lines hold
-the input pair on, but no run has measured the devices one by one. At ff_hot
-the sense amplifiers draw 2.3 uW, most of the macro's sleep power with or
-without the clock. The array's sleep power differs from the DC
-leakage above because VSSV is still rising towards V_SL in that microsecond.
+Once the clock is stopped, the largest share is the sense amplifiers'. The
+likely path is through each one's 2 um tail device, which is off while the
+precharged bit lines hold the input pair on, but no run has measured the
+devices one by one. At ff_hot the sense amplifiers draw 2.3 uW, most of the
+macro's sleep power with or without the clock.
 
 ## Active power
 
-Active power at 50 MHz alternating reads and writes of the checkerboard and its
-inverse is given above for every corner. Its split by supply pin, from the same `make
-power` runs, whose totals equal the macro bench's to 0.01 uW:
-
-| Block group (supply pin) | tt (uW) | Share at tt | ff_hot (uW) | Share at ff_hot |
-|---|---|---|---|---|
-| Controller | 309.0 | 76 % | 440.6 | 78 % |
-| Precharge (the bit lines) | 70.6 | 17 % | 81.0 | 14 % |
-| Sense amplifiers | 22.3 | 5 % | 30.6 | 5 % |
-| Array, footer and clamp | 6.6 | 2 % | 12.9 | 2 % |
-| Whole macro | 408.5 | | 565.0 | |
-
-The controller's share holds its flops and clock tree, the decoder and the
-word-line drivers, the write-data lines into the write drivers and the Q
-outputs with their 10 fF loads. The bit lines' charge, pulled out by the cells
-in a read and by the write drivers in a write, is drawn back through the
-precharge. The design's budget was 150 uW for the controller's flops and
-clock, 30 uW for the decoder and word lines, 100 uW for the bit lines and
-precharge, 30 uW for the sense amplifiers and latches, 20 uW for the write
-drivers and 20 uW for the Q outputs, 350 uW in all. The controller, with the
-clock tree that the flow built for it, is over its share of that budget. The
-limit of 500 uW at tt holds, and ff_hot at 1.98 V is 565.0 uW.
+Active power at 50 MHz, alternating writes and reads of the checkerboard's
+inverse, is given above at tt from the power bench and at every corner from
+the macro bench. The controller's share holds its flops and clock tree, the
+decoder and the word-line drivers, the write-data lines into the write
+drivers and the Q outputs with their 10 fF loads. The bit lines' charge,
+pulled out by the cells in a read and by the write drivers in a write, is
+drawn back through the precharge. The design's budget was 150 uW for the
+controller's flops and clock, 30 uW for the decoder and word lines, 100 uW
+for the bit lines and precharge, 30 uW for the sense amplifiers and latches,
+20 uW for the write drivers and 20 uW for the Q outputs, 350 uW in all. The
+controller, with the clock tree that the flow built for it, is over its share
+of that budget. The limit of 500 uW at tt holds, and ff_hot at 1.98 V is
+565.0 uW. At ff_hot the earlier clock-held deck split the 565.0 uW as 440.6
+uW for the controller, 81.0 uW for the precharge, 30.6 uW for the sense
+amplifiers and 12.9 uW for the array.
 
 ## Curves
 
