@@ -65,7 +65,7 @@ ff_hot, 565.0 uW, is over 500 uW. The limit applies at tt only, so
 ``signoff sim``, which judges every row at every corner that it ran, reports
 active_power missed there and the target exits 1. Asleep, the macro draws
 mostly its clock gate's switching (see the datasheet's sleep section, where
-``make power`` holds CLK low), and ff_hot at 1.98 V is the highest.
+an earlier deck held CLK low), and ff_hot at 1.98 V is the highest.
 
 These figures are not a sign-off: ``signoff sim`` prints "Not a sign-off",
 and the sign-off run in CI still gives these rows no figure.

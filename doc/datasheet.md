@@ -102,7 +102,7 @@ mismatch samples, whose statistic needs every sample).
 | Sleep leakage per bit at fast, 85 C (stretch) | 2.643 |  | 2.643 | pA | at most 400 | ff_hot | extracted core, schematic precharge |
 | Read noise margin, mean minus 3 sigma, worst corner (stretch) | 162.4 | 231 | 401.2 | mV | at least 100 | tt, 3sigma of 20 samples; ss_cold, 3sigma of 20 samples; ff_hot, 3sigma of 20 samples; sf_cold, 3sigma of 20 samples; fs_hot, 3sigma of 20 samples | one schematic cell |
 | Array leakage, footer off over footer on, DC, bit lines precharged, 85 C, every corner (stretch) | 0.07103 | 0.2294 | 0.7158 |  | at most 0.25 | tt temp=85; ss_cold temp=85; ff_hot temp=85; sf_cold temp=85; fs_hot temp=85 | extracted core, schematic precharge |
-| Macro supply power asleep, CLK running at 100 MHz, five clock periods after the clock gate closes |  |  |  | uW | at most 5 | no figure in this run (0 of 1 runs printed one); open |  |
+| Macro supply power asleep, CLK running at 100 MHz, five CLK periods from 12.5 ns after the clock gate closes |  |  |  | uW | at most 5 | no figure in this run (0 of 1 runs printed one); open |  |
 | Bits read wrong by the power bench's own write and read pairs |  |  |  | bits | at most 0 | no figure in this run (0 of 1 runs printed one); open |  |
 | Sense output valid after sense enable, every mismatch sample | 0.1845 | 0.1892 | 0.1892 | ns | at most 2.5 | tt sample 1; tt sample 10; tt sample 11; tt sample 12; tt sample 13; tt sample 14; tt sample 15; tt sample 16; tt sample 17; tt sample 18; tt sample 19; tt sample 2; tt sample 20; tt sample 3; tt sample 4; tt sample 5; tt sample 6; tt sample 7; tt sample 8; tt sample 9 | extracted core, schematic columns |
 | Bits read wrong by the read bench, every mismatch sample | 0 | 0 | 0 | bits | at most 0 | tt sample 1; tt sample 10; tt sample 11; tt sample 12; tt sample 13; tt sample 14; tt sample 15; tt sample 16; tt sample 17; tt sample 18; tt sample 19; tt sample 2; tt sample 20; tt sample 3; tt sample 4; tt sample 5; tt sample 6; tt sample 7; tt sample 8; tt sample 9 | extracted core, schematic columns |
