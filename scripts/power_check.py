@@ -46,7 +46,9 @@ def check_asleep(waves, vdd, start, stop):
     problems = []
     times = waves["time"]
     for name in GATE_NAMES:
-        highest = max(value for time, value in zip(times, waves[name]) if start <= time <= stop)
+        levels = [value_at(times, waves[name], start), value_at(times, waves[name], stop)]
+        levels += [value for time, value in zip(times, waves[name]) if start < time < stop]
+        highest = max(level for level in levels if level is not None)
         if highest > LOW_SHARE * vdd:
             problems.append(f"{name} reaches {highest:.3f} V in the sleep window")
     return problems

@@ -173,6 +173,13 @@ def test_clock_still_running_asleep_is_a_problem():
     assert any("gated_clock" in problem for problem in problems)
 
 
+def test_footer_on_asleep_is_a_problem():
+    waves = synthetic_waves()
+    waves["v(xdut.foot_en)"] = [VDD] * len(waves["time"])
+    _, problems = measured(waves)
+    assert len(problems) == 1 and "foot_en" in problems[0]
+
+
 # the script as signoff runs it
 
 def test_script_prints_the_figures(tmp_path):
