@@ -610,4 +610,7 @@ same figure (0.1825 ns at 20 ps, 0.1829 ns at 25 ps) with 12 % fewer steps,
 but at a 100 ps maximum step the quiet start costs only about 50 steps. The
 operating point is left as it is. The model bench's read run copies this
 bench's body, so it now runs with KLU and trtol 0.5 too, at its own 20 ps
-step. It was not run again here.
+step. One model bench run at tt gave the same leak_error_pct (0.2167 %), and
+its fitted sae_to_so_ns moved from 0.1825 to 0.1804 ns, the 10 ps run's
+figure (85 s of CPU for the whole model bench). The other corners of the
+model bench were not run again.
