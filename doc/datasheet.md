@@ -163,10 +163,10 @@ supply pin:
 The same bench read all 80 bits of its five reads right. At tt nearly all of
 the sleep power with CLK running is the clock gate's own switching, so a
 system that stops CLK while the macro sleeps draws much less. The sense
-amplifiers' share is still falling in that window, because they sit on VSS,
-outside the footer, and their inner nodes are settling after the last read.
-The array's sleep power is small because VSSV has only begun to rise towards
-V_SL, 70 ns into the sleep.
+amplifiers' share is still falling in that window (0.164 uW over its first
+half, 0.087 uW over its second), because they sit on VSS, outside the footer,
+and are still settling after the last read. The array's share differs from
+the DC leakage above because VSSV has only begun to rise towards V_SL.
 
 The other corners come from one whole run of the macro bench at every corner
 outside CI (`make macro-long`, commit fd3b157, doc/macro_long.rst), over its
