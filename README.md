@@ -84,7 +84,7 @@ reasons are listed in `signoff/pending`, and the failures met on the way in
 | sram_precharge | two pull-ups and an equaliser, pfet_01v8 | 1/0.15 um and 0.5/0.15 um |
 | sram_wdrv | two NMOS stacks, enable on the bit-line side | 1/0.15 um each |
 | sram_sa | StrongARM latch and NAND SR latch | tail 2/0.15 um, inputs 1/0.3 um, cross pairs 1/0.15 um, SR latch 0.84/0.15 um |
-| sram_ctrl | sky130_fd_sc_hd cells: 33 flops on a clock gated by one dlclkp, a tree of five clkbuf_16 under it, 16 output latches, 201 cells | rtl/sram_ctrl.sv through the stock OpenROAD flow (doc/flow.rst); the routed netlist is what the macro simulates |
+| sram_ctrl | sky130_fd_sc_hd cells: 33 flops on a clock gated by one dlclkp, a tree of five clkbuf_16 under it, 16 output latches, 201 cells | rtl/sram_ctrl.sv through the stock OpenROAD flow (doc/flow.rst); the routed netlist is what the power bench simulates, and the macro bench simulates it split by scripts/mixed_ctrl.py (its drivers, output latches, word-line and precharge paths, address registers and decoder as transistors, the rest in Icarus) |
 
 The core (the array with its footer and clamp) is drawn in Magic by
 layout/sram_core.tcl from the kit's device generators, 4.83 by 3.37 um a cell
@@ -103,11 +103,13 @@ pulse would save read energy; it would not be needed for the sense margin.
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the controller, writes the generated files again, draws the core and runs the macro bench at tt, printing its figures |
+| `make` | synthesises the controller, splits it for the mixed bench, writes the generated files again, draws the core and runs the macro bench at tt, printing its figures (or its time-out) |
 | `make layout` | draws the core into build/layout/sram_core.gds (never committed) |
 | `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run` whole on every configuration in signoff/ and prints `signoff/pending` |
-| `make refine` | runs the macro bench's first 600 ns at sf_cold and fs_hot with its own solver options and with tight ones (bypass off, default trtol, 50 ps step), and compares every edge of RDY, WL0, WE, SAE and Q (scripts/compare_edges.py) |
-| `make macro-long` | runs the whole macro bench at every corner outside CI, from a copy of the configuration with a 240-minute time-out, in build/macro_long (doc/macro_long.rst) |
+| `make refine` | runs the macro bench's first 600 ns at sf_cold and fs_hot with its own solver options and with tight ones (bypass off, default trtol, 50 ps step) on its own mixed netlist, compares every edge of RDY, WL0, WE, SAE and Q (scripts/compare_edges.py), and prints how far the 50 ps reference lies from a 25 ps run at sf_cold |
+| `make compare` | runs the same 600 ns on the mixed bench and with the whole controller as transistors at ss_cold, sf_cold and fs_hot, and prints every edge's offset, the Q words and the time from the last row select settling to its word line's rise in both |
+| `make mixed` | splits the routed controller into transistor cells and Icarus logic (scripts/mixed_ctrl.py) and compiles the logic for d_cosim |
+| `make macro-long` | runs the macro bench with the whole controller as transistors (bench macro_full) at every corner outside CI, from a copy of the configuration with a 240-minute time-out, in build/macro_long (doc/macro_long.rst) |
 | `make power` | runs the power bench at tt: the whole macro with the routed controller as transistors, five write-read pairs and 50 ns asleep, printing active and sleep power with one supply meter for each of the controller, array, precharge and sense amplifiers, and its read errors |
 | `make crossings` | runs each block's shortest bench at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C (doc/crossings.rst) |
 | `make ctrl` | takes the controller through the stock OpenROAD flow in build/ctrl/flow and converts its routed netlist to build/ctrl/sram_ctrl.spice |
@@ -158,9 +160,9 @@ sleeping macro draws little more than that cell's CLK input.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block; sram_core.spice is typed out by scripts/gen_core.py and sram_ctrl.spice, the routed controller, by scripts/netlist.py |
+| spice/ | one hand-written subcircuit a block; sram_core.spice is typed out by scripts/gen_core.py, sram_ctrl.spice, the routed controller, by scripts/netlist.py, and sram_ctrl_mixed.spice and sram16x16_mixed.spice, the macro bench's split of it, by scripts/mixed_ctrl.py |
 | layout/ | the Magic script that draws the core |
-| rtl/ | the controller in SystemVerilog |
+| rtl/ | the controller in SystemVerilog, and sram_ctrl_logic.v, the part of the routed controller that the macro bench runs in Icarus (typed out by scripts/mixed_ctrl.py) |
 | flow/ | the controller's OpenROAD flow settings and constraints |
 | benches/ | ngspice decks, one a bench; macro_stimulus.spice is typed out by scripts/macro_pattern.py, checkerboard.inc by scripts/gen_core.py and the other *.inc files by scripts/gen_benches.py |
 | scripts/ | synthesis, netlist writer, generators and measurements |
