@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CTRL_DIR = build/ctrl
 comma := ,
 
-.PHONY: all ctrl generated layout model unit signoff test crossings refine flow datasheet record macro-long power
+.PHONY: all ctrl generated layout model unit signoff test crossings refine reference flow datasheet record macro-long power
 
 # main job: the whole macro at typical, with its figures
 all: ctrl generated layout
@@ -72,6 +72,21 @@ refine: ctrl generated layout
 		$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) \
 			$(REFINE_OUT)/spec/refine_tight/$$corner/refine.txt \
 			$(REFINE_OUT)/spec/refine/$$corner/refine.txt || status=1; \
+	done; exit $$status
+
+# All-transistor reference for the mixed-mode bench, outside CI: the macro's first 600 ns
+# at the tight options, and the row-select settling before each word line rises
+REFERENCE_OUT = build/flow/ref
+REFERENCE_CORNERS = ss_cold,sf_cold,fs_hot
+REFERENCE_VDD = 1.62
+
+reference: ctrl generated layout
+	$(SIGNOFF) sim -j 2 --out $(REFERENCE_OUT) signoff/sram16x16.toml reference \
+		--corner $(REFERENCE_CORNERS)
+	@status=0; for corner in $(subst $(comma), ,$(REFERENCE_CORNERS)); do \
+		echo "row selects at $$corner:"; \
+		$(PYTHON) scripts/row_select_timing.py --vdd $(REFERENCE_VDD) \
+			$(REFERENCE_OUT)/spec/reference/$$corner/reference.txt || status=1; \
 	done; exit $$status
 
 # Controller netlist: the flow's routed netlist, with its resizer buffers, clock

@@ -171,7 +171,7 @@ CLK pin load
 
 CLK drives only the clock gate (sky130_fd_sc_hd__dlclkp_4, pin CLK). Its
 Liberty capacitance is 4.88 fF at tt_025C_1v80 (rise 5.08 fF, fall 4.68 fF),
-4.57 fF at ss_100C_1v60 and 4.98 fF at ff_n40C_1v95. The flow's extraction of
-its own routed block adds 5.27 fF of wire from the pin to the gate, about
-10.2 fF in all at typical. The macro's transistor-level benches see the pin
+4.57 fF at ss_100C_1v60, 4.17 fF at ss_n40C_1v60 and 4.98 fF at ff_n40C_1v95.
+The flow's extraction of its own routed block adds 5.27 fF of wire from the
+pin to the gate, about 10.2 fF in all at typical. The macro's transistor-level benches see the pin
 capacitance only, because the controller's wiring is not drawn in the macro.
