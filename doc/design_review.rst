@@ -236,7 +236,10 @@ is not built yet, the row stands in ``signoff/pending``.
        signoff/sram16x16.toml flow --corner tt``): setup 0.321 ns at cold,
        0.501 ns at slow on the falling-edge check, hold 0.104 ns at fast;
        tests/test_flow_bench.py refuses a report without the cold corner.
-       The mixed bench's part of the fix is not in this tree.
+       The all-transistor side of the comparison (``make reference``,
+       doc/flow.rst) ran at ss_cold, sf_cold and fs_hot: every row select
+       settled 5.2 ns or more before its word line rose. The mixed bench's
+       part of the fix is not in this tree.
 
 Floorplan review
 ----------------

@@ -367,7 +367,9 @@ Simulations killed for memory
 Each ngspice run of the macro deck holds about 2.8 GB from its start. With
 several sample runs of other benches on the machine, the 24 GB filled and the
 kernel stopped eight macro runs, the largest processes. Macro decks are run
-only with at least 3.5 GB free for each.
+only with at least 3.5 GB free for each. The reference runs at ss_cold and
+fs_hot were stopped this way twice more while other runs filled the machine,
+and were started again one by one once 4.5 GB were free.
 
 A read mismatch sample that started on its data
 -----------------------------------------------

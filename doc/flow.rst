@@ -166,6 +166,78 @@ right, RDY rose at 55.66 ns, and the run took 1,204 s of CPU time. That run and
 the refinement of the solver options at sf_cold and fs_hot were not repeated
 on the present netlist.
 
+All-transistor reference
+------------------------
+
+The mixed-mode macro bench (the controller's flops in Icarus) is compared with
+an all-transistor run of the same stimulus. benches/macro_reference.sp is that
+run: the macro's first 600 ns at the tight options of the refinement (bypass
+off, default trtol, 50 ps step), on the extracted core and the routed
+controller with the half-cycle changes. It writes CLK, RDY, PRE_N, PRE_N_FAR,
+WE, SAE, WL0 to WL15, Q and the 16 row selects to reference.txt. The row selects
+are the decoder outputs at the word-line drivers' inputs
+(xdut.xctrl.row_select_0_ to row_select_15_ in spice/sram_ctrl.spice).
+``make reference`` runs it at ss_cold, sf_cold and fs_hot and reads each file
+with scripts/row_select_timing.py. For each access the script gives the time
+from the last row select settling (back within 10 % of VDD of its level as the
+word line falls) to the word line crossing half VDD, counted from the end of
+the previous access.
+
+The three runs below used the deck and netlist of commit cb56874, with
+``signoff sim signoff/sram16x16.toml reference --corner CORNER -j 1 --out
+build/flow/ref_CORNER``, at most two at a time, because the machine ran short
+of memory and earlier attempts were stopped. Each window holds 16 writes and
+10 reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - sf_cold
+     - fs_hot
+   * - CPU time (user and system), s
+     - 1,219
+     - 1,445
+     - 1,097
+   * - Last row select settled before WL rose, worst write, ns
+     - 5.344
+     - 5.223
+     - 5.295
+   * - The same, worst read, ns
+     - 5.353
+     - 5.227
+     - 5.297
+   * - Row selects settled after the CLK rise, ns
+     - 1.29 to 1.69
+     - 1.10 to 1.59
+     - 1.07 to 1.23
+   * - WL at half VDD after the CLK fall, ns
+     - 2.02 to 2.04
+     - 1.80 to 1.82
+     - 1.52 to 1.53
+   * - Narrowest word-line pulse, ns
+     - 4.563
+     - 4.568
+     - 4.725
+   * - Highest unselected word line during an access, V
+     - 0.003
+     - 0.001
+     - 0.008
+   * - Reads right of those sampled
+     - 9 of 9
+     - 9 of 9
+     - 9 of 9
+   * - RDY rise, ns
+     - 55.96
+     - 55.82
+     - 55.83
+
+Every row select settled within P0, at least 3.3 ns before P1 began, and no
+unselected word line rose above 8 mV. The sf_cold run spent 192 s of its CPU
+time in the kernel while the machine was short of memory. The row-select
+timing and the other edges of the mixed-mode bench are not in this tree.
+
 CLK pin load
 ------------
 
