@@ -103,6 +103,7 @@ pulse would save read energy; it would not be needed for the sense margin.
 | `make layout` | draws the core into build/layout/sram_core.gds (never committed) |
 | `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run` whole on every configuration in signoff/ and prints `signoff/pending` |
 | `make refine` | runs the macro bench's first 600 ns at sf_cold and fs_hot with its own solver options and with tight ones (bypass off, default trtol, 50 ps step), and compares every edge of RDY, WL0, WE, SAE and Q (scripts/compare_edges.py) |
+| `make reference` | runs the macro's first 600 ns all at transistor level with tight options at ss_cold, sf_cold and fs_hot (benches/macro_reference.sp), and gives each access's row-select settling before its word line rises (scripts/row_select_timing.py, doc/flow.rst) |
 | `make macro-long` | runs the whole macro bench at every corner outside CI, from a copy of the configuration with a 240-minute time-out, in build/macro_long (doc/macro_long.rst) |
 | `make power` | runs the macro bench's stimulus at tt with one supply meter for each of the controller, array, precharge and sense amplifiers, over the alternating window and asleep with CLK held low (doc/datasheet.md) |
 | `make crossings` | runs each block's shortest bench at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C (doc/crossings.rst) |
