@@ -62,39 +62,6 @@ def edge_differences(reference, candidate, vdd, signals=SIGNALS):
             for name, offsets in edge_offsets(reference, candidate, vdd, signals).items()}
 
 
-def row_select_margins(waves, vdd, rows=macro_pattern.WORDS, band_share=0.1):
-    """For each word line rise, the time in seconds from the last row select settling to the rise.
-
-    A row select has settled once it stays within band_share of VDD of the level it holds
-    when the word line rises through VDD/2.
-    """
-    selects = [f"v(xdut.xctrl.row_select_{row}_)" for row in range(rows)]
-    lines = [f"v(xdut.wl{row})" for row in range(rows)]
-    for name in ["time"] + selects + lines:
-        if name not in waves:
-            raise CompareError(f"the waveforms lack {name}")
-    times = waves["time"]
-
-    margins = []
-    for row, line in enumerate(lines):
-        for time, sense in edges(times, waves[line], vdd / 2):
-            if sense < 0:
-                continue
-            settled = times[0]
-            for select in selects:
-                final = macro_check.value_at(times, waves[select], time)
-                for index in range(len(times) - 1, -1, -1):
-                    if times[index] > time:
-                        continue
-                    if abs(waves[select][index] - final) > band_share * vdd:
-                        settled = max(settled, times[min(index + 1, len(times) - 1)])
-                        break
-            margins.append((row, time, time - settled))
-    if not margins:
-        raise CompareError("no word line rises in the waveforms")
-    return margins
-
-
 def q_words(waves, vdd, sample_times, bits=macro_pattern.BITS):
     """The Q word at each sample time (s), with None for a bit between 20 % and 80 % of VDD."""
     words = []
@@ -154,11 +121,20 @@ def report(reference, candidate, vdd, sample_times):
                      f"{max(picoseconds):.1f} ps, mean {sum(picoseconds) / len(picoseconds):.1f} ps")
     same = sum(a == b and a is not None for a, b in zip(words_a, words_b))
     lines.append(f"Q words equal at {same} of {len(sample_times)} read samples")
+    # imported here, because row_select_timing reads its edges from this module
+    import row_select_timing
+
     for waves, role in ((reference, "reference"), (candidate, "candidate")):
-        margins = row_select_margins(waves, vdd)
-        row, time, margin = min(margins, key=lambda item: item[2])
-        lines.append(f"{role}: last row select settled {margin * 1e9:.3f} ns before its word line rose "
-                     f"at the closest of {len(margins)} rises (WL{row} at {time * 1e9:.3f} ns)")
+        try:
+            found = row_select_timing.accesses(waves, vdd)
+        except row_select_timing.TimingError as error:
+            raise CompareError(f"{role}: {error}")
+        timed = [access for access in found if access["margin"] is not None]
+        if not timed:
+            raise CompareError(f"{role}: no access has a row select that moved before it")
+        worst = min(timed, key=lambda access: access["margin"])
+        lines.append(f"{role}: last row select settled {worst['margin'] * 1e9:.3f} ns before its word line "
+                     f"rose at the closest of {len(timed)} accesses (WL{worst['row']} at {worst['rise'] * 1e9:.3f} ns)")
     return lines, same == len(sample_times)
 
 

@@ -108,6 +108,7 @@ pulse would save read energy; it would not be needed for the sense margin.
 | `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run` whole on every configuration in signoff/ and prints `signoff/pending` |
 | `make refine` | runs the macro bench's first 600 ns at sf_cold and fs_hot with its own solver options and with tight ones (bypass off, default trtol, 50 ps step) on its own mixed netlist, compares every edge of RDY, WL0, WE, SAE and Q (scripts/compare_edges.py), and prints how far the 50 ps reference lies from a 25 ps run at sf_cold |
 | `make compare` | runs the same 600 ns on the mixed bench and with the whole controller as transistors at ss_cold, sf_cold and fs_hot, and prints every edge's offset, the Q words and the time from the last row select settling to its word line's rise in both |
+| `make reference` | runs the macro's first 600 ns all at transistor level with tight options at ss_cold, sf_cold and fs_hot (benches/macro_reference.sp), and gives each access's row-select settling before its word line rises (scripts/row_select_timing.py, doc/flow.rst) |
 | `make mixed` | splits the routed controller into transistor cells and Icarus logic (scripts/mixed_ctrl.py) and compiles the logic for d_cosim |
 | `make macro-long` | runs the macro bench with the whole controller as transistors (bench macro_full) at every corner outside CI, from a copy of the configuration with a 240-minute time-out, in build/macro_long (doc/macro_long.rst) |
 | `make power` | runs the power bench at tt: the whole macro with the routed controller as transistors, five write-read pairs and 50 ns asleep, printing active and sleep power with one supply meter for each of the controller, array, precharge and sense amplifiers, and its read errors |
