@@ -2,11 +2,11 @@ sram16x16 macro bench: write, read, alternate, sleep 2 us, wake, read back, the 
 .include build/mixed/sram16x16_mixed.spice
 .include benches/macro_body_mixed.spice
 
-* The logic's outputs lead ngspice by the 0.5 ns bridge delay, so a maximum step
-* of that length never cuts a step back (make refine compares the edges with a
-* 50 ps step). The bridges cut trtol to 1, and xtrtol restores the default.
+* Only the 50 ps reference passes the refinement on this netlist (make refine:
+* a 0.1 ns step with trtol 1 moved Q edges by 39 ps). The bridges cut trtol to
+* 1, and xtrtol restores the default.
 .option klu bypass=0
-.tran 0.05n {t_stop} 0 0.5n
+.tran 0.05n {t_stop} 0 0.05n
 
 .control
 * ngspice lower-cases the logic's file name, so it is copied here under a name in lower case

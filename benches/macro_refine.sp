@@ -4,7 +4,7 @@ sram16x16 macro bench refinement: the first 600 ns with the macro bench's solver
 
 * the macro bench's options; a unit test holds the two decks equal
 .option klu bypass=0
-.tran 0.05n 600n 0 0.5n
+.tran 0.05n 600n 0 0.05n
 
 .control
 * ngspice lower-cases the logic's file name, so it is copied here under a name in lower case

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who read only the
 specification, the locked limits and the plan. A second review of the plan
 added one case on the reset protocol (13), a review of the first landing
-added 14 to 21, and a fresh review of the changed plan gave 36, whose flow
-part is listed here. The table keeps each finding, the
+added 14 to 21, a review of the second stage added 22 to 24, and a fresh
+review of the changed plan gave 33 to 36. The table keeps each finding, the
 fix taken and what covers it in this tree today. Where the cover is a row that
 is not built yet, the row stands in ``signoff/pending``.
 
@@ -221,6 +221,50 @@ is not built yet, the row stands in ``signoff/pending``.
        (doc/macro_long.rst) gave 1.226 uW asleep over the middle microsecond
        of its 2 us sleep, and an earlier deck with CLK held low at the pin
        0.029 uW at tt.
+   * - 22
+     - serious
+     - (review of the second stage) The whole-macro bench needs about 100
+       CPU-minutes a corner at the only options that pass the refinement, so
+       in CI it stopped at its 25-minute budget at every corner with no
+       figure, and a clean clone's CI took 531 CPU-minutes.
+     - The macro bench runs the controller's sequencing logic in Icarus
+       through d_cosim, split from the routed netlist by scripts/mixed_ctrl.py
+       (tests/test_mixed_ctrl.py), with every driver of an analog net, the
+       output latches, the word-line, precharge and footer paths, the
+       latch-gate chain, the address registers and the decoder as
+       transistors. Power comes from a bench of its own (finding 33).
+       .ci/run prints its wall and CPU time.
+     - The refinement on the mixed netlist (doc/failures.rst, "Macro bench
+       with the controller's logic in Icarus"): no step longer than 50 ps
+       passes (0.1 ns with trtol 1 moved Q edges by 39 ps), so the bench
+       still needs about 80 CPU-minutes a corner. It stops at its 12-minute
+       budget in CI, and macro_tt, macro and retention stand in
+       signoff/pending.
+   * - 23
+     - moderate
+     - (review of the second stage) The 50 ps refinement reference is itself
+       some 40 ps from a 25 ps run on the all-transistor deck.
+     - The 20 ps comparison against the 50 ps reference stays for every
+       option, and ``make refine`` also prints the reference's offsets from a
+       25 ps run (benches/macro_refine_fine.sp).
+     - ``make refine``; the 25 ps run on the mixed netlist at sf_cold is
+       recorded in doc/failures.rst.
+   * - 24
+     - moderate
+     - (review of the second stage) With the controller's logic in Icarus,
+       unit-delay gates put logic-driven edges early, bridges default to 1 ns
+       delays, an adc_bridge reads an edge up to a step late, and any XSPICE
+       device cuts trtol to 1.
+     - The self-timed PRE_N_FAR path and the latch-gate chain stay as
+       transistors; bridges have 1 ps delays and 60 ps edges; CLK reaches the
+       logic from a digital source, not a bridge; xtrtol restores the default
+       trtol; the logic's outputs carry a 0.5 ns delay, so that no step is
+       cut back under Icarus (no "time reversal" line, which signoff counts
+       as an error).
+     - ``make refine`` and ``make compare`` (doc/failures.rst): against the
+       whole controller as transistors, the same Q words at every read and
+       the same edge sequences at ss_cold, sf_cold and fs_hot, with the
+       logic's edges 0.1 to 0.45 ns early.
    * - 33
      - serious
      - (fresh review of the changed plan) The power bench at tt, with the
@@ -238,6 +282,26 @@ is not built yet, the row stands in ``signoff/pending``.
      - The power bench at tt (one run outside CI, commit 8cf6e07): 643 s of
        CPU (10.7 minutes, 7,037 time points), 409.0 uW active, 1.355 uW
        asleep, 0 errors; rows active_power, sleep_power and power_errors.
+   * - 34
+     - serious
+     - (fresh review of the changed plan) The CPU guide did not add up, and a
+       25-minute run that starts last on two cores ends CI at about 122
+       minutes.
+     - Each guide line is its cap times its count (macro 12 a corner, power
+       15, snm 12 s a sample, read 72 s a run, wake 10, the rest 20), no
+       simulation over 15 CPU-minutes, and the macro bench's time-out is its
+       12-minute budget.
+     - .ci/run's time line. The macro bench misses its cap (finding 22);
+       the power bench took 643 s and the read bench about 42 s a run
+       (doc/failures.rst).
+   * - 35
+     - serious
+     - (fresh review of the changed plan) A sleep segment run as an analysis
+       of its own would lose the logic's state, turn the footer on and pass
+       retention for the wrong reason.
+     - The mixed bench stays one process and one transient; no segment is
+       split off.
+     - benches/macro.sp (one ``.tran``), held by tests/test_macro.py.
    * - 36
      - serious
      - A row select that settles after P1 has begun passes a bench whose
@@ -256,8 +320,11 @@ is not built yet, the row stands in ``signoff/pending``.
        tests/test_flow_bench.py refuses a report without the cold corner.
        The all-transistor side of the comparison (``make reference``,
        doc/flow.rst) ran at ss_cold, sf_cold and fs_hot: every row select
-       settled 5.2 ns or more before its word line rose. The mixed bench's
-       part of the fix is not in this tree.
+       settled 5.2 ns or more before its word line rose. The mixed bench keeps
+       the address registers and decoder as transistors, and over the same
+       600 ns (``make compare``) its row selects settle 4.78 to 5.09 ns before
+       the word lines rise, closer than with the whole controller as
+       transistors, so it does not hide the race.
 
 Floorplan review
 ----------------

@@ -335,11 +335,173 @@ step) needs about 100 CPU-minutes a corner, four times its 25-minute budget.
 The 2 us asleep alone needs 40,000 steps, although almost nothing moves,
 because ngspice holds one maximum step for the whole analysis. The runs of
 the whole bench at 50 ps that were started on the schematic core (tt, sf_cold,
-fs_hot) were stopped at 42 to 50 minutes, unfinished. The bench keeps its
-25-minute budget in sign-off, so the macro rows stand in signoff/pending
+fs_hot) were stopped at 42 to 50 minutes, unfinished. The bench then kept a
+25-minute budget in sign-off, and the macro rows stood in signoff/pending
 without a figure. One whole run at tt on the extracted core, outside CI with
 the time-out raised, took 6,460 s of CPU and read 0 errors, 0 errors after
 sleep, 309.1 uW active and 1.225 uW asleep with CLK running at the pin.
+
+Macro bench with the controller's logic in Icarus
+-------------------------------------------------
+
+At the 50 ps reference the whole-transistor macro bench needs about 100
+CPU-minutes a corner, against the 12 that the plan gives it, so the bench now
+runs the controller's sequencing logic in Icarus through ngspice's d_cosim.
+scripts/mixed_ctrl.py splits the routed netlist (spice/sram_ctrl_mixed.spice,
+spice/sram16x16_mixed.spice and rtl/sram_ctrl_logic.v, all generated). The
+drivers of every net that leaves the controller (WL, WE, PRE_N, SAE, WD, WDB,
+FOOT_EN), the output latches, the whole gate paths of the word lines, WE,
+PRE_N and the footer back to their flops (the self-timed PRE_N_FAR path), the
+latch-gate chain, and the address registers with the decoder stay as
+transistors: 105 cells and 1,098 of the controller's 2,646 MOSFETs. The clock
+gate, the clock tree, the sequencing flops, the data registers and their
+gates (100 cells, four of them copies of transistor gates that the logic also
+reads) run in Icarus on the kit's functional models with a 0.1 ns unit delay.
+21 nets cross into the logic and 44 out, through bridges with 60 ps edges.
+The whole bench is about 3,000 MOSFETs in place of 4,400. At the 50 ps
+reference its first 600 ns took 865 s at sf_cold, against 1,445 s with the whole
+controller as transistors, on the same loaded machine.
+
+Three faults of the first mixed runs shaped it. The first two showed in runs
+of 200 ns at sf_cold on the controller before the flow's half-cycle change,
+the third in the refinement below.
+
+- Icarus printed ``Error: time reversal`` near clock edges, and signoff voids
+  a run on such a line. With the clock tree as transistors, 0.1 to 1 ns steps
+  printed 31 to 66 such lines in 200 ns (none at 50 ps); with the tree in the
+  logic, 0.2 and 1 ns steps printed 9 and 11. ngspice cuts a step back
+  when the logic makes an output inside it, and when the shorter step then
+  fails, Icarus is left a few picoseconds ahead. The logic's outputs now reach
+  ngspice 0.5 ns after Icarus makes them (d_cosim's delay), which stands for
+  the clock tree and clock-to-output that the unit delays leave out, and
+  with no step longer than that no step is cut. With it, 0.5 ns and 1 ns steps
+  printed no such line.
+- With the clock tree as transistors and its leaves bridged into the logic,
+  every clock edge crossed a bridge, which is where most time reversals came
+  from. The tree is in the logic now, and the address registers take their
+  clock through a bridge.
+- A bridge reads an edge at the first time point past it, so with long steps
+  CLK reached the logic up to a step late, and every output with it (RDY moved
+  by up to 55 ps between runs). The logic now takes CLK from a digital
+  oscillator in the bench (benches/macro_body_mixed.spice) that crosses where
+  the stimulus's CLK crosses VDD/2.
+
+The refinement, the first 600 ns at sf_cold and fs_hot against bypass off,
+default trtol and a 50 ps step on the same mixed netlist (``make refine``), on
+a machine loaded with other simulations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (bypass off, KLU)
+     - CLK into the logic
+     - Worst edge, sf_cold
+     - Worst edge, fs_hot
+     - Time points, sf_cold
+     - CPU s, sf_cold / fs_hot
+   * - 0.5 ns step, trtol 7
+     - bridge
+     - 172.1 ps (WE)
+     - 179.9 ps (WL0)
+     - 4,000
+     - 843 / 767
+   * - 2 ns step, trtol 7
+     - bridge
+     - 160.6 ps (WE)
+     - not run
+     - 3,693
+     - 485 / -
+   * - 0.5 ns step, trtol 1
+     - bridge
+     - 118.5 ps (Q)
+     - 70.3 ps (SAE)
+     - 7,020
+     - 662 / 608
+   * - 0.2 ns step, trtol 1
+     - bridge
+     - 79.4 ps (Q)
+     - 57.9 ps (WE)
+     - 8,086
+     - 694 / 651
+   * - 50 ps step, default trtol (reference)
+     - bridge
+     -
+     -
+     - 13,737
+     - 1,352 / 1,305
+   * - 0.2 ns step, trtol 1
+     - digital
+     - 33.9 ps (Q0)
+     - 35.2 ps (Q)
+     - 7,335
+     - 636 / 602
+   * - 0.1 ns step, trtol 1
+     - digital
+     - 38.7 ps (Q13)
+     - 35.6 ps (Q7)
+     - 9,727
+     - 760 / 745
+   * - 50 ps step, default trtol (reference)
+     - digital
+     -
+     -
+     - 13,591
+     - 865 / 819
+
+Every run read the same Q words at all nine reads. Each candidate is compared
+with the reference of the same clock. With CLK digital, WL0, WE and SAE stay
+within 19 ps at 0.1 ns and 0.2 ns, but the Q outputs move by 34 to 39 ps, and
+XSPICE holds trtol at 1 at most (xtrtol is read as a whole number, and 0.5 gave
+0). So only the 50 ps reference passes, and the bench runs at it. Its 600 ns
+took 865 s at sf_cold, 819 s at fs_hot and 892 s at ss_cold on the loaded
+machine, which puts the whole bench (3.82 us, 2 us of it asleep at the same
+step) at roughly 80 CPU-minutes a corner, against its budget of 12. The bench
+stops at that budget in sign-off, and the macro and retention rows stand in
+signoff/pending without a figure.
+
+The mixed bench against the whole controller as transistors, both at the 50 ps
+reference over the same 600 ns (``make compare``; the all-transistor runs
+took 1,219 s at ss_cold, 1,445 s at sf_cold and 1,097 s at fs_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RDY
+     - WL0 and WE
+     - SAE
+     - Q
+     - Q words
+     - Row select to WL, all transistors / mixed
+   * - ss_cold
+     - 234 ps early
+     - 409 to 447 ps early
+     - 253 to 263 ps early
+     - about 400 ps early
+     - 9 of 9 equal
+     - 5.344 / 4.895 ns
+   * - sf_cold
+     - 91 ps early
+     - 283 to 298 ps early
+     - 105 to 114 ps early
+     - about 300 ps early
+     - 9 of 9 equal
+     - 5.223 / 4.780 ns
+   * - fs_hot
+     - 97 ps early
+     - 111 to 220 ps early
+     - 105 to 116 ps early
+     - about 100 ps early
+     - 9 of 9 equal
+     - 5.295 / 5.087 ns
+
+The sequences of RDY, WL0, WE and SAE edges are the same. The logic's edges
+come early because its 0.5 ns output delay is shorter than the clock tree and
+clock-to-output of the transistor flops, the more so at the cold corners. The
+row select settles closer to the word line's rise in the mixed bench than with
+the whole controller as transistors, so the mixed bench does not hide the race
+that keeps the address registers and decoder as transistors.
+
 
 Controller clocked while asleep
 -------------------------------
