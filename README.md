@@ -30,7 +30,11 @@ datasheet` from the sign-off run recorded in doc/record.
 
 The core (array, footer and clamp) is drawn, and every bench that holds it
 simulates its extracted netlist; the column blocks and the controller are
-schematic. The figures below come from one CI run (`.ci/run` on a clean clone
+schematic. The macro bench runs the controller's sequencing flops, clock tree
+and their gates in Icarus through ngspice's d_cosim, and keeps every cell that
+drives the array, the columns or the Q pins, the word-line and precharge paths,
+the address registers and the decoder as transistors (scripts/mixed_ctrl.py);
+the power bench holds the whole controller as transistors. The figures below come from one CI run (`.ci/run` on a clean clone
 of commit 908f7ed, whose circuits are those committed here), the run recorded
 in doc/record, except where a row names another run. The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold and
@@ -39,7 +43,7 @@ build/signoff/*/report.json after `make test`.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| macro_tt, macro, retention | 0 bits | no figure in CI: the bench stops at its 25-minute budget at every corner. Outside CI, `make macro-long` (commit fd3b157, doc/macro_long.rst) read 0 errors and 0 errors after sleep at all five corners, in 5,728 to 6,295 s of CPU a corner | every corner | extracted | open |
+| macro_tt, macro, retention | 0 bits | no figure in CI: the macro bench, with the controller's sequencing logic in Icarus, passes its refinement only at the 50 ps reference, where it needs about 80 CPU-minutes a corner, and it stops at its 12-minute budget (doc/failures.rst). Outside CI, `make macro-long` (all transistors, commit fd3b157, doc/macro_long.rst) read 0 errors and 0 errors after sleep at all five corners, in 5,728 to 6,295 s of CPU a corner | every corner | extracted | open |
 | active_power, sleep_power, power_errors (the last two our own) | 500 uW, 5 uW, 0 bits | no figure in that CI run, which predates the power bench. The power bench (one run at tt outside CI, commit 8cf6e07, 643 s of CPU): 409.0 uW active, 1.355 uW asleep with CLK running at the pin, 0 errors. The macro bench outside CI (`make macro-long`) read 308.3 to 565.0 uW active (ff_hot highest) and 0.922 to 4.257 uW asleep at the five corners | tt | extracted | met in that run |
 | read_time, SAE to valid SO | 2.5 ns | 0.278 ns worst (tt 0.183, ff_hot 0.135, sf_cold 0.219, fs_hot 0.259) | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
@@ -68,10 +72,13 @@ a run from 265 s to about 42 s of CPU and moved sense_ns by 0.2 to 3.2 ps from
 the 20 ps figures above at every corner (doc/failures.rst, "Read bench over
 its CPU budget").
 
-The macro bench's solver options were chosen by a refinement comparison
-(doc/failures.rst, "Macro bench options that move edges"): only bypass off,
-the default trtol and a 50 ps step keep every edge within 20 ps, and at that
-step the whole bench does not finish in its budget. The open rows and their
+The macro bench's solver options were chosen by a refinement comparison on its
+own mixed netlist (doc/failures.rst, "Macro bench with the controller's logic
+in Icarus"): only bypass off, the default trtol and a 50 ps step keep every
+edge within 20 ps, and at that step the whole bench does not finish in its
+budget. Against the whole controller as transistors over the first 600 ns at
+ss_cold, sf_cold and fs_hot it reads the same Q words, with the same edge
+sequences, its logic-driven edges 0.1 to 0.45 ns early. The open rows and their
 reasons are listed in `signoff/pending`, and the failures met on the way in
 `doc/failures.rst`.
 
