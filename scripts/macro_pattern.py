@@ -89,6 +89,11 @@ def slot_time(index):
 def expected_reads():
     """(request time, sample time, address, word, group) of every read that is checked."""
     slots, _ = schedule()
+    return reads_of(slots, slot_time)
+
+
+def reads_of(slots, slot_time):
+    """The checked reads of a list of slots that start at slot_time(index)."""
     reads = []
     for index, (operation, address, data, group) in enumerate(slots):
         if operation == "read":
@@ -116,6 +121,12 @@ def pwl(points):
 def pin_levels():
     """Each input pin's steps as lists of (time ns, level)."""
     slots, times = schedule()
+    return slot_pin_levels(slots, slot_time, RESET_RELEASE_NS,
+                           [(0, 0), (times["sleep_rise"], 1), (times["sleep_fall"], 0)])
+
+
+def slot_pin_levels(slots, slot_time, reset_release_ns, sleep_steps):
+    """Each input pin's steps for a list of slots, with RST_N and SLEEP as given."""
     levels = {"CEN": [(0, 1)], "WEN": [(0, 1)]}
     for bit in range(4):
         levels[f"A{bit}"] = [(0, 0)]
@@ -131,8 +142,8 @@ def pin_levels():
         for bit in range(BITS):
             levels[f"D{bit}"].append((change, (data >> bit) & 1))
 
-    levels["RST_N"] = [(0, 0), (RESET_RELEASE_NS, 1)]
-    levels["SLEEP"] = [(0, 0), (times["sleep_rise"], 1), (times["sleep_fall"], 0)]
+    levels["RST_N"] = [(0, 0), (reset_release_ns, 1)]
+    levels["SLEEP"] = sleep_steps
     return levels
 
 

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from macro_pattern import (  # noqa: E402
-    BITS, CLOCK_NS, EDGE_NS, FIRST_RISE_NS, INPUT_LEAD_NS, SLOT_NS, WORDS, pwl, word_pattern,
+    BITS, CLOCK_NS, EDGE_NS, FIRST_RISE_NS, SLOT_NS, WORDS, pwl, reads_of, slot_pin_levels, word_pattern,
 )
 
 # RST_N released before the first rising edge (5.1 ns): the synchroniser passes it at
@@ -63,35 +63,13 @@ def schedule():
 def expected_reads():
     """(request time, sample time, address, word, group) of every read that is checked."""
     slots, _ = schedule()
-    reads = []
-    for index, (operation, address, data, group) in enumerate(slots):
-        if operation == "read":
-            # Q is valid at the next boundary and held through the next slot
-            reads.append((slot_time(index), slot_time(index + 1) + 5.0, address, data, group))
-    return reads
+    return reads_of(slots, slot_time)
 
 
 def pin_levels():
     """Each input pin's steps as lists of (time ns, level)."""
     slots, times = schedule()
-    levels = {"CEN": [(0, 1)], "WEN": [(0, 1)]}
-    for bit in range(4):
-        levels[f"A{bit}"] = [(0, 0)]
-    for bit in range(BITS):
-        levels[f"D{bit}"] = [(0, 0)]
-
-    for index, (operation, address, data, _) in enumerate(slots):
-        change = slot_time(index) - INPUT_LEAD_NS
-        levels["CEN"].append((change, 0 if operation != "idle" else 1))
-        levels["WEN"].append((change, 0 if operation == "write" else 1))
-        for bit in range(4):
-            levels[f"A{bit}"].append((change, (address >> bit) & 1))
-        for bit in range(BITS):
-            levels[f"D{bit}"].append((change, (data >> bit) & 1))
-
-    levels["RST_N"] = [(0, 0), (RESET_RELEASE_NS, 1)]
-    levels["SLEEP"] = [(0, 0), (times["sleep_rise"], 1)]
-    return levels
+    return slot_pin_levels(slots, slot_time, RESET_RELEASE_NS, [(0, 0), (times["sleep_rise"], 1)])
 
 
 def array_state(instance="xdut.xcore"):
