@@ -1,6 +1,6 @@
-sram16x16 snm bench: core asleep at DC for V_SL, then one cell's hold butterfly at that level
-* sram_half for the butterfly; the schematic core brings the same file, the extracted one not
-.include spice/sram_cell.spice
+sram16x16 snm bench: core asleep with its source line forced, swept for the DC sleep level
+* The post script (scripts/snm.py hold) takes V_SL from the two sweeps written here and runs
+* the hold butterfly of one cell's two halves at that level in a deck of their own.
 
 * supply
 Vdd vdd_src 0 {vdd}
@@ -24,56 +24,71 @@ Vmeter core_vss 0 0
 * precharge
 .include benches/precharge.inc
 
-.include benches/checkerboard.inc
+* The high node of each cell alone is set: 512 nodesets cost half as much again for the
+* same solution, because ngspice clears a matrix row for each at every iteration.
+.include benches/checkerboard_high.inc
 
-* hold butterfly: the two halves of one cell with the loop cut
-* Their source line is a copy of V_SL on its own source, set from the two solves, because
-* the butterfly's crowbar current would pull the real source line off its sleep level.
-Vsl sl_src 0 0
-Rsl sl_src SL 10
-Vhwl hwl_src 0 0
-Rhwl hwl_src HWL 1k
-Vhbl hbl_src 0 {vdd}
-Rhbl hbl_src HBL 1k
-Rhblb hbl_src HBLB 1k
-Vin in_src 0 PWL(0 0 100u {vdd})
-Rin in_src IN 1k
-XA IN OUT_A HBL HWL VDD SL 0 sram_half
-XB IN OUT_B HBLB HWL VDD SL 0 sram_half
-
-* The input is swept by a slow ramp in transient, not by .dc. Here a .dc step ran as many
-* iterations as a full operating point, each slowed to about 0.2 s by the row clearing of the
-* 512 nodesets, so 500 steps would take about an hour. The ramp takes 100 us against output
-* time constants well under 1 ns, and the step limit gives 500 points (3.6 mV at 1.8 V). At
-* tt it gave the same margin as a 2 mV .dc sweep of the two halves alone, within 0.1 mV.
-.tran 200n 100u 0 200n
+* source line forced: the sleep level is where this source's current crosses zero
+Vforce VSSV 0 0
 
 .control
 set wr_singlescale
 set wr_vecnames
+* The array carries femtoamps at -40 C, so the default abstol of 1 pA would end each
+* solve early on the source line's current.
+option abstol=1e-18
 
-* sleep level at two values of gmin
-* At -40 C the array leaks well under 1 pA, and gmin of 1e-17 on every
-* junction moves that by more than 5 %, so the two solves are 1e-20 and 1e-19.
-option gmin=1e-20
-op
-wrdata dc_low.txt all
-let level_low = v(vssv)
-set sleep_level = $&level_low
-option gmin=1e-19
-op
-wrdata dc_high.txt all
-let level_high = v(vssv)
-
-* butterfly at the higher of the two levels, the worse for hold
-if level_high > $sleep_level
-  set sleep_level = $&level_high
+* coarse sweep over the temperature's range of V_SL, to place the fine sweeps
+if $temp < 25
+  let coarse_start = 0.85
+  let coarse_stop = 0.50
+else
+  let coarse_start = 0.55
+  let coarse_stop = 0.05
 end
-alter Vsl dc = $sleep_level
-save in out_a out_b sl
-run
-wrdata butterfly.txt v(in) v(out_a) v(out_b) v(sl)
-* batch mode would run the netlist's analysis a second time
+option gmin=1e-19
+dc vforce $&coarse_start $&coarse_stop -0.05
+wrdata sweep_coarse.txt i(vforce)
+let current = i(vforce)
+let level = v(vssv)
+let points = length(current)
+let index = 0
+let found = -1
+let centre = 0
+while index < points - 1
+  let before = current[index]
+  let after = current[index + 1]
+  if before * after <= 0
+    if found < 0
+      let found = index
+      let centre = level[index] + (level[index + 1] - level[index]) * before / (before - after)
+    end
+  end
+  let index = index + 1
+end
+
+* fine sweeps at the two values of gmin, every cell written at every point
+* The coarse sweep's 50 mV steps put its crossing up to 15 mV off, so these reach 25 mV
+* each side. Each analysis makes a new current plot, so the range is kept in shell
+* variables. Without a crossing they run about 0 V, and the post script refuses the sample.
+let fine_start = centre - 0.025
+let fine_stop = centre + 0.0251
+set fine_start = "$&fine_start"
+set fine_stop = "$&fine_stop"
+* Each fine sweep starts from a reset circuit. After another sweep in the same run the
+* solver settled up to 60 fA away from a fresh solve at the same level (ss_cold, -40 C).
+reset
+option abstol=1e-18
+option gmin=1e-20
+dc vforce $fine_start $fine_stop 0.01
+wrdata sweep_low.txt all
+reset
+option abstol=1e-18
+option gmin=1e-19
+dc vforce $fine_start $fine_stop 0.01
+wrdata sweep_high.txt all
+rusage totcputime
+* batch mode would otherwise run the analyses a second time
 quit
 .endc
 .end

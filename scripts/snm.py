@@ -3,16 +3,28 @@
 
 import math
 import os
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dc_check  # noqa: E402
+import load_line  # noqa: E402
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUTTERFLY = "butterfly.txt"
-LOW_SOLVE = "dc_low.txt"
-HIGH_SOLVE = "dc_high.txt"
-# the core's VSSV port is the bench's net VSSV, so the vector has no xcore. prefix
-SOURCE_LINE = "vssv"
+COARSE_SWEEP = "sweep_coarse.txt"
+LOW_SWEEP = "sweep_low.txt"
+HIGH_SWEEP = "sweep_high.txt"
+BENCH_DECK = "run.sp"
+HALVES_FOLDER = "halves"
+HALVES_CELL = os.path.join(ROOT, "spice", "sram_cell.spice")
+HALVES_SECONDS = 300
+
+# the fine sweeps' step in the bench, so that a coarse sweep written in their place is refused
+FINE_STEP = 0.01
+
+# the butterfly's input step
+SWEEP_STEP = 2e-3
 
 # sweep checks
 SWEEP_SHARE = 0.02
@@ -131,10 +143,99 @@ def margin(sweep, out_a, out_b, vdd):
 
 
 def sleep_level(folder, vdd):
-    """The higher V_SL of the two gmin solves, once both hold every cell and agree on it."""
-    low = dc_check.read_solve(os.path.join(folder, LOW_SOLVE))
-    high = dc_check.read_solve(os.path.join(folder, HIGH_SOLVE))
-    return dc_check.hold_level(low, high, vdd, node=SOURCE_LINE)
+    """The higher of the two gmin sweeps' crossings, the worse for hold.
+
+    The coarse sweep only places the fine ones about its lowest crossing, as the bench
+    does, but a coarse sweep without one is the clearer reason when the fine ones have none.
+    """
+    coarse = load_line.read_sweep(os.path.join(folder, COARSE_SWEEP))
+    load_line.crossing(coarse[load_line.SWEEP], coarse[load_line.FORCE], first=True)
+    low_path, high_path = (os.path.join(folder, name) for name in (LOW_SWEEP, HIGH_SWEEP))
+    return max(load_line.sleep_levels(low_path, high_path, vdd, max_step=FINE_STEP))
+
+
+def bench_header(folder):
+    """Models, corner, temperature, seed and supply of the run, as its deck begins."""
+    path = os.path.join(folder, BENCH_DECK)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ButterflyError(f"cannot read {path}: {error.strerror}")
+    header = []
+    for line in lines:
+        if line.split()[:2] == [".include", "cells.spice"]:
+            break
+        header.append(line)
+    else:
+        raise ButterflyError(f"{path} has no line that includes the run's cells")
+    cards = [line.split()[0].lower() for line in header if line.strip()]
+    for card in (".temp", ".include"):
+        if card not in cards:
+            raise ButterflyError(f"the header of {path} lacks {card}")
+    return header
+
+
+def halves_deck(header, level, vdd):
+    """The two halves of one cell with the loop cut, swept at the source-line level."""
+    return "\n".join([
+        "sram16x16 hold butterfly: one cell's two halves at the source line's sleep level",
+        *header,
+        f".include {HALVES_CELL}",
+        "Vdd VDD 0 {vdd}",
+        f"Vsl sl_src 0 {level:.6f}",
+        "Rsl sl_src SL 10",
+        "Vhwl hwl_src 0 0",
+        "Rhwl hwl_src HWL 1k",
+        "Vhbl hbl_src 0 {vdd}",
+        "Rhbl hbl_src HBL 1k",
+        "Rhblb hbl_src HBLB 1k",
+        "Vin in_src 0 0",
+        "Rin in_src IN 1k",
+        "XA IN OUT_A HBL HWL VDD SL 0 sram_half",
+        "XB IN OUT_B HBLB HWL VDD SL 0 sram_half",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option abstol=1e-18",
+        "option gmin=1e-20",
+        f"dc vin 0 {vdd:.6f} {SWEEP_STEP:g}",
+        f"wrdata {BUTTERFLY} v(in) v(out_a) v(out_b) v(sl)",
+        "rusage totcputime",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# ngspice's start-up for the halves' deck: one thread, and the kit's models read as the bench reads them
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def run_halves(folder, level, vdd):
+    """Run the halves' deck in a folder of the run and bring its butterfly up beside the bench's files."""
+    work = os.path.join(folder, HALVES_FOLDER)
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "halves.sp"), "w") as handle:
+        handle.write(halves_deck(bench_header(folder), level, vdd))
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write(SPICE_INIT)
+    output = os.path.join(work, BUTTERFLY)
+    if os.path.exists(output):
+        os.remove(output)
+    try:
+        with open(os.path.join(work, "halves.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", "halves.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                    timeout=HALVES_SECONDS)
+    except FileNotFoundError:
+        raise ButterflyError("ngspice is not on the path")
+    except subprocess.TimeoutExpired:
+        raise ButterflyError(f"the halves' deck ran over {HALVES_SECONDS} s")
+    if result.returncode != 0:
+        raise ButterflyError(f"the halves' deck exited with {result.returncode}; see {work}/halves.log")
+    if not os.path.exists(output):
+        raise ButterflyError(f"the halves' deck wrote no {BUTTERFLY}; see {work}/halves.log")
+    os.replace(output, os.path.join(folder, BUTTERFLY))
 
 
 def check_butterfly_level(source_line, level):
@@ -167,13 +268,14 @@ def main(argv):
         path = os.path.join(folder, BUTTERFLY)
         if mode == "hold":
             level = sleep_level(folder, vdd)
+            run_halves(folder, level, vdd)
             sweep, out_a, out_b, source_line = read_butterfly(path, extra=["sl"])
             check_butterfly_level(source_line, level)
         else:
             level = None
             sweep, out_a, out_b = read_butterfly(path)
         value = margin(sweep, out_a, out_b, vdd)
-    except (dc_check.DcError, ButterflyError) as error:
+    except (dc_check.DcError, load_line.LoadLineError, ButterflyError) as error:
         print(f"snm.py {mode}: {error}", file=sys.stderr)
         return 1
 

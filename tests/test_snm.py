@@ -1,4 +1,6 @@
+import math
 import os
+import pathlib
 import subprocess
 import sys
 
@@ -29,7 +31,7 @@ def write_butterfly(folder, inputs, out_a, out_b, level=None):
     tail = f" {level:.9e}" if level is not None else ""
     lines = [header]
     lines += [f" {step * 1e-9:.6e} {x:.9e} {a:.9e} {b:.9e}{tail}" for step, (x, a, b) in enumerate(zip(inputs, out_a, out_b))]
-    (folder / "butterfly.txt").write_text("\n".join(lines) + "\n")
+    (pathlib.Path(folder) / "butterfly.txt").write_text("\n".join(lines) + "\n")
 
 
 def write_solve(path, vdd, level, leakage=-2e-9, flipped=()):
@@ -91,92 +93,168 @@ def hold_butterfly():
     return sweep(inverter(0.5, 0.7, floor=0.2), inverter(0.5, 0.7, floor=0.2))
 
 
+def sinh_line(levels, zero):
+    return [1e-15 * math.sinh(60 * (zero - level)) for level in levels]
+
+
+def write_sweep(path, levels, currents, vdd=1.0, flipped=()):
+    """A sweep of the forced source line as the bench writes it, every cell's nodes included."""
+    names = ["v-sweep", "vssv", "vforce#branch"]
+    names += [f"xcore.xr{row}c{column}.{node}" for row in range(16) for column in range(16) for node in ("q", "qb")]
+    lines = [" ".join(names)]
+    for index, (level, current) in enumerate(zip(levels, currents)):
+        values = [level, level, current]
+        for row in range(16):
+            for column in range(16):
+                high = ((row + column) % 2 == 0) != ((row, column, index) in flipped)
+                values += [vdd, level] if high else [level, vdd]
+        lines.append(" ".join(f"{value:.10e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_sweeps(folder, low_zero, high_zero, flipped_low=(), flipped_high=()):
+    coarse = [0.05 + 0.05 * step for step in range(11)]
+    write_sweep(folder / "sweep_coarse.txt", coarse, sinh_line(coarse, low_zero))
+    fine = [round(low_zero - 0.02 + 0.01 * step, 6) for step in range(5)]
+    write_sweep(folder / "sweep_low.txt", fine, sinh_line(fine, low_zero), flipped=flipped_low)
+    write_sweep(folder / "sweep_high.txt", fine, sinh_line(fine, high_zero), flipped=flipped_high)
+
+
+def halves_at(butterfly_level="given"):
+    """A stand-in for the halves' ngspice run: the hold butterfly, its source line at the level asked for."""
+    calls = []
+
+    def fake(folder, level, vdd):
+        calls.append(level)
+        write_butterfly(folder, *hold_butterfly(), level=level if butterfly_level == "given" else butterfly_level)
+    return fake, calls
+
+
 def test_hold_at_raised_source_line(tmp_path, monkeypatch, capsys):
     # low level at V_SL = 0.2 V: the square runs from (0.2, 0.7) to (0.5, 1)
-    write_butterfly(tmp_path, *hold_butterfly(), level=0.2012)
-    write_solve(tmp_path / "dc_low.txt", 1.0, 0.2)
-    write_solve(tmp_path / "dc_high.txt", 1.0, 0.2012, leakage=-2.05e-9)
+    write_sweeps(tmp_path, 0.2, 0.2012)
+    fake, calls = halves_at()
+    monkeypatch.setattr(snm, "run_halves", fake)
     status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
     assert status == 0, err
     values = figures(out)
     assert values["hold_mv"] == pytest.approx(300, abs=0.5)
     assert values["vsl_mv"] == pytest.approx(201.2, abs=0.01)
+    assert calls == [pytest.approx(0.2012, abs=1e-6)]
 
 
 @pytest.mark.parametrize("low, high", [(0.200, 0.204), (0.204, 0.200)])
-def test_hold_takes_the_higher_level_from_either_solve(tmp_path, monkeypatch, capsys, low, high):
-    write_butterfly(tmp_path, *hold_butterfly(), level=0.204)
-    write_solve(tmp_path / "dc_low.txt", 1.0, low)
-    write_solve(tmp_path / "dc_high.txt", 1.0, high)
+def test_hold_takes_the_higher_crossing_from_either_sweep(tmp_path, monkeypatch, capsys, low, high):
+    write_sweeps(tmp_path, low, high)
+    monkeypatch.setattr(snm, "run_halves", halves_at()[0])
     status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
     assert status == 0, err
     assert figures(out)["vsl_mv"] == pytest.approx(204, abs=0.01)
 
 
-def test_hold_ignores_the_ground_current(tmp_path, monkeypatch, capsys):
-    # tens of fA at -40 C move by far more than 5 % between the solves
-    write_butterfly(tmp_path, *hold_butterfly(), level=0.2)
-    write_solve(tmp_path / "dc_low.txt", 1.0, 0.2, leakage=-2e-14)
-    write_solve(tmp_path / "dc_high.txt", 1.0, 0.2, leakage=-3e-14)
-    status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
-    assert status == 0, err
-    assert figures(out)["hold_mv"] == pytest.approx(300, abs=0.5)
-
-
 @pytest.mark.parametrize("level", [0.200, 0.1985])
 def test_hold_refuses_a_butterfly_at_the_lower_level(tmp_path, monkeypatch, capsys, level):
-    write_butterfly(tmp_path, *hold_butterfly(), level=level)
-    write_solve(tmp_path / "dc_low.txt", 1.0, 0.200)
-    write_solve(tmp_path / "dc_high.txt", 1.0, 0.2025)
+    write_sweeps(tmp_path, 0.200, 0.2025)
+    monkeypatch.setattr(snm, "run_halves", halves_at(level)[0])
     status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
     assert (status, out) == (1, "")
     assert "not at the sleep level of 202.5 mV" in err
 
 
 def test_hold_refuses_a_butterfly_without_its_source_line(tmp_path, monkeypatch, capsys):
-    write_butterfly(tmp_path, *hold_butterfly())
-    write_solve(tmp_path / "dc_low.txt", 1.0, 0.2)
-    write_solve(tmp_path / "dc_high.txt", 1.0, 0.2)
+    write_sweeps(tmp_path, 0.2, 0.2)
+    monkeypatch.setattr(snm, "run_halves", lambda folder, level, vdd: write_butterfly(folder, *hold_butterfly()))
     status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
     assert (status, out) == (1, "")
     assert "lacks sl" in err
 
 
-# DC solves that must stop the figure
+# sweeps that must stop the figure, before the halves run
 @pytest.mark.parametrize("fault, message", [
-    ("flipped_low", "low gmin solve: 1 cells do not hold"),
-    ("flipped_high", "high gmin solve: 1 cells do not hold"),
-    ("up_6mv", "moves by 6.0 mV"),
-    ("down_6mv", "moves by 6.0 mV"),
+    ("flipped_low", "low gmin sweep at 200.0 mV (crossing at 200.0 mV): 1 cells do not hold"),
+    ("flipped_high", "high gmin sweep at 210.0 mV (crossing at 200.0 mV)"),
+    ("up_6mv", "cross at 200.0 and 206.0 mV, more than 5 mV apart"),
+    ("down_6mv", "cross at 200.0 and 194.0 mV, more than 5 mV apart"),
+    ("no_crossing", "does not cross zero between 50.0 and 550.0 mV"),
     ("missing", "cannot read"),
     ("garbled", "not a number"),
     ("short", "values for"),
 ])
-def test_hold_refuses_bad_solves(tmp_path, monkeypatch, capsys, fault, message):
-    write_butterfly(tmp_path, *hold_butterfly(), level=0.2)
-    write_solve(tmp_path / "dc_low.txt", 1.0, 0.2, flipped=[(3, 7)] if fault == "flipped_low" else ())
-    high = tmp_path / "dc_high.txt"
-    if fault == "flipped_high":
-        write_solve(high, 1.0, 0.2, flipped=[(12, 0)])
+def test_hold_refuses_bad_sweeps(tmp_path, monkeypatch, capsys, fault, message):
+    if fault == "flipped_low":
+        write_sweeps(tmp_path, 0.2, 0.2, flipped_low=[(3, 7, 2)])
+    elif fault == "flipped_high":
+        write_sweeps(tmp_path, 0.2, 0.2, flipped_high=[(12, 0, 3)])
     elif fault == "up_6mv":
-        write_solve(high, 1.0, 0.206)
+        write_sweeps(tmp_path, 0.2, 0.206)
     elif fault == "down_6mv":
-        write_solve(high, 1.0, 0.194)
+        write_sweeps(tmp_path, 0.2, 0.194)
+    else:
+        write_sweeps(tmp_path, 0.2, 0.2)
+    high = tmp_path / "sweep_high.txt"
+    if fault == "no_crossing":
+        coarse = [0.05 + 0.05 * step for step in range(11)]
+        write_sweep(tmp_path / "sweep_coarse.txt", coarse, sinh_line(coarse, 0.8))
+    elif fault == "missing":
+        high.unlink()
     elif fault in ("garbled", "short"):
-        write_solve(high, 1.0, 0.2)
-        header, row = high.read_text().splitlines()
-        fields = row.split()
+        lines = high.read_text().splitlines()
+        fields = lines[2].split()
         if fault == "garbled":
             fields[5] = fields[5].replace("e", "x", 1)
         else:
             fields = fields[:-1]
-        high.write_text(header + "\n" + " ".join(fields) + "\n")
-    elif fault != "missing":
-        write_solve(high, 1.0, 0.2)
+        lines[2] = " ".join(fields)
+        high.write_text("\n".join(lines) + "\n")
+    fake, calls = halves_at()
+    monkeypatch.setattr(snm, "run_halves", fake)
     status, out, err = run(monkeypatch, capsys, tmp_path, "hold")
     assert status == 1
     assert out == ""
     assert message in err
+    assert calls == []
+
+
+# the halves' deck
+BENCH_DECK = """* run at ss, 1.62 V, -40 C
+.param MC_MM_SWITCH=1
+.include /kit/models_fet.spice
+.include /kit/corners/ss/specialized_cells.spice
+.option seed=12
+.temp -40.0
+.param vdd=1.62
+.include cells.spice
+Vdd vdd_src 0 {vdd}
+"""
+
+
+def test_halves_deck_takes_the_runs_header(tmp_path):
+    (tmp_path / "run.sp").write_text(BENCH_DECK)
+    header = snm.bench_header(str(tmp_path))
+    assert header[-1] == ".param vdd=1.62" and ".option seed=12" in header
+    assert ".include /kit/corners/ss/specialized_cells.spice" in header
+    deck = snm.halves_deck(header, 0.7412, 1.62)
+    assert deck.splitlines()[0].startswith("sram16x16 hold butterfly")
+    assert ".option seed=12" in deck and ".include cells.spice" not in deck and "Vdd vdd_src" not in deck
+    assert "Vsl sl_src 0 0.741200" in deck
+    assert "dc vin 0 1.620000 0.002" in deck
+    assert deck.count("sram_half") == 2
+
+
+def test_halves_deck_needs_the_runs_header(tmp_path):
+    (tmp_path / "run.sp").write_text(BENCH_DECK.replace(".include cells.spice\n", ""))
+    with pytest.raises(snm.ButterflyError, match="no line that includes the run's cells"):
+        snm.bench_header(str(tmp_path))
+    (tmp_path / "run.sp").write_text(BENCH_DECK.replace(".temp -40.0\n", ""))
+    with pytest.raises(snm.ButterflyError, match="lacks .temp"):
+        snm.bench_header(str(tmp_path))
+
+
+def test_halves_without_ngspice(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text(BENCH_DECK)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(snm.ButterflyError, match="ngspice is not on the path"):
+        snm.run_halves(str(tmp_path), 0.7, 1.62)
 
 
 # broken butterflies
