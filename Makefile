@@ -21,8 +21,7 @@ ctrl: $(CTRL_DIR)/sram_ctrl.spice
 generated:
 	mkdir -p build/generated/benches
 	$(PYTHON) scripts/gen_core.py -o build/generated/sram_core.spice --nodeset build/generated/benches/checkerboard.inc \
-		--held build/generated/benches/checkerboard_held.inc --high build/generated/benches/checkerboard_high.inc \
-		--asleep build/generated/benches/checkerboard_asleep.inc
+		--held build/generated/benches/checkerboard_held.inc --high build/generated/benches/checkerboard_high.inc
 	$(PYTHON) scripts/gen_benches.py -o build/generated/benches
 	$(PYTHON) scripts/macro_pattern.py -o build/generated/macro_stimulus.spice
 

@@ -1,17 +1,22 @@
-sram16x16 snm bench: core asleep with its source line forced, swept for the DC sleep level
+sram16x16 snm bench: core asleep with its source line held, swept for the DC sleep level
 * The post script (scripts/snm.py hold) takes V_SL from the two sweeps written here and runs
 * the hold butterfly of one cell's two halves at that level in a deck of their own.
 
+* The source line sits at ground and the rail under every other source is swept below it.
+* With VSSV at some 0.7 V the forcing current came out of about 0.1 S of on pull-downs at
+* that potential, and its rounding alone was some 25 fA, the array's whole current at -40 C.
+Vrail rail 0 0
+
 * supply
-Vdd vdd_src 0 {vdd}
+Vdd vdd_src rail {vdd}
 Rvdd vdd_src VDD 0.2
 
 * sleep: footer off, word lines low, bit lines precharged
-Vfoot foot_src 0 0
+Vfoot foot_src rail 0
 Rfoot foot_src FOOT_EN 1k
-Vwl wl_src 0 0
+Vwl wl_src rail 0
 .include benches/sleep_rows.inc
-Vpre pre_src 0 0
+Vpre pre_src rail 0
 Rpre pre_src PRE_N 1k
 
 * array, footer and clamp; its VSS pin through the leakage meter
@@ -19,7 +24,7 @@ Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + FOOT_EN VSSV VDD core_vss sram_core
-Vmeter core_vss 0 0
+Vmeter core_vss rail 0
 
 * precharge
 .include benches/precharge.inc
@@ -28,7 +33,7 @@ Vmeter core_vss 0 0
 * same solution, because ngspice clears a matrix row for each at every iteration.
 .include benches/checkerboard_high.inc
 
-* source line forced: the sleep level is where this source's current crosses zero
+* source line held: the sleep level is where this source's current crosses zero
 Vforce VSSV 0 0
 
 .control
@@ -39,18 +44,19 @@ set wr_vecnames
 option abstol=1e-18
 
 * coarse sweep over the temperature's range of V_SL, to place the fine sweeps
+* The level is VSSV above the rail, so the rail runs from minus the start.
 if $temp < 25
-  let coarse_start = 0.85
-  let coarse_stop = 0.50
+  let coarse_start = -0.50
+  let coarse_stop = -0.85
 else
-  let coarse_start = 0.55
-  let coarse_stop = 0.05
+  let coarse_start = -0.05
+  let coarse_stop = -0.55
 end
 option gmin=1e-19
-dc vforce $&coarse_start $&coarse_stop -0.05
-wrdata sweep_coarse.txt i(vforce)
+dc vrail $&coarse_start $&coarse_stop -0.05
+let level = v(vssv) - v(rail)
+wrdata sweep_coarse.txt level i(vforce)
 let current = i(vforce)
-let level = v(vssv)
 let points = length(current)
 let index = 0
 let found = -1
@@ -68,26 +74,20 @@ while index < points - 1
 end
 
 * fine sweeps at the two values of gmin, every cell written at every point
-* The coarse sweep's 50 mV steps put its crossing up to 15 mV off, so these reach 25 mV
+* The coarse sweep's 50 mV steps can put its crossing some 15 mV off, so these reach 25 mV
 * each side. Each analysis makes a new current plot, so the range is kept in shell
 * variables. Without a crossing they run about 0 V, and the post script refuses the sample.
-let fine_start = centre - 0.025
-let fine_stop = centre + 0.0251
+let fine_start = 0.025 - centre
+let fine_stop = -0.0251 - centre
 set fine_start = "$&fine_start"
 set fine_stop = "$&fine_stop"
-* Each fine sweep starts from a reset circuit. After another sweep in the same run the
-* solver settled up to 60 fA away from a fresh solve at the same level (ss_cold, -40 C).
-reset
-option abstol=1e-18
 option gmin=1e-20
-dc vforce $fine_start $fine_stop 0.01
+dc vrail $fine_start $fine_stop -0.01
 wrdata sweep_low.txt all
-reset
-option abstol=1e-18
 option gmin=1e-19
-dc vforce $fine_start $fine_stop 0.01
+dc vrail $fine_start $fine_stop -0.01
 wrdata sweep_high.txt all
-rusage totcputime
+rusage time
 * batch mode would otherwise run the analyses a second time
 quit
 .endc

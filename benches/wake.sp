@@ -1,5 +1,6 @@
-sram16x16 wake bench: from the DC sleep level by load line, SLEEP released, then one read of word 0
+sram16x16 wake bench: from the DC sleep state, SLEEP released, then one read of word 0
 .include benches/columns.inc
+.include benches/checkerboard.inc
 
 * supply
 Vdd vdd_src 0 {vdd}
@@ -37,107 +38,24 @@ Xsae_driver sae_in 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_8
 * rows not read
 .include benches/idle_rows1.inc
 
-* source line forced for the DC sweeps. For the transient the resistor is raised to
-* 1e15 ohm and the source set to the crossing, so VSSV starts there and then moves freely.
-.param sleep_level=0 force_ohms=1
-Vforce force_src 0 {sleep_level}
-Rforce force_src VSSV {force_ohms}
-
-* The DC sweeps set the high node of each cell. The transient holds every cell, the
-* source line and the SR latches by .ic through its operating point, which a fallback
-* solve cannot drop; the latches sit at the complement of word 0, so each column must resolve.
-.include benches/checkerboard_high.inc
-.include benches/checkerboard_asleep.inc
-.ic v(VSSV)={sleep_level}
-.include benches/so_word0_held.inc
+* SR latches at the complement of word 0
+.include benches/so_word0.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-* The array carries femtoamps at -40 C, so the default abstol of 1 pA would end each
-* solve early on the source line's current.
-option abstol=1e-18
 
-* coarse sweep over the temperature's range of V_SL, to place the fine sweeps
-if $temp < 25
-  let coarse_start = 0.85
-  let coarse_stop = 0.50
-else
-  let coarse_start = 0.55
-  let coarse_stop = 0.05
-end
-option gmin=1e-19
-dc vforce $&coarse_start $&coarse_stop -0.05
-wrdata sweep_coarse.txt i(vforce)
-let current = i(vforce)
-let level = v(vssv)
-let points = length(current)
-let index = 0
-let found = -1
-let centre = 0
-while index < points - 1
-  let before = current[index]
-  let after = current[index + 1]
-  if before * after <= 0
-    if found < 0
-      let found = index
-      let centre = level[index] + (level[index + 1] - level[index]) * before / (before - after)
-    end
-  end
-  let index = index + 1
-end
-
-* fine sweeps at the two values of gmin, every cell written at every point
-* The coarse sweep's 50 mV steps put its crossing up to 15 mV off, so these reach 25 mV
-* each side. Each analysis makes a new current plot, so the range is kept in shell
-* variables. Without a crossing they run about 0 V, and the post script refuses the sample.
-let fine_start = centre - 0.025
-let fine_stop = centre + 0.0251
-set fine_start = "$&fine_start"
-set fine_stop = "$&fine_stop"
-* Each fine sweep starts from a reset circuit. After another sweep in the same run the
-* solver settled up to 60 fA away from a fresh solve at the same level (ss_cold, -40 C).
-reset
-option abstol=1e-18
+* sleep state at DC, solved twice for the gmin check
+* At -40 C the array leaks well under 1 pA, and gmin of 1e-17 on every
+* junction moves that by more than 5 %, so the two solves are 1e-20 and 1e-19.
 option gmin=1e-20
-dc vforce $fine_start $fine_stop 0.01
-wrdata sweep_low.txt all
-set low_plot = "$curplot"
-reset
-option abstol=1e-18
+op
+wrdata dc_low.txt all
 option gmin=1e-19
-dc vforce $fine_start $fine_stop 0.01
-wrdata sweep_high.txt all
-set high_plot = "$curplot"
+op
+wrdata dc_high.txt all
 
-* the higher crossing of the two, on asinh of the current in femtoamps as
-* scripts/load_line.py takes it
-set start_level = 0
-foreach sweep $low_plot $high_plot
-  setplot $sweep
-  let current = i(vforce) * 1e15
-  let level = v(vssv)
-  let index = 0
-  while index < length(current) - 1
-    let before = (2 * (current[index] ge 0) - 1) * ln(abs(current[index]) + sqrt(current[index] * current[index] + 1))
-    let after = (2 * (current[index + 1] ge 0) - 1) * ln(abs(current[index + 1]) + sqrt(current[index + 1] * current[index + 1] + 1))
-    if before * after <= 0
-      let crossing = level[index] + (level[index + 1] - level[index]) * before / (before - after)
-      if crossing > $start_level
-        set start_level = "$&crossing"
-      end
-    end
-    let index = index + 1
-  end
-end
-echo "transient from $start_level V"
-
-* wake-up and read from that level
-alterparam sleep_level = $start_level
-alterparam force_ohms = 1e15
-reset
-* the wake-up moves microamps, so the transient keeps the default current tolerance
-option abstol=1e-12
+* wake-up and read from the same state
 option gmin=1e-20
 save v(sleep) v(foot_en) v(vssv) v(pre_n) v(wl0) v(sae)
 + v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
@@ -146,7 +64,5 @@ tran 10p 87n 0 100p
 wrdata wake.txt v(sleep) v(foot_en) v(vssv) v(pre_n) v(wl0) v(sae)
 + v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
 + v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
-rusage totcputime
-quit
 .endc
 .end

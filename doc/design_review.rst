@@ -220,6 +220,47 @@ is not built yet, the row stands in ``signoff/pending``.
        408.5 uW active at tt, CLK running, and ``make power`` 0.029 uW at tt
        with CLK held low at the pin.
 
+Review of the second stage
+--------------------------
+
+Rows of the review of the second stage that the snm and wake benches carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - serious
+     - V_SL at -40 C came from free operating points at the default abstol of
+       1 pA, about a hundred times the array's current, so Newton stopped
+       early on VSSV: forced at ss_cold, -40 C, sample 12, the current crossed
+       zero at 740 mV where the free solves gave 787 to 814 mV.
+     - The snm and wake benches force VSSV and take V_SL where the source's
+       current crosses zero: a coarse .dc sweep places two fine ones (10 mV
+       steps, abstol 1e-18, gmin 1e-20 and 1e-19), the crossing is
+       interpolated on asinh of the current, the two must agree within 5 mV,
+       every cell must hold at every point up to the crossing and the current
+       must move one way at every step.
+     - scripts/load_line.py and tests/test_load_line.py; hold_snm and the wake
+       rows (RESULTS_25). Not closed: the crossing of one sample moves by up
+       to 30 mV with the point a sweep starts from (doc/failures.rst).
+   * - 27
+     - moderate
+     - Each hold_snm sample spent about 54 of its 90 s in a butterfly transient
+       that carried the whole array, and the slow ramp was not quasi-static
+       near the trip point at -40 C.
+     - The butterfly is a .dc sweep (2 mV steps) of the cell's two halves in a
+       deck of their own, written by scripts/snm.py from the run's header, so
+       the halves carry the sample's mismatch draw. It takes under a second.
+     - snm run folders (halves/halves.log); the butterfly plot reads the same
+       butterfly.txt. Not closed: the array's sweeps still take RESULTS_27 a
+       sample against a target of 12 s (doc/failures.rst).
+
 Floorplan review
 ----------------
 

@@ -10,6 +10,10 @@ import dc_check  # noqa: E402
 SWEEP = "v-sweep"
 FORCE = "vforce#branch"
 SOURCE_LINE = "vssv"
+# the rail under the array's sources, when the bench holds VSSV at ground and moves the rest,
+# and the level as the bench writes it in a sweep without node voltages
+RAIL = "rail"
+LEVEL = "level"
 
 # Below about a femtoamp the current sits at the solver's floor and is interpolated
 # linearly; above it asinh is logarithmic, so a current that spans decades over one
@@ -71,6 +75,10 @@ def read_sweep(path):
         for name, value in row.items():
             columns[name].append(value)
 
+    if RAIL in columns:
+        columns = referred_to_rail(columns, path)
+    elif LEVEL in columns:
+        columns[SWEEP] = list(columns[LEVEL])
     levels = columns[SWEEP]
     if len(levels) < MIN_POINTS:
         raise LoadLineError(f"{path} holds {len(levels)} points, fewer than {MIN_POINTS}")
@@ -79,6 +87,21 @@ def read_sweep(path):
     elif any(later <= earlier for earlier, later in zip(levels, levels[1:])):
         raise LoadLineError(f"{path}: the forced level turns back or repeats")
     return columns
+
+
+def referred_to_rail(columns, path):
+    """Node voltages taken from the rail, and the level as VSSV above it."""
+    if SOURCE_LINE not in columns:
+        raise LoadLineError(f"{path}: the header names {RAIL} but lacks {SOURCE_LINE}")
+    rail = columns[RAIL]
+    referred = {}
+    for name, values in columns.items():
+        if name == SWEEP or "#" in name or name.startswith("m."):
+            referred[name] = values
+        else:
+            referred[name] = [value - base for value, base in zip(values, rail)]
+    referred[SWEEP] = list(referred[SOURCE_LINE])
+    return referred
 
 
 def crossing(levels, currents, scale=CURRENT_SCALE, first=False):

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Wake-up time, first read after wake-up and the DC sleep level that the wake bench starts from."""
+"""Wake-up time, first read after wake-up and DC sleep level of the wake bench."""
 
 import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import load_line  # noqa: E402
+import dc_check  # noqa: E402
 from macro_check import WaveformError, read_waveforms, value_at  # noqa: E402
 from read_check import crossings, crossings_between, level_is_right, require  # noqa: E402
 
@@ -14,9 +14,9 @@ BITS = 16
 WORD = 0x5555
 AWAKE_V = 0.05
 
-# the transient must start from the load line's crossing
-START_TOLERANCE = 1e-3
-FINE_STEP = 0.01
+# the core's ground current, the array's leakage in sleep
+LEAK_METER = "vmeter#branch"
+SOURCE_LINE = "vssv"
 
 
 class WakeError(Exception):
@@ -71,36 +71,24 @@ def read_errors(waves, vdd, word=WORD, bits=BITS):
     return bits - right
 
 
-def start_level(waves, level):
-    """VSSV at the transient's first point, which the bench holds at the crossing by .ic."""
-    require(waves, ["time", "v(vssv)"])
-    first = waves["v(vssv)"][0]
-    if abs(first - level) > START_TOLERANCE:
-        raise WakeError(f"the transient starts with VSSV at {first * 1e3:.1f} mV, "
-                        f"not at the sleep level of {level * 1e3:.1f} mV")
-    return first
-
-
-def figures(waves_path, low_path, high_path, vdd, coarse_path=None):
+def figures(waves_path, low_path, high_path, vdd):
     try:
-        if coarse_path:
-            coarse = load_line.read_sweep(coarse_path)
-            load_line.crossing(coarse[load_line.SWEEP], coarse[load_line.FORCE], first=True)
-        level = max(load_line.sleep_levels(low_path, high_path, vdd, max_step=FINE_STEP))
+        low = dc_check.read_solve(low_path)
+        high = dc_check.read_solve(high_path)
+        level = dc_check.check_pair(low, high, vdd, node=SOURCE_LINE, currents=[LEAK_METER])
         waves = read_waveforms(waves_path)
-        start_level(waves, level)
         return {
             "wake_ns": wake_time(waves, vdd),
             "read_errors": read_errors(waves, vdd),
             "vsl_mv": level * 1e3,
         }
-    except (load_line.LoadLineError, WaveformError) as error:
+    except (dc_check.DcError, WaveformError) as error:
         raise WakeError(str(error))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", help="run folder with wake.txt and the sweeps sweep_low.txt, sweep_high.txt, sweep_coarse.txt "
+    parser.add_argument("--dir", help="run folder with wake.txt, dc_low.txt, dc_high.txt "
                         "(default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
@@ -115,9 +103,9 @@ def main(argv=None):
         except (KeyError, ValueError):
             sys.exit("wake_check: give --vdd or set SIGNOFF_VDD to a number")
 
-    paths = [os.path.join(folder, name) for name in ("wake.txt", "sweep_low.txt", "sweep_high.txt")]
+    paths = [os.path.join(folder, name) for name in ("wake.txt", "dc_low.txt", "dc_high.txt")]
     try:
-        values = figures(*paths, vdd, coarse_path=os.path.join(folder, "sweep_coarse.txt"))
+        values = figures(*paths, vdd)
     except WakeError as error:
         sys.exit(f"wake_check: {error}")
 

@@ -244,3 +244,29 @@ def test_scale_written_twice_and_current_as_printed(tmp_path):
     path.write_text(" v-sweep i(vforce) v-sweep\n 0.5 2e-15 0.5\n 0.55 -1e-15 0.56\n 0.6 -3e-15 0.6\n")
     with pytest.raises(load_line.LoadLineError, match="v-sweep appears twice with different values"):
         load_line.read_sweep(path)
+
+
+def test_sweep_of_the_rail_under_a_grounded_source_line(tmp_path):
+    # VSSV at 0 V and every other node moved down by the level, as the snm bench runs it
+    levels = grid(0.71, 0.01, 5)
+    path = write_sweep(tmp_path / "sweep_low.txt", levels, sinh_line(levels, 0.7342))
+    lines = path.read_text().splitlines()
+    names = lines[0].split() + ["rail"]
+    rows = []
+    for line, level in zip(lines[1:], levels):
+        values = [float(field) for field in line.split()]
+        shifted = [-level] + [value - level for value in values[1:2]] + values[2:3] + [value - level for value in values[3:]]
+        rows.append(" ".join(f"{value:.10e}" for value in shifted + [-level]))
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    columns = load_line.read_sweep(path)
+    assert columns["v-sweep"] == pytest.approx(levels)
+    assert load_line.sweep_level(columns, VDD) == pytest.approx(0.7342, abs=1e-6)
+
+
+def test_coarse_sweep_written_with_its_level(tmp_path):
+    path = tmp_path / "sweep_coarse.txt"
+    path.write_text(" v-sweep level i(vforce)\n -0.5 0.5 2e-15\n -0.55 0.55 -1e-15\n -0.6 0.6 -3e-15\n")
+    columns = load_line.read_sweep(path)
+    assert columns["v-sweep"] == [0.5, 0.55, 0.6]
+    level, _ = load_line.crossing(columns["v-sweep"], columns["vforce#branch"])
+    assert 0.5 < level < 0.55

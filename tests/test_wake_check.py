@@ -1,4 +1,3 @@
-import math
 import os
 import subprocess
 import sys
@@ -55,35 +54,28 @@ def synthetic_waves(vssv=VSSV, sleep=SLEEP, word=wake_check.WORD, start=None, le
     return waves
 
 
-def sweep(zero=V_SL, flipped=(), start=None, step=0.01, points=5):
-    """A forced sweep of VSSV whose current crosses zero at zero, every cell's nodes written."""
-    first = zero - 0.02 if start is None else start
-    levels = [round(first + step * index, 6) for index in range(points)]
-    columns = {"v-sweep": levels, "vssv": levels,
-               "vforce#branch": [1e-15 * math.sinh(60 * (zero - level)) for level in levels]}
+def solve(vssv=V_SL, leak=5.6e-12, flipped=()):
+    values = {"vssv": vssv, "vmeter#branch": leak}
     for row in range(16):
         for column in range(16):
-            high = [dc_check.checkerboard_high(row, column) != ((row, column, index) in flipped)
-                    for index in range(points)]
-            columns[f"xcore.xr{row}c{column}.q"] = [VDD if h else level for h, level in zip(high, levels)]
-            columns[f"xcore.xr{row}c{column}.qb"] = [level if h else VDD for h, level in zip(high, levels)]
-    return columns
+            high = dc_check.checkerboard_high(row, column) != ((row, column) in flipped)
+            values[f"xcore.xr{row}c{column}.q"] = VDD if high else vssv
+            values[f"xcore.xr{row}c{column}.qb"] = vssv if high else VDD
+    return values
 
 
-def write_run(folder, waves=None, low=None, high=None, coarse=None):
+def write_run(folder, waves=None, low=None, high=None):
     waves = synthetic_waves() if waves is None else waves
     names = list(waves)
     with open(folder / "wake.txt", "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*(waves[name] for name in names)):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-    coarse = coarse or sweep(start=0.50, step=0.05, points=8)
-    for name, columns in (("sweep_low.txt", low or sweep()), ("sweep_high.txt", high or sweep()),
-                          ("sweep_coarse.txt", coarse)):
-        keys = list(columns)
-        lines = [" ".join(keys)]
-        lines += [" ".join(f"{columns[key][index]:.10e}" for key in keys) for index in range(len(columns[keys[0]]))]
-        (folder / name).write_text("\n".join(lines) + "\n")
+    for name, values in (("dc_low.txt", low or solve()), ("dc_high.txt", high or solve())):
+        keys = list(values)
+        (folder / name).write_text(
+            " ".join(key if "#" in key else f"v({key})" for key in keys) + "\n"
+            + " ".join(f"{values[key]:.10e}" for key in keys) + "\n")
     return folder
 
 
@@ -106,7 +98,8 @@ def refused(result, message):
 # known answers
 
 def test_clean_run(tmp_path):
-    result = run(write_run(tmp_path))
+    # V_SL is taken from the low gmin solve
+    result = run(write_run(tmp_path, high=solve(vssv=V_SL + 0.003)))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"wake_ns": "3.5000", "read_errors": "0", "vsl_mv": "550.0"}
 
@@ -163,10 +156,7 @@ def test_source_line_still_high_at_the_slot(tmp_path):
 
 def test_source_line_never_above_50_mv(tmp_path):
     vssv = [(0.0, 0.03), (6.1, 0.03), (7.0, 0.0)]
-    low_level = sweep(zero=0.03, start=0.01)
-    coarse = sweep(zero=0.03, start=0.0, step=0.05, points=11)
-    refused(run(write_run(tmp_path, synthetic_waves(vssv=vssv), low=low_level, high=low_level, coarse=coarse)),
-            "never falls through 50 mV")
+    refused(run(write_run(tmp_path, synthetic_waves(vssv=vssv))), "never falls through 50 mV")
 
 
 def test_sleep_rising_is_no_release(tmp_path):
@@ -183,38 +173,29 @@ def test_run_stopped_before_sae_falls(tmp_path):
     refused(run(write_run(tmp_path, synthetic_waves(stop_ns=80.0))), "SAE never falls")
 
 
-def test_flipped_cell_at_the_crossing(tmp_path):
-    refused(run(write_run(tmp_path, high=sweep(flipped=[(9, 2, 2)]))), "high gmin sweep at 550.0 mV")
+def test_flipped_cell_in_one_solve(tmp_path):
+    refused(run(write_run(tmp_path, high=solve(flipped=[(9, 2)]))), "high gmin solve: 1 cells")
 
 
-@pytest.mark.parametrize("low, high", [(0.55, 0.556), (0.556, 0.55)])
-def test_crossings_6_mv_apart(tmp_path, low, high):
-    result = run(write_run(tmp_path, low=sweep(zero=low, start=0.53), high=sweep(zero=high, start=0.53)))
-    refused(result, "more than 5 mV apart")
+@pytest.mark.parametrize("low, high", [(0.55, 0.56), (0.56, 0.55)])
+def test_source_line_moving_with_gmin(tmp_path, low, high):
+    refused(run(write_run(tmp_path, low=solve(vssv=low), high=solve(vssv=high))),
+            "vssv moves by 10.0 mV")
 
 
-@pytest.mark.parametrize("low, high", [(0.55, 0.554), (0.554, 0.55)])
-def test_transient_from_the_higher_crossing(tmp_path, low, high):
-    vssv = [(0.0, 0.554)] + VSSV[1:]
-    result = run(write_run(tmp_path, synthetic_waves(vssv=vssv), low=sweep(zero=low, start=0.53),
-                           high=sweep(zero=high, start=0.53)))
-    assert result.returncode == 0, result.stderr
-    assert float(figures(result.stdout)["vsl_mv"]) == pytest.approx(554.0, abs=0.01)
+@pytest.mark.parametrize("high, passes", [(5.6e-12 * 1.04, True), (5.6e-12 * 1.06, False),
+                                          (5.6e-12 * 0.94, False)])
+def test_leakage_moving_with_gmin(tmp_path, high, passes):
+    result = run(write_run(tmp_path, high=solve(leak=high)))
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        refused(result, "vmeter#branch moves by")
 
 
-def test_transient_not_from_the_crossing(tmp_path):
-    vssv = [(0.0, 0.60)] + VSSV[1:]
-    refused(run(write_run(tmp_path, synthetic_waves(vssv=vssv))), "not at the sleep level of 550.0 mV")
-
-
-def test_no_crossing_in_the_coarse_sweep(tmp_path):
-    coarse = sweep(zero=1.2, start=0.50, step=0.05, points=8)
-    refused(run(write_run(tmp_path, coarse=coarse)), "does not cross zero between 500.0 and 850.0 mV")
-
-
-def test_missing_sweep_file(tmp_path):
+def test_missing_dc_file(tmp_path):
     write_run(tmp_path)
-    os.remove(tmp_path / "sweep_high.txt")
+    os.remove(tmp_path / "dc_high.txt")
     refused(run(tmp_path), "cannot read")
 
 
