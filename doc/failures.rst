@@ -454,3 +454,68 @@ schematic's net names. The model bench then cannot set or check a cell and
 stops before it prints (run by hand on a patched copy at tt). A crash is not
 a catch, so the fault has no [[fault]] entry yet and stands in
 signoff/pending.
+
+Source line level at -40 C by load line
+---------------------------------------
+
+The free operating points that set V_SL at -40 C stopped early on VSSV, the
+one node that floats on femtoamps, at ngspice's default current tolerance
+(see "Hold margin at -40 C with the source line forced"). The snm bench now
+holds VSSV with a source and takes V_SL where that source's current crosses
+zero (scripts/load_line.py). A coarse .dc sweep in 50 mV steps over the
+temperature's range of V_SL places two fine sweeps in 10 mV steps, one at
+gmin 1e-20 and one at 1e-19, all at abstol 1e-18. The crossing is
+interpolated between the two bracketing points on asinh of the current in
+femtoamps. The two crossings must lie within 5 mV, every cell must hold its
+state at every point up to the crossing, and the current must move the same
+way at every step. The hold butterfly then runs at the higher crossing as a
+.dc sweep of the cell's two halves in a deck of their own, which
+scripts/snm.py writes from the run's own header (models, corner, temperature,
+supply and seed), so the halves carry a mismatch draw of the sample's seed.
+
+Four things failed on the way.
+
+The forcing current was only good to some 25 fA. With the source at the level
+(about 0.7 V), the branch current is a sum over some 0.1 S of on pull-downs at
+that potential, and its rounding alone is of the order of the array's whole
+current at -40 C. Two sweeps of the same sample (ss_cold, -40 C, sample 2)
+started 4 mV apart gave crossings 31 mV apart, a sweep after another sweep in
+the same run settled up to 60 fA away, and 7 of the first 12 samples at
+ss_cold gave either no crossing or a current that turned back. The gmin check
+did not see it, because both solves round alike. Fix: VSSV sits at ground and
+the rail under every other source of the bench is swept below it, so no large
+conductance sits at a large potential on the measured node. The same two
+sweeps then agree to 0.03 fA, and the current falls smoothly through zero
+(sample 2 crosses at 685.7 mV, where the held source had given 707 to 738 mV).
+The reviewers' crossing of 740 mV for sample 12 came from the same kind of
+forced source and may carry the same error.
+
+Every sweep point costs about as much as an operating point. In this ngspice
+the nodesets slow every iteration of a DC solve of the core, 0.2 s an
+iteration with 256 nodesets against 6 ms with none, and a point takes about 20
+iterations at abstol 1e-18. Setting only the high node of each cell
+(benches/checkerboard_high.inc) costs two thirds as much as both nodes and
+gave the same current (35.39 against 35.40 fA at 0.70 V, sample 1). KLU is
+four times faster an iteration, but put storage nodes 20 uV off and the
+current 19 % off, so the benches keep the default solver. A 1 Mohm resistor
+holding each cell to its rail, in place of the nodesets, ran at 7 ms an
+iteration but moved the current by 24 fA. That was measured with the source at
+the level, so it may be the rounding above; it was not tried again.
+
+With the source at the level, the coarse sweep's 50 mV steps put its crossing
+up to 15 mV away from the fine one. With the grounded source line the two fall
+within 4 mV (two samples at ss_cold), and the fine sweeps keep their reach of
+25 mV each side.
+
+The wake bench was given the same sweeps, first with the source line held
+through a 1 ohm resistor at the level and then with the grounded source line
+(the column blocks, kit cells and sources of the bench on a rail of their own,
+from generated copies of its includes). At ss_cold the first point of the
+coarse sweep failed direct Newton, gmin stepping and source stepping both
+times, and the first version fell back to a transient operating point at every
+point and had not finished its coarse sweep after 13 CPU minutes. This is the
+failure of "Wake bench at ss_cold, second round": the leak bench's core and
+precharge converge at that corner, and adding the write drivers makes it fail.
+Their two off devices in series leave a node that floats on femtoamps, the
+likely cause, which was not checked. The wake bench is back to its free
+solves, and wake_time and wake_read stay in signoff/pending at ss_cold.

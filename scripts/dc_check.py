@@ -116,13 +116,3 @@ def check_pair(low, high, vdd, node="vssv", currents=()):
             raise DcError(f"{label} gmin solve: {error}")
     compare_solves(low, high, node=node, currents=currents)
     return low[node]
-
-
-def hold_level(low, high, vdd, node="vssv"):
-    """Both gmin solves hold every cell and agree on the node; returns its higher voltage.
-
-    A hold margin depends on the solve only through the cells' states and the source line,
-    so the ground current is not compared here, and the higher level is the worse for hold.
-    """
-    check_pair(low, high, vdd, node=node)
-    return max(low[node], high[node])

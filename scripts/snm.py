@@ -201,7 +201,7 @@ def halves_deck(header, level, vdd):
         "option gmin=1e-20",
         f"dc vin 0 {vdd:.6f} {SWEEP_STEP:g}",
         f"wrdata {BUTTERFLY} v(in) v(out_a) v(out_b) v(sl)",
-        "rusage totcputime",
+        "rusage time",
         "quit",
         ".endc",
         ".end",

@@ -163,36 +163,3 @@ def test_pair_names_the_solve_that_fails():
 def test_pair_refuses_solves_that_disagree():
     with pytest.raises(dc_check.DcError, match="mV"):
         dc_check.check_pair(solve(vssv=0.300), solve(vssv=0.310), VDD)
-
-
-# the hold bench's judgement
-
-@pytest.mark.parametrize("first, second", [(0.300, 0.304), (0.304, 0.300)])
-def test_hold_level_is_the_higher_solve(first, second):
-    assert dc_check.hold_level(solve(vssv=first), solve(vssv=second), VDD) == pytest.approx(0.304)
-
-
-def test_hold_level_ignores_the_current():
-    low, high = solve(), solve()
-    low["vmeter#branch"], high["vmeter#branch"] = -2e-14, -3e-14
-    assert dc_check.hold_level(low, high, VDD) == pytest.approx(0.3)
-
-
-def test_hold_level_refuses_a_shift_of_6_mv():
-    for first, second in [(0.300, 0.306), (0.306, 0.300)]:
-        with pytest.raises(dc_check.DcError, match="6.0 mV"):
-            dc_check.hold_level(solve(vssv=first), solve(vssv=second), VDD)
-
-
-def test_hold_level_refuses_a_flipped_cell_in_either_solve():
-    with pytest.raises(dc_check.DcError, match="low gmin solve: 1 cells"):
-        dc_check.hold_level(solve(flipped=[(9, 2)]), solve(), VDD)
-    with pytest.raises(dc_check.DcError, match="high gmin solve: 1 cells"):
-        dc_check.hold_level(solve(), solve(flipped=[(9, 2)]), VDD)
-
-
-def test_hold_level_refuses_a_solve_without_the_source_line():
-    high = solve()
-    del high["vssv"]
-    with pytest.raises(dc_check.DcError, match="lacks vssv"):
-        dc_check.hold_level(solve(), high, VDD)
