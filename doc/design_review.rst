@@ -223,7 +223,8 @@ is not built yet, the row stands in ``signoff/pending``.
 Review of the second stage
 --------------------------
 
-Rows of the review of the second stage that the snm and wake benches carry.
+Rows from the review of the second stage on the DC sleep level and the hold
+butterfly.
 
 .. list-table::
    :header-rows: 1
@@ -240,15 +241,19 @@ Rows of the review of the second stage that the snm and wake benches carry.
        1 pA, about a hundred times the array's current, so Newton stopped
        early on VSSV: forced at ss_cold, -40 C, sample 12, the current crossed
        zero at 740 mV where the free solves gave 787 to 814 mV.
-     - The snm and wake benches force VSSV and take V_SL where the source's
-       current crosses zero: a coarse .dc sweep places two fine ones (10 mV
+     - The snm bench holds VSSV and takes V_SL where the source's current
+       crosses zero: a coarse .dc sweep places two fine ones (10 mV
        steps, abstol 1e-18, gmin 1e-20 and 1e-19), the crossing is
        interpolated on asinh of the current, the two must agree within 5 mV,
        every cell must hold at every point up to the crossing and the current
        must move one way at every step.
-     - scripts/load_line.py and tests/test_load_line.py; hold_snm and the wake
-       rows (RESULTS_25). Not closed: the crossing of one sample moves by up
-       to 30 mV with the point a sweep starts from (doc/failures.rst).
+     - scripts/load_line.py and tests/test_load_line.py; hold_snm at ss_cold
+       and fs_hot, -40 C, 20 of 20 samples each (outside CI). The forcing
+       current of a source at the level carried some 25 fA of rounding, so the
+       bench holds VSSV at ground and sweeps the rail under the other sources
+       (doc/failures.rst). Not closed: the wake bench still solves freely and
+       has no figure at ss_cold, and the other hold_snm corners have not been
+       run with the new bench.
    * - 27
      - moderate
      - Each hold_snm sample spent about 54 of its 90 s in a butterfly transient
@@ -256,10 +261,11 @@ Rows of the review of the second stage that the snm and wake benches carry.
        near the trip point at -40 C.
      - The butterfly is a .dc sweep (2 mV steps) of the cell's two halves in a
        deck of their own, written by scripts/snm.py from the run's header, so
-       the halves carry the sample's mismatch draw. It takes under a second.
-     - snm run folders (halves/halves.log); the butterfly plot reads the same
-       butterfly.txt. Not closed: the array's sweeps still take RESULTS_27 a
-       sample against a target of 12 s (doc/failures.rst).
+       the halves carry a mismatch draw of the sample's seed.
+     - snm run folders (halves/halves.log, 0.11 s of analysis a sample); the
+       butterfly plot reads the same butterfly.txt. Not closed: the core's
+       sweeps take about 100 s of analysis a sample at -40 C, against a
+       target of 12 s (doc/failures.rst).
 
 Floorplan review
 ----------------

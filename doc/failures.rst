@@ -504,8 +504,23 @@ the level, so it may be the rounding above; it was not tried again.
 
 With the source at the level, the coarse sweep's 50 mV steps put its crossing
 up to 15 mV away from the fine one. With the grounded source line the two fall
-within 4 mV (two samples at ss_cold), and the fine sweeps keep their reach of
-25 mV each side.
+within 3.4 mV (42 runs), and the fine sweeps keep their reach of 25 mV each
+side.
+
+With the grounded source line, the snm bench printed a margin for 20 of 20
+samples at ss_cold, -40 C (mean - 3 sigma 304.8 mV, V_SL 599 to 731 mV) and
+for 20 of 20 at fs_hot, -40 C (336.0 mV, V_SL 609 to 750 mV), and for both
+samples of a check at fs_hot, 85 C (V_SL 158 and 162 mV). These runs were
+``signoff sim`` on the extracted core, outside CI. The other corners and
+temperatures were not run with the new bench. A sample takes 75 to 143 s of
+analysis at ss_cold, -40 C (106 s on average, with other jobs on the machine)
+and 65 to 128 s at fs_hot, -40 C, against a target of 12 s. The halves'
+butterfly takes 0.11 s of it. The rest is the core's 20 sweep points, each
+about 20 Newton iterations at 0.2 s, and the nodesets set the cost of an
+iteration. At that rate the 200 hold_snm samples would take some 6 CPU-hours
+of CI, so fewer points (a reach of 15 mV each side would do, since the coarse
+crossing fell within 3.4 mV of the fine one) and a cheaper way to start the
+cells are still needed.
 
 The wake bench was given the same sweeps, first with the source line held
 through a 1 ohm resistor at the level and then with the grounded source line
