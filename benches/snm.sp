@@ -29,8 +29,9 @@ Vmeter core_vss rail 0
 * precharge
 .include benches/precharge.inc
 
-* The high node of each cell alone is set: 512 nodesets cost half as much again for the
-* same solution, because ngspice clears a matrix row for each at every iteration.
+* The high node of each cell alone is set. Every nodeset slows each iteration of the core's
+* DC solves (0.2 s an iteration with 256 of them, 6 ms with none), and setting both nodes
+* cost half as much again for the same solution.
 .include benches/checkerboard_high.inc
 
 * source line held: the sleep level is where this source's current crosses zero
