@@ -1,17 +1,22 @@
-sram16x16 snm bench: core asleep at DC for V_SL, then one cell's hold butterfly at that level
-* sram_half for the butterfly; the schematic core brings the same file, the extracted one not
-.include spice/sram_cell.spice
+sram16x16 snm bench: core asleep with its source line held, swept for the DC sleep level
+* The post script (scripts/snm.py hold) takes V_SL from the two sweeps written here and runs
+* the hold butterfly of one cell's two halves at that level in a deck of their own.
+
+* The source line sits at ground and the rail under every other source is swept below it.
+* With VSSV at some 0.7 V the forcing current came out of about 0.1 S of on pull-downs at
+* that potential, and its rounding alone was some 25 fA, the array's whole current at -40 C.
+Vrail rail 0 0
 
 * supply
-Vdd vdd_src 0 {vdd}
+Vdd vdd_src rail {vdd}
 Rvdd vdd_src VDD 0.2
 
 * sleep: footer off, word lines low, bit lines precharged
-Vfoot foot_src 0 0
+Vfoot foot_src rail 0
 Rfoot foot_src FOOT_EN 1k
-Vwl wl_src 0 0
+Vwl wl_src rail 0
 .include benches/sleep_rows.inc
-Vpre pre_src 0 0
+Vpre pre_src rail 0
 Rpre pre_src PRE_N 1k
 
 * array, footer and clamp; its VSS pin through the leakage meter
@@ -19,61 +24,72 @@ Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + FOOT_EN VSSV VDD core_vss sram_core
-Vmeter core_vss 0 0
+Vmeter core_vss rail 0
 
 * precharge
 .include benches/precharge.inc
 
-.include benches/checkerboard.inc
+* The high node of each cell alone is set. Every nodeset slows each iteration of the core's
+* DC solves (0.2 s an iteration with 256 of them, 6 ms with none), and setting both nodes
+* cost half as much again for the same solution.
+.include benches/checkerboard_high.inc
 
-* hold butterfly: the two halves of one cell with the loop cut
-* Their source line is a copy of V_SL on its own source, set from the two solves, because
-* the butterfly's crowbar current would pull the real source line off its sleep level.
-Vsl sl_src 0 0
-Rsl sl_src SL 10
-Vhwl hwl_src 0 0
-Rhwl hwl_src HWL 1k
-Vhbl hbl_src 0 {vdd}
-Rhbl hbl_src HBL 1k
-Rhblb hbl_src HBLB 1k
-Vin in_src 0 PWL(0 0 100u {vdd})
-Rin in_src IN 1k
-XA IN OUT_A HBL HWL VDD SL 0 sram_half
-XB IN OUT_B HBLB HWL VDD SL 0 sram_half
-
-* The input is swept by a slow ramp in transient, not by .dc. Here a .dc step ran as many
-* iterations as a full operating point, each slowed to about 0.2 s by the row clearing of the
-* 512 nodesets, so 500 steps would take about an hour. The ramp takes 100 us against output
-* time constants well under 1 ns, and the step limit gives 500 points (3.6 mV at 1.8 V). At
-* tt it gave the same margin as a 2 mV .dc sweep of the two halves alone, within 0.1 mV.
-.tran 200n 100u 0 200n
+* source line held: the sleep level is where this source's current crosses zero
+Vforce VSSV 0 0
 
 .control
 set wr_singlescale
 set wr_vecnames
+* The array carries femtoamps at -40 C, so the default abstol of 1 pA would end each
+* solve early on the source line's current.
+option abstol=1e-18
 
-* sleep level at two values of gmin
-* At -40 C the array leaks well under 1 pA, and gmin of 1e-17 on every
-* junction moves that by more than 5 %, so the two solves are 1e-20 and 1e-19.
-option gmin=1e-20
-op
-wrdata dc_low.txt all
-let level_low = v(vssv)
-set sleep_level = $&level_low
-option gmin=1e-19
-op
-wrdata dc_high.txt all
-let level_high = v(vssv)
-
-* butterfly at the higher of the two levels, the worse for hold
-if level_high > $sleep_level
-  set sleep_level = $&level_high
+* coarse sweep over the temperature's range of V_SL, to place the fine sweeps
+* The level is VSSV above the rail, so the rail runs from minus the start.
+if $temp < 25
+  let coarse_start = -0.50
+  let coarse_stop = -0.85
+else
+  let coarse_start = -0.05
+  let coarse_stop = -0.55
 end
-alter Vsl dc = $sleep_level
-save in out_a out_b sl
-run
-wrdata butterfly.txt v(in) v(out_a) v(out_b) v(sl)
-* batch mode would run the netlist's analysis a second time
+option gmin=1e-19
+dc vrail $&coarse_start $&coarse_stop -0.05
+let level = v(vssv) - v(rail)
+wrdata sweep_coarse.txt level i(vforce)
+let current = i(vforce)
+let points = length(current)
+let index = 0
+let found = -1
+let centre = 0
+while index < points - 1
+  let before = current[index]
+  let after = current[index + 1]
+  if before * after <= 0
+    if found < 0
+      let found = index
+      let centre = level[index] + (level[index + 1] - level[index]) * before / (before - after)
+    end
+  end
+  let index = index + 1
+end
+
+* fine sweeps at the two values of gmin, every cell written at every point
+* The coarse sweep's 50 mV steps can put its crossing some 15 mV off, so these reach 25 mV
+* each side. Each analysis makes a new current plot, so the range is kept in shell
+* variables. Without a crossing they run about 0 V, and the post script refuses the sample.
+let fine_start = 0.025 - centre
+let fine_stop = -0.0251 - centre
+set fine_start = "$&fine_start"
+set fine_stop = "$&fine_stop"
+option gmin=1e-20
+dc vrail $fine_start $fine_stop -0.01
+wrdata sweep_low.txt all
+option gmin=1e-19
+dc vrail $fine_start $fine_stop -0.01
+wrdata sweep_high.txt all
+rusage time
+* batch mode would otherwise run the analyses a second time
 quit
 .endc
 .end
