@@ -47,7 +47,7 @@ option abstol=1e-18
 * coarse sweep over the temperature's range of V_SL, to place the fine sweeps
 * The level is VSSV above the rail, so the rail runs from minus the start.
 if $temp < 25
-  let coarse_start = -0.50
+  let coarse_start = -0.30
   let coarse_stop = -0.85
 else
   let coarse_start = -0.05

@@ -863,6 +863,12 @@ of CI, so fewer points (a reach of 15 mV each side would do, since the coarse
 crossing fell within 3.4 mV of the fine one) and a cheaper way to start the
 cells are still needed.
 
+The coarse sweep's range at -40 C first ran from 500 to 850 mV, and at sf_cold
+(fast NMOS, so a strong clamp) the nominal cell's current did not cross zero
+there: V_SL is 470 mV. The range at -40 C now starts at 300 mV (nominal runs
+outside CI at every corner and both temperatures, one each, all printing a
+margin: V_SL 308 to 689 mV).
+
 The wake bench was given the same sweeps, first with the source line held
 through a 1 ohm resistor at the level and then with the grounded source line
 (the column blocks, kit cells and sources of the bench on a rail of their own,
