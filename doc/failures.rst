@@ -865,9 +865,11 @@ cells are still needed.
 
 The coarse sweep's range at -40 C first ran from 500 to 850 mV, and at sf_cold
 (fast NMOS, so a strong clamp) the nominal cell's current did not cross zero
-there: V_SL is 470 mV. The range at -40 C now starts at 300 mV (nominal runs
-outside CI at every corner and both temperatures, one each, all printing a
-margin: V_SL 308 to 689 mV).
+there: V_SL is 470 mV. With the start moved to 200 mV, nominal runs at sf_cold
+and ss_cold, -40 C, printed 381.5 and 378.4 mV (V_SL 470 and 689 mV); tt and
+ff_hot at both temperatures and sf_cold at 85 C had printed 413 to 530 mV with
+the first range. The start was then set to 300 mV to save sweep points, which
+keeps sf_cold's level inside but was not run again.
 
 The wake bench was given the same sweeps, first with the source line held
 through a 1 ohm resistor at the level and then with the grounded source line
