@@ -459,6 +459,12 @@ step) at roughly 80 CPU-minutes a corner, against its budget of 12. The bench
 stops at that budget in sign-off, and the macro and retention rows stand in
 signoff/pending without a figure.
 
+The 50 ps reference itself lies close to a 25 ps run on this netlist (sf_cold,
+600 ns, 25,590 time points and 1,305 s): the reference's edges of WL0 and WE
+are 2.4 to 5.3 ps later, SAE 4.5 to 15.5 ps and Q -2.7 to 16.4 ps, RDY the
+same, with the same Q words. With the gate paths in the logic, the delay error
+that put the all-transistor reference some 40 ps late is mostly gone.
+
 The mixed bench against the whole controller as transistors, both at the 50 ps
 reference over the same 600 ns (``make compare``; the all-transistor runs
 took 1,219 s at ss_cold, 1,445 s at sf_cold and 1,097 s at fs_hot):
