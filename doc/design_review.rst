@@ -247,8 +247,9 @@ is not built yet, the row stands in ``signoff/pending``.
      - The 20 ps comparison against the 50 ps reference stays for every
        option, and ``make refine`` also prints the reference's offsets from a
        25 ps run (benches/macro_refine_fine.sp).
-     - ``make refine``; the 25 ps run on the mixed netlist at sf_cold is
-       recorded in doc/failures.rst.
+     - ``make refine`` on the mixed netlist at sf_cold (doc/failures.rst):
+       the 50 ps reference lies 2.4 to 5.3 ps from a 25 ps run on WL0 and WE,
+       up to 15.5 ps on SAE and 16.4 ps on Q.
    * - 24
      - moderate
      - (review of the second stage) With the controller's logic in Icarus,

@@ -461,7 +461,7 @@ signoff/pending without a figure.
 
 The 50 ps reference itself lies close to a 25 ps run on this netlist (sf_cold,
 600 ns, 25,590 time points and 1,305 s): the reference's edges of WL0 and WE
-are 2.4 to 5.3 ps later, SAE 4.5 to 15.5 ps and Q -2.7 to 16.4 ps, RDY the
+are 2.4 to 5.3 ps later, SAE 4.5 to 15.5 ps and Q -9.8 to 16.4 ps, RDY the
 same, with the same Q words. With the gate paths in the logic, the delay error
 that put the all-transistor reference some 40 ps late is mostly gone.
 
