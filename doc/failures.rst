@@ -459,6 +459,12 @@ step) at roughly 80 CPU-minutes a corner, against its budget of 12. The bench
 stops at that budget in sign-off, and the macro and retention rows stand in
 signoff/pending without a figure.
 
+The whole mixed bench ran once at tt and once at sf_cold outside CI, with a
+0.1 ns step and trtol 1 (the candidate above, 39 ps off on Q edges but equal in
+every Q word), from a copy of the configuration with a 240-minute time-out:
+0 errors and 0 errors after sleep at both, no time-reversal line, 53,109 and
+52,464 time points, 2,846 and 2,899 s of CPU on the loaded machine.
+
 The 50 ps reference itself lies close to a 25 ps run on this netlist (sf_cold,
 600 ns, 25,590 time points and 1,305 s): the reference's edges of WL0 and WE
 are 2.4 to 5.3 ps later, SAE 4.5 to 15.5 ps and Q -9.8 to 16.4 ps, RDY the
