@@ -51,7 +51,7 @@ if $temp < 25
   let coarse_stop = -0.85
 else
   let coarse_start = -0.05
-  let coarse_stop = -0.55
+  let coarse_stop = -0.75
 end
 option gmin=1e-19
 dc vrail $&coarse_start $&coarse_stop -0.05

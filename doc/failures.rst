@@ -883,6 +883,11 @@ ff_hot at both temperatures and sf_cold at 85 C had printed 413 to 530 mV with
 the first range. The start was then set to 300 mV to save sweep points, which
 keeps sf_cold's level inside but was not run again.
 
+In the first CI run with the load line (commit 36622f6) the hot coarse sweep,
+50 to 550 mV, missed one sample: ff_hot, 85 C, sample 1, whose level is
+552.5 mV. The hot range now ends at 750 mV, and that sample then printed
+444 mV (one run of samples 1 and 2 outside CI).
+
 The wake bench was given the same sweeps, first with the source line held
 through a 1 ohm resistor at the level and then with the grounded source line
 (the column blocks, kit cells and sources of the bench on a rail of their own,

@@ -44,10 +44,10 @@ build/signoff/*/report.json after `make test`.
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | macro_tt, macro, retention | 0 bits | no figure in CI: the macro bench, with the controller's sequencing logic in Icarus, passes its refinement only at the 50 ps reference, where it needs about 80 CPU-minutes a corner, and it stops at its 12-minute budget (doc/failures.rst). Outside CI, `make macro-long` (all transistors, commit fd3b157, doc/macro_long.rst) read 0 errors and 0 errors after sleep at all five corners, in 5,728 to 6,295 s of CPU a corner | every corner | extracted | open |
-| active_power, sleep_power, power_errors (the last two our own) | 500 uW, 5 uW, 0 bits | no figure in that CI run, which predates the power bench. The power bench (one run at tt outside CI, commit 8cf6e07, 643 s of CPU): 409.0 uW active, 1.355 uW asleep with CLK running at the pin, 0 errors. The macro bench outside CI (`make macro-long`) read 308.3 to 565.0 uW active (ff_hot highest) and 0.922 to 4.257 uW asleep at the five corners | tt | extracted | met in that run |
-| read_time, SAE to valid SO | 2.5 ns | 0.278 ns worst (tt 0.183, ff_hot 0.135, sf_cold 0.219, fs_hot 0.259) | ss_cold | extracted | met |
+| active_power, sleep_power, power_errors (the last two our own) | 500 uW, 5 uW, 0 bits | 404.5 uW active, 1.349 uW asleep with CLK running at the pin, 0 errors (CI run of commit 36622f6, power bench, whole controller as transistors, 746 s of CPU). The all-transistor macro bench outside CI (`make macro-long`) read 308.3 to 565.0 uW active (ff_hot highest) and 0.922 to 4.257 uW asleep at the five corners | tt | extracted | met |
+| read_time, SAE to valid SO | 2.5 ns | 0.2763 ns worst (tt 0.1801, ff_hot 0.1319, sf_cold 0.2160, fs_hot 0.2586), CI run of commit 36622f6 at the read bench's 100 ps step | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
-| hold_snm, mean - 3 sigma | 50 mV | 176 of 200 sample runs printed a margin: 20 of 20 at every corner and temperature except ss_cold, -40 C (7 of 20) and fs_hot, -40 C (9 of 20); the lowest single margin 221.5 mV (fs_hot, -40 C) | fs_hot, -40 C | extracted core, schematic butterfly | open |
+| hold_snm, mean - 3 sigma | 50 mV | CI run of commit 36622f6, load-line bench: 199 of 200 samples printed, mean - 3 sigma 295.7 mV worst (sf_cold, -40 C), lowest single margin 332.4 mV; ff_hot, 85 C, sample 1 had its level above the hot sweep's end, since moved (signoff/pending) | sf_cold, -40 C | extracted core, butterfly of the two halves | open |
 | wake_time | 20 ns | 0.49 (tt), 0.41 (ff_hot), 0.75 (sf_cold), 0.44 (fs_hot) ns; no figure at ss_cold | sf_cold | extracted | open |
 | wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | extracted | open |
 | model_leak | 20 % | 0.22 % (tt), 0.49 % (ff_hot), 1.37 % (fs_hot); no figure at ss_cold and sf_cold, where a cell's current is under the solver's floor | fs_hot | model against extracted | open |
