@@ -101,22 +101,6 @@ refine: ctrl mixed generated layout
 		$(REFINE_OUT)/spec/refine_tight/$(FINE_CORNER)/refine.txt || status=1; \
 	exit $$status
 
-# The mixed bench against the whole controller as transistors over the same 600 ns:
-# every edge's offset, the Q words, and in both the time from the last row select
-# settling to its word line's rise
-COMPARE_OUT = build/signoff/compare
-COMPARE_CORNERS = ss_cold sf_cold fs_hot
-
-compare: ctrl mixed generated layout
-	$(SIGNOFF) sim -j 6 --out $(COMPARE_OUT) signoff/sram16x16.toml refine reference \
-		--corner $(subst $(space),$(comma),$(COMPARE_CORNERS))
-	@status=0; for corner in $(COMPARE_CORNERS); do \
-		echo "mixed against all transistors at $$corner:"; \
-		$(PYTHON) scripts/compare_edges.py --vdd $(REFINE_VDD) --offsets \
-			$(COMPARE_OUT)/spec/reference/$$corner/reference.txt \
-			$(COMPARE_OUT)/spec/refine/$$corner/refine.txt || status=1; \
-	done; exit $$status
-
 # All-transistor reference for the mixed-mode bench, outside CI: the macro's first 600 ns
 # at the tight options, and the row-select settling before each word line rises
 REFERENCE_OUT = build/flow/ref
@@ -130,6 +114,20 @@ reference: ctrl generated layout
 		echo "row selects at $$corner:"; \
 		$(PYTHON) scripts/row_select_timing.py --vdd $(REFERENCE_VDD) \
 			$(REFERENCE_OUT)/spec/reference/$$corner/reference.txt || status=1; \
+	done; exit $$status
+
+# The mixed bench against those reference runs over the same 600 ns: every edge's
+# offset, the Q words, and in both the time from the last row select settling to
+# its word line's rise
+COMPARE_OUT = build/signoff/compare
+
+compare: reference mixed
+	$(SIGNOFF) sim -j 3 --out $(COMPARE_OUT) signoff/sram16x16.toml refine --corner $(REFERENCE_CORNERS)
+	@status=0; for corner in $(subst $(comma), ,$(REFERENCE_CORNERS)); do \
+		echo "mixed against all transistors at $$corner:"; \
+		$(PYTHON) scripts/compare_edges.py --vdd $(REFERENCE_VDD) --offsets \
+			$(REFERENCE_OUT)/spec/reference/$$corner/reference.txt \
+			$(COMPARE_OUT)/spec/refine/$$corner/refine.txt || status=1; \
 	done; exit $$status
 
 # Controller netlist: the flow's routed netlist, with its resizer buffers, clock

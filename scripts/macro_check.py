@@ -103,27 +103,12 @@ def check_cosim_log(path):
             raise WaveformError(f"the controller's logic did not load: {line.strip()}")
 
 
-def post_inputs(program, file_name, argv=None, description=None, cosim=False):
+def post_inputs(program, file_name, argv=None, description=None):
     """Waveform path and VDD from the arguments, or from signoff's run folder and supply."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--waves", help=f"wrdata file (default: $SIGNOFF_DIR/{file_name})")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    if cosim:
-        parser.add_argument("--log", help="the run's ngspice log, checked for a logic simulation that "
-                                          "did not load (default: $SIGNOFF_DIR/run.log)")
-        parser.add_argument("--cosim", action="store_true", help="the bench runs the controller's logic in Icarus")
     args = parser.parse_args(argv)
-    if cosim and args.cosim:
-        log = args.log
-        if log is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                sys.exit(f"{program}: give --log or set SIGNOFF_DIR")
-            log = os.path.join(folder, "run.log")
-        try:
-            check_cosim_log(log)
-        except WaveformError as error:
-            sys.exit(f"{program}: {error}")
 
     path = args.waves
     if path is None:
@@ -141,7 +126,24 @@ def post_inputs(program, file_name, argv=None, description=None, cosim=False):
 
 
 def main(argv=None):
-    path, vdd = post_inputs("macro_check", "macro.txt", argv, __doc__, cosim=True)
+    # the co-simulation's own flags; the waveform and supply ones go to post_inputs
+    parser = argparse.ArgumentParser(description=__doc__, add_help=False)
+    parser.add_argument("--cosim", action="store_true", help="the bench runs the controller's logic in Icarus")
+    parser.add_argument("--log", help="with --cosim, the run's ngspice log, checked for a logic simulation "
+                                      "that did not load (default: $SIGNOFF_DIR/run.log)")
+    cosim, rest = parser.parse_known_args(argv)
+    path, vdd = post_inputs("macro_check", "macro.txt", rest, __doc__)
+    if cosim.cosim:
+        log = cosim.log
+        if log is None:
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                sys.exit("macro_check: give --log or set SIGNOFF_DIR")
+            log = os.path.join(folder, "run.log")
+        try:
+            check_cosim_log(log)
+        except WaveformError as error:
+            sys.exit(f"macro_check: {error}")
 
     try:
         errors = count_errors(read_waveforms(path), vdd, macro_pattern.expected_reads())
