@@ -29,13 +29,16 @@ Vmeter core_vss rail 0
 * precharge
 .include benches/precharge.inc
 
-* The high node of each cell alone is set. Every nodeset slows each iteration of the core's
-* DC solves (0.2 s an iteration with 256 of them, 6 ms with none), and setting both nodes
-* cost half as much again for the same solution.
-.include benches/checkerboard_high.inc
+* Every cell starts in the checkerboard from a one-sided hold on its high node, which carries
+* exactly nothing once the cell holds (benches/checkerboard_hold.inc). Nodesets did the same job
+* but ngspice loaded them at every iteration of every sweep point, at 0.2 s an iteration.
+.include benches/checkerboard_hold.inc
 
 * source line held: the sleep level is where this source's current crosses zero
 Vforce VSSV 0 0
+
+* KLU refactors this matrix in milliseconds where Sparse took about a second a reorder.
+.options klu
 
 .control
 set wr_singlescale
@@ -44,10 +47,12 @@ set wr_vecnames
 * solve early on the source line's current.
 option abstol=1e-18
 
-* coarse sweep over the temperature's range of V_SL, to place the fine sweeps
-* The level is VSSV above the rail, so the rail runs from minus the start.
+* coarse sweep, upwards, to place the fine sweeps
+* The level is VSSV above the rail, so the rail runs from minus the start. At ss_cold, -40 C
+* the first solve failed at 150 and 300 mV and converged at 0, 350 and 600 mV, so the cold
+* sweep starts at 350 mV and goes back down only when the level lies below that.
 if $temp < 25
-  let coarse_start = -0.30
+  let coarse_start = -0.35
   let coarse_stop = -0.85
 else
   let coarse_start = -0.05
@@ -55,9 +60,13 @@ else
 end
 option gmin=1e-19
 dc vrail $&coarse_start $&coarse_stop -0.05
-let level = v(vssv) - v(rail)
-wrdata sweep_coarse.txt level i(vforce)
 let current = i(vforce)
+if current[0] < 0
+  dc vrail $&coarse_start -0.05 0.05
+end
+let level = v(vssv) - v(rail)
+let current = i(vforce)
+wrdata sweep_coarse.txt level i(vforce)
 let points = length(current)
 let index = 0
 let found = -1
@@ -75,11 +84,11 @@ while index < points - 1
 end
 
 * fine sweeps at the two values of gmin, every cell written at every point
-* The coarse sweep's 50 mV steps can put its crossing some 15 mV off, so these reach 25 mV
-* each side. Each analysis makes a new current plot, so the range is kept in shell
-* variables. Without a crossing they run about 0 V, and the post script refuses the sample.
-let fine_start = 0.025 - centre
-let fine_stop = -0.0251 - centre
+* The coarse crossing fell within 4 mV of the fine one, so these reach 20 mV each side.
+* Each analysis makes a new current plot, so the range is kept in shell variables.
+* Without a crossing they run about 0 V, and the post script refuses the sample.
+let fine_start = 0.02 - centre
+let fine_stop = -0.0201 - centre
 set fine_start = "$&fine_start"
 set fine_stop = "$&fine_stop"
 option gmin=1e-20

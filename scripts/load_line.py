@@ -14,6 +14,11 @@ SOURCE_LINE = "vssv"
 # and the level as the bench writes it in a sweep without node voltages
 RAIL = "rail"
 LEVEL = "level"
+# the snm bench's total hold current, written as a node voltage to ground
+HELD = "held"
+
+# A hold that carries more than this at a judged point kept a cell that may not hold by itself.
+HOLD_LIMIT = 1e-18
 
 # Below about a femtoamp the current sits at the solver's floor and is interpolated
 # linearly; above it asinh is logarithmic, so a current that spans decades over one
@@ -96,7 +101,7 @@ def referred_to_rail(columns, path):
     rail = columns[RAIL]
     referred = {}
     for name, values in columns.items():
-        if name == SWEEP or "#" in name or name.startswith("m."):
+        if name in (SWEEP, HELD) or "#" in name or name.startswith("m."):
             referred[name] = values
         else:
             referred[name] = [value - base for value, base in zip(values, rail)]
@@ -143,16 +148,19 @@ def point(columns, index):
     return {name: values[index] for name, values in columns.items()}
 
 
-def sweep_level(columns, vdd, label="sweep", max_step=None):
+def sweep_level(columns, vdd, label="sweep", max_step=None, held=False):
     """The crossing of one sweep, once every cell holds its state at both bracketing points.
 
     The array's current falls and the clamp's rises with the level, so their difference must
     move the same way at every step; a solve that stopped short of the femtoamps breaks that.
     Every point is checked for the cells. A cell lost below the crossing refuses the sweep; one lost above
-    it, where the sweep only runs on past the level, is not the array's sleep state.
+    it, where the sweep only runs on past the level, is not the array's sleep state. With held set, the
+    bench's holds must carry nothing at the same points, so that every cell held by itself.
     """
     if SOURCE_LINE not in columns:
         raise LoadLineError(f"the {label} lacks {SOURCE_LINE}")
+    if held and HELD not in columns:
+        raise LoadLineError(f"the {label} lacks {HELD}, the current of the cells' holds")
     levels = columns[SWEEP]
     widest = max(later - earlier for earlier, later in zip(levels, levels[1:]))
     if max_step is not None and widest > max_step * (1 + 1e-6):
@@ -177,13 +185,17 @@ def sweep_level(columns, vdd, label="sweep", max_step=None):
         except dc_check.DcError as error:
             raise LoadLineError(f"the {label} at {columns[SWEEP][number] * 1e3:.1f} mV "
                                 f"(crossing at {level * 1e3:.1f} mV): {error}")
+        if held and not abs(columns[HELD][number]) <= HOLD_LIMIT:
+            raise LoadLineError(f"the {label} at {columns[SWEEP][number] * 1e3:.1f} mV "
+                                f"(crossing at {level * 1e3:.1f} mV): the cells' holds carry "
+                                f"{columns[HELD][number]:.3g} A, so a hold and not the cell kept its state")
     return level
 
 
-def sleep_levels(low_path, high_path, vdd, max_step=None):
+def sleep_levels(low_path, high_path, vdd, max_step=None, held=False):
     """The crossings of the two gmin sweeps, once both hold every cell and agree within 5 mV."""
-    low = sweep_level(read_sweep(low_path), vdd, "low gmin sweep", max_step)
-    high = sweep_level(read_sweep(high_path), vdd, "high gmin sweep", max_step)
+    low = sweep_level(read_sweep(low_path), vdd, "low gmin sweep", max_step, held)
+    high = sweep_level(read_sweep(high_path), vdd, "high gmin sweep", max_step, held)
     if abs(high - low) > AGREEMENT:
         raise LoadLineError(f"the two gmin sweeps cross at {low * 1e3:.1f} and {high * 1e3:.1f} mV, "
                             f"more than {AGREEMENT * 1e3:.0f} mV apart")

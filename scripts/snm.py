@@ -151,7 +151,7 @@ def sleep_level(folder, vdd):
     coarse = load_line.read_sweep(os.path.join(folder, COARSE_SWEEP))
     load_line.crossing(coarse[load_line.SWEEP], coarse[load_line.FORCE], first=True)
     low_path, high_path = (os.path.join(folder, name) for name in (LOW_SWEEP, HIGH_SWEEP))
-    return max(load_line.sleep_levels(low_path, high_path, vdd, max_step=FINE_STEP))
+    return max(load_line.sleep_levels(low_path, high_path, vdd, max_step=FINE_STEP, held=True))
 
 
 def bench_header(folder):

@@ -270,3 +270,50 @@ def test_coarse_sweep_written_with_its_level(tmp_path):
     assert columns["v-sweep"] == [0.5, 0.55, 0.6]
     level, _ = load_line.crossing(columns["v-sweep"], columns["vforce#branch"])
     assert 0.5 < level < 0.55
+
+
+# the holds' current, as the snm bench writes it
+
+def with_holds(path, currents):
+    lines = path.read_text().splitlines()
+    rows = [f"{line} {current:.10e}" for line, current in zip(lines[1:], currents)]
+    path.write_text(lines[0] + " held\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_released_holds_give_the_level(tmp_path):
+    levels = grid(0.71, 0.01, 5)
+    path = with_holds(write_sweep(tmp_path / "sweep_low.txt", levels, sinh_line(levels, 0.7342)), [0.0] * 5)
+    assert load_line.sweep_level(load_line.read_sweep(path), VDD, held=True) == pytest.approx(0.7342, abs=1e-6)
+
+
+@pytest.mark.parametrize("point, current", [(0, 5e-12), (3, 2e-18), (2, -2e-18)])
+def test_hold_carrying_current_up_to_the_crossing_is_refused(tmp_path, point, current):
+    levels = grid(0.71, 0.01, 5)
+    currents = [0.0] * 5
+    currents[point] = current
+    path = with_holds(write_sweep(tmp_path / "sweep_low.txt", levels, sinh_line(levels, 0.7342)), currents)
+    with pytest.raises(load_line.LoadLineError, match=rf"at {levels[point] * 1e3:.1f} mV .*holds carry {current:.3g} A"):
+        load_line.sweep_level(load_line.read_sweep(path), VDD, held=True)
+
+
+def test_hold_above_the_crossing_is_not_judged(tmp_path):
+    levels = grid(0.71, 0.01, 6)
+    path = with_holds(write_sweep(tmp_path / "sweep_low.txt", levels, sinh_line(levels, 0.7242)), [0.0] * 5 + [1e-9])
+    assert load_line.sweep_level(load_line.read_sweep(path), VDD, held=True) == pytest.approx(0.7242, abs=1e-6)
+
+
+def test_sweep_without_the_holds_current_is_refused_when_asked_for(tmp_path):
+    levels = grid(0.71, 0.01, 5)
+    path = write_sweep(tmp_path / "sweep_low.txt", levels, sinh_line(levels, 0.7342))
+    with pytest.raises(load_line.LoadLineError, match="lacks held"):
+        load_line.sweep_level(load_line.read_sweep(path), VDD, held=True)
+
+
+def test_holds_current_is_not_referred_to_the_rail(tmp_path):
+    path = tmp_path / "sweep_low.txt"
+    path.write_text(" v-sweep vssv rail held i(vforce)\n -0.5 0 -0.5 0 2e-15\n -0.55 0 -0.55 3e-18 -1e-15\n"
+                    " -0.6 0 -0.6 0 -3e-15\n")
+    columns = load_line.read_sweep(path)
+    assert columns["vssv"] == pytest.approx([0.5, 0.55, 0.6])
+    assert columns["held"] == [0.0, 3e-18, 0.0]

@@ -97,13 +97,13 @@ def sinh_line(levels, zero):
     return [1e-15 * math.sinh(60 * (zero - level)) for level in levels]
 
 
-def write_sweep(path, levels, currents, vdd=1.0, flipped=()):
-    """A sweep of the forced source line as the bench writes it, every cell's nodes included."""
-    names = ["v-sweep", "vssv", "vforce#branch"]
+def write_sweep(path, levels, currents, vdd=1.0, flipped=(), held=()):
+    """A sweep of the forced source line as the bench writes it, every cell's nodes and the holds' current included."""
+    names = ["v-sweep", "vssv", "vforce#branch", "held"]
     names += [f"xcore.xr{row}c{column}.{node}" for row in range(16) for column in range(16) for node in ("q", "qb")]
     lines = [" ".join(names)]
     for index, (level, current) in enumerate(zip(levels, currents)):
-        values = [level, level, current]
+        values = [level, level, current, 2e-12 if index in held else 0.0]
         for row in range(16):
             for column in range(16):
                 high = ((row + column) % 2 == 0) != ((row, column, index) in flipped)
@@ -112,11 +112,11 @@ def write_sweep(path, levels, currents, vdd=1.0, flipped=()):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_sweeps(folder, low_zero, high_zero, flipped_low=(), flipped_high=()):
+def write_sweeps(folder, low_zero, high_zero, flipped_low=(), flipped_high=(), held_low=()):
     coarse = [0.05 + 0.05 * step for step in range(11)]
     write_sweep(folder / "sweep_coarse.txt", coarse, sinh_line(coarse, low_zero))
     fine = [round(low_zero - 0.02 + 0.01 * step, 6) for step in range(5)]
-    write_sweep(folder / "sweep_low.txt", fine, sinh_line(fine, low_zero), flipped=flipped_low)
+    write_sweep(folder / "sweep_low.txt", fine, sinh_line(fine, low_zero), flipped=flipped_low, held=held_low)
     write_sweep(folder / "sweep_high.txt", fine, sinh_line(fine, high_zero), flipped=flipped_high)
 
 
@@ -173,6 +173,7 @@ def test_hold_refuses_a_butterfly_without_its_source_line(tmp_path, monkeypatch,
 @pytest.mark.parametrize("fault, message", [
     ("flipped_low", "low gmin sweep at 200.0 mV (crossing at 200.0 mV): 1 cells do not hold"),
     ("flipped_high", "high gmin sweep at 210.0 mV (crossing at 200.0 mV)"),
+    ("held_low", "low gmin sweep at 190.0 mV (crossing at 200.0 mV): the cells' holds carry 2e-12 A"),
     ("up_6mv", "cross at 200.0 and 206.0 mV, more than 5 mV apart"),
     ("down_6mv", "cross at 200.0 and 194.0 mV, more than 5 mV apart"),
     ("no_crossing", "does not cross zero between 50.0 and 550.0 mV"),
@@ -185,6 +186,8 @@ def test_hold_refuses_bad_sweeps(tmp_path, monkeypatch, capsys, fault, message):
         write_sweeps(tmp_path, 0.2, 0.2, flipped_low=[(3, 7, 2)])
     elif fault == "flipped_high":
         write_sweeps(tmp_path, 0.2, 0.2, flipped_high=[(12, 0, 3)])
+    elif fault == "held_low":
+        write_sweeps(tmp_path, 0.2, 0.2, held_low=[1])
     elif fault == "up_6mv":
         write_sweeps(tmp_path, 0.2, 0.206)
     elif fault == "down_6mv":
