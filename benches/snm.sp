@@ -47,7 +47,7 @@ set wr_vecnames
 * solve early on the source line's current.
 option abstol=1e-18
 
-* coarse sweep, upwards, to place the fine sweeps
+* coarse sweep in 50 mV steps, upwards, to place the fine sweeps
 * The level is VSSV above the rail, so the rail runs from minus the start. At ss_cold, -40 C
 * the first solve failed at 150 and 300 mV and converged at 0, 350 and 600 mV, so the cold
 * sweep starts at 350 mV and goes back down only when the level lies below that.
@@ -84,7 +84,8 @@ while index < points - 1
 end
 
 * fine sweeps at the two values of gmin, every cell written at every point
-* The coarse crossing fell within 4 mV of the fine one, so these reach 20 mV each side.
+* In the 199 samples of a sign-off run the coarse crossing fell 0.5 mV below to 3.4 mV above
+* the fine one, so these reach 20 mV each side.
 * Each analysis makes a new current plot, so the range is kept in shell variables.
 * Without a crossing they run about 0 V, and the post script refuses the sample.
 let fine_start = 0.02 - centre
