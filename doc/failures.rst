@@ -900,3 +900,94 @@ precharge converge at that corner, and adding the write drivers makes it fail.
 Their two off devices in series leave a node that floats on femtoamps, the
 likely cause, which was not checked. The wake bench is back to its free
 solves, and wake_time and wake_read stay in signoff/pending at ss_cold.
+
+Hold bench over its CPU budget
+------------------------------
+
+In the CI run of commit 36622f6 the snm bench took 369 CPU-minutes for the 200
+hold_snm samples, about 110 s a sample against a share of 12 s. We took the
+deck of that run's tt, 85 C, sample 1 apart by hand (ngspice with the bench's
+start-up, ``rusage all`` after each analysis, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis (Sparse)
+     - Points
+     - Iterations
+     - Analysis time
+     - Of it, matrix load
+   * - coarse sweep with the nodesets
+     - 11
+     - 150
+     - 34.0 s
+     - 28.2 s
+   * - the same sweep without nodesets
+     - 11
+     - 119
+     - 6.9 s
+     - 0.9 s
+   * - first point alone, with the nodesets
+     - 1
+     - 12
+     - 4.3 s
+     - 2.3 s
+
+So the nodesets cost about 0.19 s an iteration at every point of a sweep, not
+only at its first, and a point takes 10 to 14 iterations whether it is solved
+from the point before or from scratch. Sparse's reorder of the 8,534 equations
+took about 1 s each time, and a sweep reordered several times. The netlist
+takes about 5 s to read and expand, so each ngspice run of the core carries
+that once.
+
+Fix, in benches/snm.sp:
+
+- The cells start from one-sided holds (benches/checkerboard_hold.inc, written
+  by scripts/gen_core.py) in place of the nodesets. Each is a current into the
+  cell's high node, 10 mS times the amount by which the node sits below 90 %
+  of the way from VSSV to VDD, and exactly zero above that. A solve with every
+  cell in place is therefore a solve of the bare array. The deck writes the
+  total hold current as the node ``held``, and scripts/load_line.py refuses a
+  sweep where it exceeds 1e-18 A at any point up to the crossing.
+- KLU in place of Sparse. On the tt, 85 C sweep above (one-sided holds, 50 mV
+  steps) both solvers gave the same current at every point to four digits,
+  and KLU took 2.1 s against 13.0 s for Sparse (run with pivtol 1e-30, which
+  did not stop its reorders). The 19 % error noted for KLU in "Source
+  line level at -40 C by load line" was met with the source at the level, whose
+  rounding that section describes.
+- The cold coarse sweep starts at 350 mV (it started at 300 mV) and, when its
+  first current is already negative, goes back down to 50 mV in a second
+  sweep. At ss_cold, -40 C, sample 1, the first solve with the holds needed
+  gmin stepping, source stepping and a transient operating point (some 4,000
+  iterations) at 150 and 300 mV, and converged directly at 0, 350, 600 and
+  850 mV. A sweep up from 0 V needed gmin stepping at its second point
+  (25 mV), and a sweep down from 850 mV at 350 mV. The way down was run once by hand on
+  sf_cold, -40 C, sample 2 with the start moved to 500 mV, and gave the same
+  figures as the normal run (360.64 mV, V_SL 471.11 mV).
+- The fine sweeps reach 20 mV each side of the coarse crossing (five points)
+  in place of 25 mV. Over the 199 samples of the CI run above, the coarse
+  crossing lay 0.5 mV below to 3.4 mV above the fine one. Every second point
+  of the same coarse sweeps (100 mV steps) would have put it 7 mV below to
+  12 mV above, so the 50 mV step stays.
+
+Two tries failed on the way. A linear hold (0.1 mS to VDD) switched off after
+the first point of the sweep left every cell metastable at the next point,
+because the next point was solved no closer to the held state than a solve
+from scratch. A one-sided hold with its sign reversed acted as a negative
+resistor and held the high nodes 160 mV below VDD, and V_SL came out 381 mV
+where the CI run had 352 mV. That is why the post script now reads the hold
+current instead of trusting the cells' split alone.
+
+The interpolation stays as it was. The coarse crossing is linear in the
+current, and the fine one is linear in asinh of the current over 1 fA. At
+50 mV steps the asinh form is 19 mV off at tt, 85 C, where the current near
+the level is tens of pA, while the linear form is 0.2 mV off.
+
+With the fix, 20 runs outside CI (``signoff sim`` with ``--samples 2`` and
+``--at temp=-40,85``, extracted core, every corner, ``-j 2``) printed a figure
+each. The hold margin moved by at most 1.5 mV and V_SL by at most 4.4 mV
+from the CI run's figures for the same samples. Their analysis took 3.0 to
+6.2 s a sample (ss_cold, -40 C, sample 1 needed gmin stepping for one fine
+sweep and took 6.0 s there, 7.9 s in a run alone). Timed by hand, one whole
+ngspice run of the deck took 8.1 s of CPU at tt, 85 C and 10.7 s at sf_cold,
+-40 C, and the post script with the halves' deck 0.5 s.
