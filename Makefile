@@ -13,8 +13,10 @@ space := $(subst ,, )
 .PHONY: all ctrl mixed generated layout model unit signoff test crossings refine compare reference flow datasheet record macro-long power
 
 # main job: the whole macro at typical, with its figures
+# The macro bench needs about 80 CPU-minutes a corner at the only step that passes its
+# refinement, so the main job runs it under a bench entry with a 120-minute budget.
 all: ctrl mixed generated layout
-	signoff sim signoff/sram16x16.toml macro --corner tt
+	signoff sim signoff/sram16x16.toml macro_typ --corner tt
 
 ctrl: $(CTRL_DIR)/sram_ctrl.spice
 

@@ -515,6 +515,32 @@ the whole controller as transistors, so the mixed bench does not hide the race
 that keeps the address registers and decoder as transistors.
 
 
+What bounds the macro bench's time
+----------------------------------
+
+The macro bench's budget of 12 CPU-minutes a corner is out of reach on this
+netlist at the step that passes its refinement, and the reason is the cost of
+one time point, not the solver options. One run of the bench's first 100 ns
+at sf_cold (the bench's deck with ``rusage all``, extracted core, mixed
+controller, 50 ps, outside CI on a loaded machine) gave 2,241 time points and
+7,435 Newton iterations (3.3 a point) on 16,538 circuit equations. Of its
+153 s of analysis, 108 s went to evaluating the devices, 20 s to factoring
+and 7 s to truncation error. A run of the same 100 ns on a quieter machine
+earlier gave the same counts in 118 s, 78 s of them in the
+device evaluation, and bypass made no difference there (120 s).
+
+The stimulus holds 81 accesses of 20 ns, so 1,620 ns are active. At the 50 ps
+step that is at least 32,400 time points, and at 3.3 iterations of 10.5 ms
+each the device evaluation alone comes to about 19 CPU-minutes, before any
+factoring and with the 2 us asleep taken for free. The bench holds about
+3,000 MOSFETs, and 1,536 of them are the array's, which the rows require as
+drawn and extracted. Even with every controller transistor moved into the
+logic, the evaluation alone would stay near 12 minutes. The longer steps that
+would cut the count failed the refinement (the table above), so the row stays
+without a figure in CI. An analysis of its own for the 2 us asleep would
+halve the bench's time at best, to about 40 CPU-minutes, and was not built.
+
+
 Controller clocked while asleep
 -------------------------------
 
