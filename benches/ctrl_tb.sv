@@ -278,6 +278,18 @@ module ctrl_tb;
 
   always @(posedge RST_N) reset_rise_time = $realtime;
 
+  // no word line or WE rises while RST_N is low
+  logic [15:0] wl_last = 16'h0;
+  logic        we_last = 1'b0;
+
+  always @(WL, WE) begin
+    if (checking && RST_N === 1'b0)
+      expect_true((WL & ~wl_last) === 16'h0 && !(WE === 1'b1 && we_last !== 1'b1),
+                  $sformatf("reset: WL %h or WE %b rises", WL, WE));
+    wl_last = WL;
+    we_last = WE;
+  end
+
   // Gated clock: every pulse starts at a CLK rising edge and is whole, and no
   // flop sees an edge from the pulse that sets asleep until SLEEP falls.
   integer  gated_edges = 0;
@@ -466,6 +478,74 @@ module ctrl_tb;
     slots(2);
   endtask
 
+  // Reset asserted 1.5 ns into a phase of an access, held for two slots and
+  // released on a CLK rising edge. Every 0.5 ns from 4 ns after the fall until
+  // RDY rises, the outputs must be known and at their reset values. The first
+  // slot that accepts a request then runs an access of the same kind to the
+  // same row, and a write of that row and its read back follow.
+  integer access_resets = 0;
+
+  task automatic expect_reset_state(input string where);
+    count_unknowns(where);
+    expect_true(RDY === 1'b0 && Q === 16'h0 && FOOT_EN === 1'b1, {where, ": RDY low, Q clear, footer on"});
+    expect_true(WL === 16'h0 && WE === 1'b0 && SAE === 1'b0 && PRE_N === 1'b0 && WD === 16'h0 &&
+                WDB === 16'h0, {where, ": array quiet and precharged"});
+  endtask
+
+  task automatic reset_in_access(input integer phase, input integer kind);
+    logic [3:0]  row;
+    logic [15:0] data;
+    string       what;
+    realtime     start;
+    row = {$random(seed)} % 16;
+    data = $random(seed);
+    what = $sformatf("reset in P%0d of a %0s of row %0d", phase, kind == READ ? "read" : "write", row);
+
+    request(1'b0, kind == READ, row, data);
+    @(boundary_seen);
+    #(5.0 * phase + 1.5);
+    expect_true(slot_kind == kind && slot_row == row, {what, ": the access is in flight"});
+    expect_true(PRE_N === (phase != 0) && WL === (phase == 1 ? 16'h1 << row : 16'h0) &&
+                WE === (phase == 1 && kind == WRITE) && SAE === (phase >= 2 && kind == READ),
+                {what, ": phase outputs before the reset"});
+    CEN = 1'b1;
+    WEN = 1'b1;
+    RST_N = 1'b0;
+
+    // a write cut short leaves its row unknown
+    if (kind == WRITE) reference[row] = 16'hx;
+
+    // in reset, then from the release until RDY rises
+    #4.25;
+    start = $realtime;
+    while ($realtime - start < 30.0) begin
+      expect_reset_state({what, ", in reset"});
+      #0.5;
+    end
+    @(posedge CLK);
+    RST_N = 1'b1;
+    start = $realtime;
+    while (RDY !== 1'b1 && $realtime - start < 80.0) begin
+      #0.25;
+      if (RDY !== 1'b1) expect_reset_state({what, ", released"});
+      #0.25;
+    end
+    expect_true(RDY === 1'b1, {what, ": RDY rises"});
+
+    // the first slot that accepts a request
+    data = $random(seed);
+    CEN = 1'b0;
+    WEN = (kind == READ);
+    A = row;
+    D = data;
+    @(boundary_seen);
+    expect_true(slot_kind == kind && slot_row == row, {what, ": the first slot after the reset serves the access"});
+    request(1'b0, 1'b0, row, ~data);
+    read_back(row);
+    request(1'b1, 1'b1, 4'd0, 16'h0);
+    access_resets++;
+  endtask
+
   initial begin
     // power-up and reset released on a rising edge
     #0.5;
@@ -513,6 +593,13 @@ module ctrl_tb;
     reset_cycle(7.5, 1'b1);
     $display("reset sweep done at %0.1f ns", $realtime);
 
+    // reset in every phase of a read and of a write
+    for (int phase = 0; phase < 4; phase++) begin
+      reset_in_access(phase, READ);
+      reset_in_access(phase, WRITE);
+    end
+    $display("resets in an access done at %0.1f ns: %0d", $realtime, access_resets);
+
     // every row read back
     for (int row = 0; row < 16; row++) read_back(row);
     request(1'b1, 1'b1, 4'd0, 16'h0);
@@ -520,8 +607,9 @@ module ctrl_tb;
 
     expect_true(sleep_entries >= SLEEP_CASES + 4 && quiet_sleeps >= SLEEP_CASES,
                 $sformatf("%0d sleep entries and %0d quiet sleeps", sleep_entries, quiet_sleeps));
+    expect_true(access_resets == 8, $sformatf("%0d resets in an access, not 8", access_resets));
     $display("%0d reads, %0d writes, %0d sleep entries, %0d wakes, %0d resets checked",
-             reads, writes, sleep_entries, wakes, RESET_CASES + 2);
+             reads, writes, sleep_entries, wakes, RESET_CASES + 2 + access_resets);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknowns);
     $display("failures = %0d", failures);

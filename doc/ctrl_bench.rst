@@ -78,6 +78,20 @@ kind of access, and a reference memory checks Q at the end of every read.
      - from 4 ns after RST_N falls: RDY low, Q clear, footer on, array quiet;
        RDY rises just after a boundary within 80 ns, and a write and its read
        back follow
+   * - Reset during an access
+     - RST_N asserted 1.5 ns into P0, P1, P2 and P3 of a read and of a write
+       (8 cases), held for two slots and released on a CLK rising edge
+     - the access is in its phase when RST_N falls; every 0.5 ns from 4 ns
+       after the fall until RDY rises, every output known, RDY low, Q clear,
+       footer on, array quiet and precharged; the first slot that accepts a
+       request serves an access of the same kind to the same row, and a write
+       of that row and its read back follow
+
+In the reset-during-access cases, a read must find its row as it was before
+the reset, in every phase. A write cut short leaves its row unknown to the
+reference memory until the row is written again. Whenever RST_N is low, no word
+line and no WE may rise, which is checked at every change of those outputs and
+holds for every reset of the bench.
 
 Every gated clock pulse must start at a CLK rising edge and last 5 ns. From
 the first reset on, the bench looks at every output of the controller 1 ps

@@ -458,6 +458,16 @@ datasheet must hold, with the run that covers each today.
        reset on (finding 11)
      - ctrl_reset, the same runs
      - 0 unknown outputs
+   * - RST_N asserted in each phase of a read and of a write, outputs known
+       and at reset values until RDY rises, no word line or WE rising in
+       reset, the next access right (finding 31)
+     - ctrl_bench and ctrl_reset, the same runs
+     - 0 failures and 0 unknown outputs after the access gate (Design
+       failures)
+   * - Each corner's Liberty and derate shown to reach the final timing
+       (finding 31)
+     - 6_corner_slack.rpt, refused by scripts/flow_bench.py without them
+     - printed for slow, cold and fast
    * - SAE raised in P1 with the word line (sae_early)
      - the faults check of signoff/sram16x16.toml; run by hand on a patched
        copy with the fitted model: 15,248 failures and 19,581 unknown outputs
@@ -465,12 +475,13 @@ datasheet must hold, with the run that covers each today.
    * - Routed with no violation, no negative slack at ss_100C_1v60,
        ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate
      - flow_route, flow_setup and flow_hold (scripts/flow_bench.py)
-     - met: 0 violations, setup 0.321 ns, hold 0.104 ns
+     - met: 0 violations, setup 0.333 ns, hold 0.096 ns
    * - Word lines and WE settle inside P1: paths from the slot boundary
        2 ns before the falling edge, paths from the falling edge 2 ns before
        the next rising edge (finding 36)
      - flow_setup, with the output delays of flow/constraint.sdc
-     - met: 0.501 ns at slow and 0.527 ns at cold against the falling edge
+     - met: 0.47 ns at slow against the falling edge (0.501 ns before the
+       access gate)
    * - The routed logic is the simulated logic, buffered as a product's
        (finding 20)
      - spice/sram_ctrl.spice from the flow's final netlist, held by its

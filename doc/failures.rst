@@ -991,3 +991,43 @@ from the CI run's figures for the same samples. Their analysis took 3.0 to
 sweep and took 6.0 s there, 7.9 s in a run alone). Timed by hand, one whole
 ngspice run of the deck took 8.1 s of CPU at tt, 85 C and 10.7 s at sf_cold,
 -40 C, and the post script with the halves' deck 0.5 s.
+
+Word line raised by a reset during an access
+--------------------------------------------
+
+The controller bench's reset-during-access cases (RST_N asserted 1.5 ns into
+each phase of a read and of a write) failed at first on both the RTL and the
+routed netlist in Icarus: 14 failures and 25 unknown outputs on the RTL, 30
+failures and 50 unknown outputs on the netlist. There were two causes.
+
+A reset in P1 dropped PRE_N and the word line together, so precharge turned on
+while the row was still open. The model spoils an open row under precharge, and
+the next read of row 8 gave an unknown Q on both the RTL and the netlist.
+
+A reset in P2 raised a word line in the netlist. RST_N clears ring_r and ring_f
+through their own reset pins. When ring_r cleared first, the ring passed through
+(0,1), which is P1, with access still set and PRE_N_FAR still high, so WL[10]
+rose as precharge came on and row 10 read back unknown. In the routed block
+ring_f's reset pin sits one fan-out buffer further from reset_n than ring_r's
+(3.72 against 2.59 ns after the clock at ss_n40C_1v60), so in silicon this
+state can last about 1 ns.
+
+Fix: the row enable takes access through a kit and2 (access_gate) whose second
+input is RST_N. RST_N falls ahead of reset_n and of every flop that reset_n
+clears, so the word lines and WE are low before the ring or PRE_N move. RST_N is
+a false path and rises while the ring is still held in P0. With the fix, both
+runs gave 0 failures and 0 unknown outputs (64,380 checks on the RTL, 64,412
+on the netlist), and the flow at tt gave 0 violations, 0.333 ns of setup slack
+at the cold corner and 0.096 ns of hold slack at the fast corner.
+
+We first put RST_N, and then reset_n, into the decode of row_armed itself.
+Synthesis then added the third input on the late path from ring_f, and the
+setup slack from ring_f to WL[13] at ss_n40C_1v60 fell to 0.070 ns (0.097 ns
+with reset_n). As an instantiated kit cell, the gate stays on the early path
+from access.
+
+These runs used a stand-in parameter file for the model (straight-line
+currents, with the split rate and sense delay recorded at tt), because the
+fitted one needs the model bench's SPICE runs. The transistor-level benches
+were not run on the new netlist.
+

@@ -96,14 +96,49 @@ latches are opened by a decoded phase, not by a clock, so the timer leaves their
 16 gates unclocked and SO to Q unconstrained. That path is timed at transistor
 level by the read and macro benches.
 
+Corner report
+-------------
+
+flow/corner_report.tcl runs after the final report, on the extracted
+parasitics, and writes 6_corner_slack.rpt. For each corner it gives the Liberty
+file that the corner was timed with, the derate factors that the timer held,
+and the worst setup and hold slacks:
+
+.. code-block:: text
+
+   corner cold
+   liberty /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+   derate early cell 0.9500 net 0.9500
+   derate late cell 1.0500 net 1.0500
+   worst slack max 0.3325
+   worst slack min 0.2825
+
+The timer has no query for the Liberty of a scene, so the script reads the
+operating point that the delay report of the clock gate's CLK to GCLK arc uses
+at that corner and names the one Liberty file whose default operating
+conditions match it. The derates are read back from the timer's own
+constraints, written with write_sdc for the corner's mode to
+6_corner_CORNER.sdc. Where rise and fall or clock and data factors differ, the
+weakest is printed (the highest early factor, the lowest late one), and a
+factor that was never set prints as 1. The parsing is in flow/corner_derate.tcl,
+which the unit tests run in tclsh.
+
+scripts/flow_bench.py refuses the report, and prints no figure, when a corner
+lacks its Liberty line or either derate line, when a line is garbled or
+repeated, when a corner was timed with any Liberty other than its own, or when
+a factor is weaker than 0.95 early or 1.05 late on cells or on nets. It prints
+each corner's Liberty and derates beside the slacks.
+
 Results
 -------
 
 The figures below come from one run of ``signoff sim signoff/sram16x16.toml
-flow --corner tt --out build/flow/sim`` with the half-cycle constraints and the
-cold corner, which took 75 s of wall time (78 s of CPU) on two cores. Two more
-runs of the same sources (``make flow`` and ``make ctrl``) gave the same
-slacks.
+flow --corner tt --out build/flow/sim_final`` on the RTL with the access gate
+(see Design failures), which took 82 s of CPU (76.6 s user and 5.8 s system,
+summed over the flow's stage logs). The same sources gave the same slacks in
+``make ctrl``. Before the access gate the same run gave setup slacks of 0.501,
+0.321 and 1.097 ns and hold slacks of 0.546, 0.514 and 0.104 ns (slow, cold,
+fast).
 
 .. list-table::
    :header-rows: 1
@@ -113,13 +148,13 @@ slacks.
      - cold
      - fast
    * - Setup slack, ns
-     - 0.501
-     - 0.321
-     - 1.097
+     - 0.474
+     - 0.333
+     - 1.098
    * - Hold slack, ns
-     - 0.546
-     - 0.514
-     - 0.104
+     - 0.342
+     - 0.283
+     - 0.096
    * - Routing violations (DRC and antenna)
      - 0
      - 0
@@ -136,28 +171,29 @@ parasitics, in an OpenROAD session of our own.
      - Slack, ns
    * - slow
      - address[0] flop, decoder, WL[2], against the falling edge
-     - 0.501
+     - 0.47
    * - cold
      - PRE_N_FAR, row gate, WE, against the rising edge
-     - 0.321
-   * - cold
-     - address[0] flop, decoder, WL[2], against the falling edge
-     - 0.527
+     - 0.33
    * - fast
      - PRE_N_FAR, row gate, WE, against the rising edge
-     - 1.097
+     - 1.10
 
-At the slow corner the new falling-edge check is the binding one. The worst
-hold path is the SLEEP synchroniser's second flop at the fast corner.
+At the slow corner the falling-edge check is the binding one. The worst hold
+figure is the removal check of read_late's reset pin at the fast corner
+(0.096 ns), just under the flow's 0.1 ns repair margin and above the limit of
+zero.
 
-The routed netlist holds 201 cells (2,628 transistors) against 184 from
-synthesis alone. The additions are a clock tree of five clkbuf_16 and three
-clkbuf_1 dummy loads below the clock gate, seven fan-out buffers
-(clkdlybuf4s15_1), one hold cell (dlygate4sd3_1) and one rebuffer. No net drives
-more than ten inputs.
+The routed netlist holds 201 cells (2,652 transistors). It contains a clock tree
+below the clock gate, fan-out buffers on reset_n and the other wide nets, and
+the kit cells of the RTL. No net drives more than ten inputs.
 
 In the macro
 ------------
+
+None of the transistor-level runs below was repeated on the netlist with the
+access gate. That change moved one and2 cell into the transistor part of the
+mixed-mode controller (106 cells as transistors, 98 in the logic).
 
 The macro's first 600 ns (the refine deck, with the macro bench's solver
 options) was run once at tt on the netlist before the half-cycle change (one

@@ -142,7 +142,18 @@ module sram_ctrl (
   logic [1:0] row_gate;
   logic [15:0] row_select;
 
-  assign row_armed = phase1 & access;
+  // A reset clears the two ring flops independently, so the ring can pass
+  // through P1 on its way out of P2, and an access cut in P1 would have
+  // precharge turn on with the word line still high. The row enable therefore
+  // takes access through RST_N, which falls well ahead of the flops it clears
+  // through the synchroniser. The gate is a kit cell so that synthesis keeps
+  // it off the late path from ring_f. RST_N is a false path and rises while
+  // the ring is still held in P0.
+  logic access_live;
+
+  sky130_fd_sc_hd__and2_1 access_gate (.A(access), .B(RST_N), .X(access_live));
+
+  assign row_armed = phase1 & access_live;
   assign row_select = 16'b1 << address;
 
   // PRE_N_FAR arrives late in P1, so it passes one gate only on its way to a

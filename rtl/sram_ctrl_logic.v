@@ -23,7 +23,6 @@ module sram_ctrl_logic (
     input wire SLEEP,
     input wire WEN,
     output wire RDY,
-    output wire _003_,
     output wire _004_,
     output wire _005_,
     output wire _006_,
@@ -55,6 +54,7 @@ module sram_ctrl_logic (
     output wire _032_,
     output wire _033_,
     output wire _034_,
+    output wire _035_,
     output wire accept,
     output wire access,
     output wire access_late,
@@ -70,12 +70,12 @@ module sram_ctrl_logic (
   wire _000_;
   wire _001_;
   wire _002_;
-  wire _035_;
+  wire _003_;
   wire _036_;
   wire _037_;
   wire _038_;
   wire _039_;
-  wire _042_;
+  wire _040_;
   wire _043_;
   wire _044_;
   wire _045_;
@@ -114,72 +114,69 @@ module sram_ctrl_logic (
   wire net4;
   wire net7;
   wire net8;
-  wire net9;
   wire reset_meta;
   wire reset_n;
-  wire row_armed;
   wire sleep_meta;
   wire sleep_sync;
   wire unconnected_1;
   wire unconnected_2;
   wire unconnected_3;
   wire unconnected_4;
-  sky130_fd_sc_hd__nand4bb_2 _080_ (.A_N(net8), .B_N(CEN), .C(RDY), .D(ring_r), .Y(_042_));
-  sky130_fd_sc_hd__inv_2 _081_ (.A(_042_), .Y(accept));
-  sky130_fd_sc_hd__nor2_1 _082_ (.A(WEN), .B(_042_), .Y(_002_));
-  sky130_fd_sc_hd__inv_1 _083_ (.A(ring_r), .Y(_001_));
-  sky130_fd_sc_hd__nand2_1 _084_ (.A(ring_f), .B(access), .Y(_043_));
-  sky130_fd_sc_hd__nor2_2 _085_ (.A(ring_r), .B(_043_), .Y(row_armed));
-  sky130_fd_sc_hd__buf_2 _086_ (.A(write), .X(_044_));
-  sky130_fd_sc_hd__nor3_1 _087_ (.A(ring_r), .B(_044_), .C(_043_), .Y(_000_));
-  sky130_fd_sc_hd__and2_1 _088_ (.A(_044_), .B(data_0_), .X(_003_));
-  sky130_fd_sc_hd__and2_1 _089_ (.A(_044_), .B(data_1_), .X(_004_));
-  sky130_fd_sc_hd__and2_1 _090_ (.A(_044_), .B(data_2_), .X(_005_));
-  sky130_fd_sc_hd__and2_1 _091_ (.A(_044_), .B(data_3_), .X(_006_));
-  sky130_fd_sc_hd__and2_1 _092_ (.A(_044_), .B(data_4_), .X(_007_));
-  sky130_fd_sc_hd__and2_1 _093_ (.A(_044_), .B(data_5_), .X(_008_));
-  sky130_fd_sc_hd__and2_1 _094_ (.A(_044_), .B(data_6_), .X(_009_));
-  sky130_fd_sc_hd__and2_1 _095_ (.A(_044_), .B(data_7_), .X(_010_));
-  sky130_fd_sc_hd__buf_2 _096_ (.A(write), .X(_045_));
-  sky130_fd_sc_hd__and2_1 _097_ (.A(_045_), .B(data_8_), .X(_011_));
-  sky130_fd_sc_hd__and2_1 _098_ (.A(_045_), .B(data_9_), .X(_012_));
-  sky130_fd_sc_hd__and2_1 _099_ (.A(_045_), .B(data_10_), .X(_013_));
-  sky130_fd_sc_hd__and2_1 _100_ (.A(_045_), .B(data_11_), .X(_014_));
-  sky130_fd_sc_hd__and2_1 _101_ (.A(_045_), .B(data_12_), .X(_015_));
-  sky130_fd_sc_hd__and2_1 _102_ (.A(_045_), .B(data_13_), .X(_016_));
-  sky130_fd_sc_hd__and2_1 _103_ (.A(_045_), .B(data_14_), .X(_017_));
-  sky130_fd_sc_hd__and2_1 _104_ (.A(_045_), .B(data_15_), .X(_018_));
-  sky130_fd_sc_hd__nor2b_1 _105_ (.A(data_0_), .B_N(_045_), .Y(_019_));
-  sky130_fd_sc_hd__nor2b_1 _106_ (.A(data_1_), .B_N(_045_), .Y(_020_));
-  sky130_fd_sc_hd__buf_2 _107_ (.A(write), .X(_046_));
-  sky130_fd_sc_hd__nor2b_1 _108_ (.A(data_2_), .B_N(_046_), .Y(_021_));
-  sky130_fd_sc_hd__nor2b_1 _109_ (.A(data_3_), .B_N(_046_), .Y(_022_));
-  sky130_fd_sc_hd__nor2b_1 _110_ (.A(data_4_), .B_N(_046_), .Y(_023_));
-  sky130_fd_sc_hd__nor2b_1 _111_ (.A(data_5_), .B_N(_046_), .Y(_024_));
-  sky130_fd_sc_hd__nor2b_1 _112_ (.A(data_6_), .B_N(_046_), .Y(_025_));
-  sky130_fd_sc_hd__nor2b_1 _113_ (.A(data_7_), .B_N(_046_), .Y(_026_));
-  sky130_fd_sc_hd__nor2b_1 _114_ (.A(data_8_), .B_N(_046_), .Y(_027_));
-  sky130_fd_sc_hd__nor2b_1 _115_ (.A(data_9_), .B_N(_046_), .Y(_028_));
-  sky130_fd_sc_hd__nor2b_1 _116_ (.A(data_10_), .B_N(_046_), .Y(_029_));
-  sky130_fd_sc_hd__nor2b_1 _117_ (.A(data_11_), .B_N(_046_), .Y(_030_));
-  sky130_fd_sc_hd__nor2b_1 _118_ (.A(data_12_), .B_N(write), .Y(_031_));
-  sky130_fd_sc_hd__nor2b_1 _119_ (.A(data_13_), .B_N(write), .Y(_032_));
-  sky130_fd_sc_hd__nor2b_1 _120_ (.A(data_14_), .B_N(write), .Y(_033_));
-  sky130_fd_sc_hd__nor2b_1 _121_ (.A(data_15_), .B_N(write), .Y(_034_));
+  sky130_fd_sc_hd__nand4bb_4 _080_ (.A_N(net8), .B_N(CEN), .C(RDY), .D(ring_r), .Y(_043_));
+  sky130_fd_sc_hd__inv_2 _081_ (.A(_043_), .Y(accept));
+  sky130_fd_sc_hd__nor2_1 _082_ (.A(WEN), .B(_043_), .Y(_003_));
+  sky130_fd_sc_hd__inv_1 _083_ (.A(ring_r), .Y(_002_));
+  sky130_fd_sc_hd__and3b_1 _084_ (.A_N(ring_r), .B(net8), .C(access), .X(_000_));
+  sky130_fd_sc_hd__and2b_1 _085_ (.A_N(write), .B(_000_), .X(_001_));
+  sky130_fd_sc_hd__buf_2 _087_ (.A(write), .X(_044_));
+  sky130_fd_sc_hd__and2_1 _088_ (.A(_044_), .B(data_0_), .X(_004_));
+  sky130_fd_sc_hd__and2_1 _089_ (.A(_044_), .B(data_1_), .X(_005_));
+  sky130_fd_sc_hd__and2_1 _090_ (.A(_044_), .B(data_2_), .X(_006_));
+  sky130_fd_sc_hd__and2_1 _091_ (.A(_044_), .B(data_3_), .X(_007_));
+  sky130_fd_sc_hd__and2_1 _092_ (.A(_044_), .B(data_4_), .X(_008_));
+  sky130_fd_sc_hd__and2_1 _093_ (.A(_044_), .B(data_5_), .X(_009_));
+  sky130_fd_sc_hd__and2_1 _094_ (.A(_044_), .B(data_6_), .X(_010_));
+  sky130_fd_sc_hd__and2_1 _095_ (.A(_044_), .B(data_7_), .X(_011_));
+  sky130_fd_sc_hd__and2_1 _096_ (.A(_044_), .B(data_8_), .X(_012_));
+  sky130_fd_sc_hd__clkbuf_1 _097_ (.A(write), .X(_045_));
+  sky130_fd_sc_hd__and2_1 _098_ (.A(_045_), .B(data_9_), .X(_013_));
+  sky130_fd_sc_hd__and2_1 _099_ (.A(_045_), .B(data_10_), .X(_014_));
+  sky130_fd_sc_hd__and2_1 _100_ (.A(_045_), .B(data_11_), .X(_015_));
+  sky130_fd_sc_hd__and2_1 _101_ (.A(_045_), .B(data_12_), .X(_016_));
+  sky130_fd_sc_hd__and2_1 _102_ (.A(_045_), .B(data_13_), .X(_017_));
+  sky130_fd_sc_hd__and2_1 _103_ (.A(_045_), .B(data_14_), .X(_018_));
+  sky130_fd_sc_hd__and2_1 _104_ (.A(_045_), .B(data_15_), .X(_019_));
+  sky130_fd_sc_hd__nor2b_1 _105_ (.A(data_0_), .B_N(_045_), .Y(_020_));
+  sky130_fd_sc_hd__nor2b_1 _106_ (.A(data_1_), .B_N(_045_), .Y(_021_));
+  sky130_fd_sc_hd__nor2b_1 _107_ (.A(data_2_), .B_N(_045_), .Y(_022_));
+  sky130_fd_sc_hd__buf_2 _108_ (.A(write), .X(_046_));
+  sky130_fd_sc_hd__nor2b_1 _109_ (.A(data_3_), .B_N(_046_), .Y(_023_));
+  sky130_fd_sc_hd__nor2b_1 _110_ (.A(data_4_), .B_N(_046_), .Y(_024_));
+  sky130_fd_sc_hd__nor2b_1 _111_ (.A(data_5_), .B_N(_046_), .Y(_025_));
+  sky130_fd_sc_hd__nor2b_1 _112_ (.A(data_6_), .B_N(_046_), .Y(_026_));
+  sky130_fd_sc_hd__nor2b_1 _113_ (.A(data_7_), .B_N(_046_), .Y(_027_));
+  sky130_fd_sc_hd__nor2b_1 _114_ (.A(data_8_), .B_N(_046_), .Y(_028_));
+  sky130_fd_sc_hd__nor2b_1 _115_ (.A(data_9_), .B_N(_046_), .Y(_029_));
+  sky130_fd_sc_hd__nor2b_1 _116_ (.A(data_10_), .B_N(_046_), .Y(_030_));
+  sky130_fd_sc_hd__nor2b_1 _117_ (.A(data_11_), .B_N(_046_), .Y(_031_));
+  sky130_fd_sc_hd__nor2b_1 _118_ (.A(data_12_), .B_N(_046_), .Y(_032_));
+  sky130_fd_sc_hd__nor2b_1 _119_ (.A(data_13_), .B_N(write), .Y(_033_));
+  sky130_fd_sc_hd__nor2b_1 _120_ (.A(data_14_), .B_N(write), .Y(_034_));
+  sky130_fd_sc_hd__nor2b_1 _121_ (.A(data_15_), .B_N(write), .Y(_035_));
   sky130_fd_sc_hd__nand2b_1 _124_ (.A_N(net8), .B(ring_r), .Y(_047_));
   sky130_fd_sc_hd__nand4b_1 _125_ (.A_N(net8), .B(RDY), .C(sleep_sync), .D(ring_r), .Y(_048_));
-  sky130_fd_sc_hd__a21bo_1 _126_ (.A1(draining), .A2(_047_), .B1_N(_048_), .X(_035_));
-  sky130_fd_sc_hd__o2bb2ai_1 _127_ (.A1_N(_044_), .A2_N(_047_), .B1(_042_), .B2(WEN), .Y(_036_));
-  sky130_fd_sc_hd__a21o_1 _128_ (.A1(access), .A2(_047_), .B1(accept), .X(_037_));
-  sky130_fd_sc_hd__nor4b_2 _129_ (.A(net8), .B(asleep), .C(draining), .D_N(ring_r), .Y(_049_));
-  sky130_fd_sc_hd__o21a_1 _130_ (.A1(RDY), .A2(_049_), .B1(_048_), .X(_038_));
+  sky130_fd_sc_hd__a21bo_1 _126_ (.A1(draining), .A2(_047_), .B1_N(_048_), .X(_036_));
+  sky130_fd_sc_hd__o2bb2ai_1 _127_ (.A1_N(_044_), .A2_N(_047_), .B1(_043_), .B2(WEN), .Y(_037_));
+  sky130_fd_sc_hd__nor4b_2 _128_ (.A(net8), .B(asleep), .C(draining), .D_N(ring_r), .Y(_049_));
+  sky130_fd_sc_hd__o21a_1 _129_ (.A1(RDY), .A2(_049_), .B1(_048_), .X(_038_));
+  sky130_fd_sc_hd__a21o_1 _130_ (.A1(access), .A2(_047_), .B1(accept), .X(_039_));
   sky130_fd_sc_hd__inv_1 _131_ (.A(draining), .Y(_050_));
   sky130_fd_sc_hd__nor3b_1 _132_ (.A(net8), .B(sleep_sync), .C_N(ring_r), .Y(_051_));
   sky130_fd_sc_hd__inv_1 _133_ (.A(asleep), .Y(_052_));
-  sky130_fd_sc_hd__o22ai_1 _134_ (.A1(_050_), .A2(_047_), .B1(_051_), .B2(_052_), .Y(_039_));
-  sky130_fd_sc_hd__dfrtp_1 access__DFFE_PN0P_ (.CLK(clknet_2_1__leaf_gated_clock), .D(_037_), .RESET_B(net7), .Q(access));
-  sky130_fd_sc_hd__dfrtp_1 access_late__DFF_PN0_ (.CLK(clknet_2_1__leaf_gated_clock), .D(row_armed), .RESET_B(net5), .Q(access_late));
-  sky130_fd_sc_hd__dfrtp_1 asleep__DFFE_PN0P_ (.CLK(clknet_2_0__leaf_gated_clock), .D(_039_), .RESET_B(net7), .Q(asleep));
+  sky130_fd_sc_hd__o22ai_1 _134_ (.A1(_050_), .A2(_047_), .B1(_051_), .B2(_052_), .Y(_040_));
+  sky130_fd_sc_hd__dfrtp_1 access__DFFE_PN0P_ (.CLK(clknet_2_0__leaf_gated_clock), .D(_039_), .RESET_B(net7), .Q(access));
+  sky130_fd_sc_hd__dfrtp_1 access_late__DFF_PN0_ (.CLK(clknet_2_1__leaf_gated_clock), .D(_000_), .RESET_B(net5), .Q(access_late));
+  sky130_fd_sc_hd__dfrtp_1 asleep__DFFE_PN0P_ (.CLK(clknet_2_0__leaf_gated_clock), .D(_040_), .RESET_B(net7), .Q(asleep));
   sky130_fd_sc_hd__clkbuf_16 clkbuf_0_gated_clock (.A(gated_clock), .X(clknet_0_gated_clock));
   sky130_fd_sc_hd__clkbuf_16 clkbuf_2_0__f_gated_clock (.A(clknet_0_gated_clock), .X(clknet_2_0__leaf_gated_clock));
   sky130_fd_sc_hd__clkbuf_16 clkbuf_2_1__f_gated_clock (.A(clknet_0_gated_clock), .X(clknet_2_1__leaf_gated_clock));
@@ -191,37 +188,36 @@ module sram_ctrl_logic (
   sky130_fd_sc_hd__dlclkp_4 clock_gate (.CLK(CLK), .GATE(footer_gate), .GCLK(gated_clock));
   sky130_fd_sc_hd__edfxtp_1 data_0___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D0), .DE(net3), .Q(data_0_));
   sky130_fd_sc_hd__edfxtp_1 data_10___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D10), .DE(net3), .Q(data_10_));
-  sky130_fd_sc_hd__edfxtp_1 data_11___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D11), .DE(net4), .Q(data_11_));
+  sky130_fd_sc_hd__edfxtp_1 data_11___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D11), .DE(net3), .Q(data_11_));
   sky130_fd_sc_hd__edfxtp_1 data_12___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D12), .DE(net4), .Q(data_12_));
   sky130_fd_sc_hd__edfxtp_1 data_13___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D13), .DE(net4), .Q(data_13_));
   sky130_fd_sc_hd__edfxtp_1 data_14___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D14), .DE(net4), .Q(data_14_));
   sky130_fd_sc_hd__edfxtp_1 data_15___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D15), .DE(net4), .Q(data_15_));
   sky130_fd_sc_hd__edfxtp_1 data_1___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D1), .DE(net3), .Q(data_1_));
-  sky130_fd_sc_hd__edfxtp_1 data_2___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D2), .DE(net3), .Q(data_2_));
+  sky130_fd_sc_hd__edfxtp_1 data_2___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D2), .DE(net4), .Q(data_2_));
   sky130_fd_sc_hd__edfxtp_1 data_3___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D3), .DE(net3), .Q(data_3_));
   sky130_fd_sc_hd__edfxtp_1 data_4___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D4), .DE(net3), .Q(data_4_));
   sky130_fd_sc_hd__edfxtp_1 data_5___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D5), .DE(net3), .Q(data_5_));
   sky130_fd_sc_hd__edfxtp_1 data_6___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D6), .DE(net3), .Q(data_6_));
   sky130_fd_sc_hd__edfxtp_1 data_7___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D7), .DE(net3), .Q(data_7_));
-  sky130_fd_sc_hd__edfxtp_1 data_8___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D8), .DE(net4), .Q(data_8_));
-  sky130_fd_sc_hd__edfxtp_1 data_9___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D9), .DE(net3), .Q(data_9_));
-  sky130_fd_sc_hd__dfrtp_1 draining__DFFE_PN0P_ (.CLK(clknet_2_1__leaf_gated_clock), .D(_035_), .RESET_B(net7), .Q(draining));
-  sky130_fd_sc_hd__clkdlybuf4s15_1 fanout4 (.A(_002_), .X(net3));
-  sky130_fd_sc_hd__clkdlybuf4s15_1 fanout5 (.A(_002_), .X(net4));
+  sky130_fd_sc_hd__edfxtp_1 data_8___DFFE_PP_ (.CLK(clknet_2_2__leaf_gated_clock), .D(D8), .DE(net3), .Q(data_8_));
+  sky130_fd_sc_hd__edfxtp_1 data_9___DFFE_PP_ (.CLK(clknet_2_3__leaf_gated_clock), .D(D9), .DE(net4), .Q(data_9_));
+  sky130_fd_sc_hd__dfrtp_1 draining__DFFE_PN0P_ (.CLK(clknet_2_1__leaf_gated_clock), .D(_036_), .RESET_B(net7), .Q(draining));
+  sky130_fd_sc_hd__clkdlybuf4s15_1 fanout4 (.A(_003_), .X(net3));
+  sky130_fd_sc_hd__clkdlybuf4s15_1 fanout5 (.A(_003_), .X(net4));
   sky130_fd_sc_hd__clkdlybuf4s15_1 fanout6 (.A(net7), .X(net5));
   sky130_fd_sc_hd__clkdlybuf4s15_1 fanout7 (.A(net7), .X(net6));
-  sky130_fd_sc_hd__clkdlybuf4s15_1 fanout8 (.A(net9), .X(net7));
+  sky130_fd_sc_hd__clkdlybuf4s15_1 fanout8 (.A(reset_n), .X(net7));
   sky130_fd_sc_hd__nand2_1 footer_nand (.A(asleep), .B(SLEEP), .Y(footer_gate));
-  sky130_fd_sc_hd__dlygate4sd3_1 hold10 (.A(reset_n), .X(net9));
-  sky130_fd_sc_hd__dfrtp_1 read_late__DFF_PN0_ (.CLK(clknet_2_1__leaf_gated_clock), .D(_000_), .RESET_B(net5), .Q(read_late));
+  sky130_fd_sc_hd__dfrtp_1 read_late__DFF_PN0_ (.CLK(clknet_2_1__leaf_gated_clock), .D(_001_), .RESET_B(net7), .Q(read_late));
   sky130_fd_sc_hd__dfrtp_1 ready__DFFE_PN0P_ (.CLK(clknet_2_0__leaf_gated_clock), .D(_038_), .RESET_B(net7), .Q(RDY));
   sky130_fd_sc_hd__buf_2 rebuffer9 (.A(ring_f), .X(net8));
   sky130_fd_sc_hd__dfrtp_1 reset_meta__DFF_PN0_ (.CLK(clknet_2_0__leaf_gated_clock), .D(net), .RESET_B(RST_N), .Q(reset_meta));
   sky130_fd_sc_hd__conb_1 reset_meta__DFF_PN0__1 (.HI(net), .LO());
   sky130_fd_sc_hd__dfrtp_1 reset_n__DFF_PN0_ (.CLK(clknet_2_0__leaf_gated_clock), .D(reset_meta), .RESET_B(RST_N), .Q(reset_n));
-  sky130_fd_sc_hd__dfrtn_1 ring_f__DFF_NN0_ (.CLK_N(clknet_2_0__leaf_gated_clock), .D(_001_), .RESET_B(net7), .Q(ring_f));
-  sky130_fd_sc_hd__dfrtp_1 ring_r__DFF_PN0_ (.CLK(clknet_2_0__leaf_gated_clock), .D(net8), .RESET_B(net6), .Q(ring_r));
+  sky130_fd_sc_hd__dfrtn_1 ring_f__DFF_NN0_ (.CLK_N(clknet_2_1__leaf_gated_clock), .D(_002_), .RESET_B(net6), .Q(ring_f));
+  sky130_fd_sc_hd__dfrtp_1 ring_r__DFF_PN0_ (.CLK(clknet_2_0__leaf_gated_clock), .D(net8), .RESET_B(net5), .Q(ring_r));
   sky130_fd_sc_hd__dfrtp_1 sleep_meta__DFF_PN0_ (.CLK(clknet_2_0__leaf_gated_clock), .D(SLEEP), .RESET_B(net7), .Q(sleep_meta));
-  sky130_fd_sc_hd__dfrtp_1 sleep_sync__DFF_PN0_ (.CLK(clknet_2_0__leaf_gated_clock), .D(sleep_meta), .RESET_B(net6), .Q(sleep_sync));
-  sky130_fd_sc_hd__dfrtp_1 write__DFFE_PN0P_ (.CLK(clknet_2_0__leaf_gated_clock), .D(_036_), .RESET_B(net7), .Q(write));
+  sky130_fd_sc_hd__dfrtp_1 sleep_sync__DFF_PN0_ (.CLK(clknet_2_0__leaf_gated_clock), .D(sleep_meta), .RESET_B(net7), .Q(sleep_sync));
+  sky130_fd_sc_hd__dfrtp_1 write__DFFE_PN0P_ (.CLK(clknet_2_0__leaf_gated_clock), .D(_037_), .RESET_B(net7), .Q(write));
 endmodule

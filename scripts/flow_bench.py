@@ -13,6 +13,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 STAGE_DIR = Path("sky130hd") / "sram_ctrl" / "base"
 CORNERS = ("slow", "cold", "fast")
+LIBERTY = {
+    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+# 5 % on cells and nets; a stronger derate passes as well
+EARLY_DERATE = 0.95
+LATE_DERATE = 1.05
 # no path of a 10 ns block has slack near a microsecond
 SLACK_LIMIT_NS = 1000.0
 
@@ -58,9 +66,12 @@ def route_violations(route_log, drc_report):
     return drc + antenna
 
 
-def corner_slacks(text, corners=CORNERS):
-    """{corner: {"max": setup slack, "min": hold slack}} from the per-corner slack report."""
-    slacks = {}
+def corner_report(text, corners=CORNERS):
+    """{corner: {"liberty", "derate", "max", "min"}} from the per-corner report.
+
+    "derate" maps (early or late, cell or net) to its factor.
+    """
+    report = {}
     corner = None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -68,30 +79,80 @@ def corner_slacks(text, corners=CORNERS):
             continue
         if words[0] == "corner" and len(words) == 2:
             corner = words[1]
-            if corner in slacks:
+            if corner in report:
                 raise FlowError(f"line {number}: corner {corner} is reported twice")
-            slacks[corner] = {}
+            report[corner] = {"derate": {}}
             continue
+        if corner is None:
+            raise FlowError(f"line {number}: a line before the first corner: '{line.strip()}'")
+        entry = report[corner]
+
+        if words[0] == "liberty":
+            if len(words) != 2 or not words[1].endswith(".lib"):
+                raise FlowError(f"line {number}: not a Liberty line: '{line.strip()}'")
+            if "liberty" in entry:
+                raise FlowError(f"line {number}: Liberty of corner {corner} is reported twice")
+            entry["liberty"] = words[1]
+            continue
+
+        if words[0] == "derate":
+            match = re.fullmatch(rf"derate (early|late) cell ({NUMBER}) net ({NUMBER})", line.strip())
+            if not match:
+                raise FlowError(f"line {number}: not a derate line: '{line.strip()}'")
+            side, cell, net = match.groups()
+            if (side, "cell") in entry["derate"]:
+                raise FlowError(f"line {number}: {side} derate of corner {corner} is reported twice")
+            entry["derate"][side, "cell"] = float(cell)
+            entry["derate"][side, "net"] = float(net)
+            continue
+
         match = re.fullmatch(rf"worst slack (max|min) ({NUMBER})", line.strip())
-        if not match or corner is None:
+        if not match:
             raise FlowError(f"line {number}: not a slack line: '{line.strip()}'")
         side, value = match.groups()
-        if side in slacks[corner]:
+        if side in entry:
             raise FlowError(f"line {number}: {side} slack of corner {corner} is reported twice")
         if abs(float(value)) > SLACK_LIMIT_NS:
             raise FlowError(f"line {number}: {side} slack of corner {corner} is unbounded: {value}")
-        slacks[corner][side] = float(value)
+        entry[side] = float(value)
 
     for corner in corners:
-        if corner not in slacks:
+        if corner not in report:
             raise FlowError(f"no slack for corner {corner}")
+        entry = report[corner]
+        if "liberty" not in entry:
+            raise FlowError(f"no Liberty for corner {corner}")
+        for side in ("early", "late"):
+            if (side, "cell") not in entry["derate"]:
+                raise FlowError(f"no {side} derate for corner {corner}")
         for side in ("max", "min"):
-            if side not in slacks[corner]:
+            if side not in entry:
                 raise FlowError(f"no {side} slack for corner {corner}")
-    extra = sorted(set(slacks) - set(corners))
+    extra = sorted(set(report) - set(corners))
     if extra:
         raise FlowError(f"unexpected corner {extra[0]} in the slack report")
-    return slacks
+    return report
+
+
+def check_settings(report):
+    """Each corner timed with its own Liberty and at least the 5 % derate on cells and nets."""
+    for corner, entry in sorted(report.items()):
+        expected = LIBERTY.get(corner)
+        if expected is None:
+            raise FlowError(f"no Liberty is known for corner {corner}")
+        if Path(entry["liberty"]).name != expected:
+            raise FlowError(f"corner {corner} was timed with {entry['liberty']}, not {expected}")
+        for (side, kind), factor in sorted(entry["derate"].items()):
+            weak = factor > EARLY_DERATE if side == "early" else factor < LATE_DERATE
+            if weak:
+                limit = EARLY_DERATE if side == "early" else LATE_DERATE
+                raise FlowError(f"{side} {kind} derate of corner {corner} is {factor}, weaker than {limit}")
+
+
+def corner_slacks(text, corners=CORNERS):
+    """{corner: {"max": setup slack, "min": hold slack}} from the per-corner report."""
+    report = corner_report(text, corners)
+    return {corner: {side: entry[side] for side in ("max", "min")} for corner, entry in report.items()}
 
 
 def worst(slacks, side):
@@ -146,11 +207,12 @@ def figures(work):
     results = work / "results" / STAGE_DIR
 
     violations = route_violations(read_report(logs / "5_2_route.log"), read_report(reports / "5_route_drc.rpt"))
-    slacks = corner_slacks(read_report(reports / "6_corner_slack.rpt"))
+    report = corner_report(read_report(reports / "6_corner_slack.rpt"))
+    check_settings(report)
     lost = lost_cells(read_report(results / "1_2_yosys.v"), read_report(results / "6_final.v"))
     if lost:
         raise FlowError("the flow lost kit cells of the RTL: " + ", ".join(lost))
-    return violations, slacks
+    return violations, report
 
 
 def main(argv=None):
@@ -163,15 +225,21 @@ def main(argv=None):
     try:
         if not args.reports_only:
             run_flow(args.work)
-        violations, slacks = figures(args.work)
+        violations, report = figures(args.work)
     except FlowError as error:
         print(f"flow_bench.py: error: {error}", file=sys.stderr)
         return 1
 
+    slacks = {corner: {side: entry[side] for side in ("max", "min")} for corner, entry in report.items()}
     setup, setup_corner = worst(slacks, "max")
     hold, hold_corner = worst(slacks, "min")
     for corner in sorted(slacks):
         print(f"{corner}: setup slack {slacks[corner]['max']:.4f} ns, hold slack {slacks[corner]['min']:.4f} ns")
+    for corner in sorted(report):
+        derate = report[corner]["derate"]
+        print(f"{corner}: {report[corner]['liberty']}, derate early {derate['early', 'cell']:.4f} (cells) "
+              f"{derate['early', 'net']:.4f} (nets), late {derate['late', 'cell']:.4f} (cells) "
+              f"{derate['late', 'net']:.4f} (nets)")
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")

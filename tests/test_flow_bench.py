@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "flow_bench.py"
+DERATE_TCL = ROOT / "flow" / "corner_derate.tcl"
 sys.path.insert(0, str(ROOT / "scripts"))
 import flow_bench  # noqa: E402
 
@@ -122,6 +123,163 @@ def test_repeated_corner_fails():
         flow_bench.corner_slacks(case("flow_slack.rpt") + case("flow_slack_one_corner.rpt"))
 
 
+# Liberty and derate of each corner
+
+KIT_LIB = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/"
+
+
+def test_liberty_and_derate_by_corner():
+    report = flow_bench.corner_report(case("flow_slack.rpt"))
+    assert report["slow"]["liberty"] == KIT_LIB + "sky130_fd_sc_hd__ss_100C_1v60.lib"
+    assert report["cold"]["liberty"] == KIT_LIB + "sky130_fd_sc_hd__ss_n40C_1v60.lib"
+    assert report["fast"]["liberty"] == KIT_LIB + "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+    assert report["cold"]["derate"] == {
+        ("early", "cell"): 0.95, ("early", "net"): 0.95, ("late", "cell"): 1.05, ("late", "net"): 1.05,
+    }
+    flow_bench.check_settings(report)
+
+
+def test_cell_and_net_derates_kept_apart():
+    text = case("flow_slack.rpt").replace("derate late cell 1.0500 net 1.0500",
+                                          "derate late cell 1.1000 net 1.0700", 1)
+    report = flow_bench.corner_report(text)
+    assert report["slow"]["derate"]["late", "cell"] == 1.1
+    assert report["slow"]["derate"]["late", "net"] == 1.07
+    assert report["cold"]["derate"]["late", "cell"] == 1.05
+    # a stronger derate than 5 % passes
+    flow_bench.check_settings(report)
+
+
+def drop_line(text, corner, start):
+    """text without the first line beginning with start in the block of corner."""
+    lines = text.splitlines()
+    begin = lines.index(f"corner {corner}")
+    for index in range(begin + 1, len(lines)):
+        if lines[index].startswith(start):
+            del lines[index]
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no line {start} for corner {corner}")
+
+
+def test_corner_without_liberty_fails():
+    with pytest.raises(flow_bench.FlowError, match="no Liberty for corner cold"):
+        flow_bench.corner_report(drop_line(case("flow_slack.rpt"), "cold", "liberty"))
+
+
+@pytest.mark.parametrize("side, corner", [("early", "fast"), ("late", "slow")])
+def test_corner_without_derate_fails(side, corner):
+    with pytest.raises(flow_bench.FlowError, match=f"no {side} derate for corner {corner}"):
+        flow_bench.corner_report(drop_line(case("flow_slack.rpt"), corner, f"derate {side}"))
+
+
+@pytest.mark.parametrize("line", ["liberty none", "liberty", "liberty /tmp/a.lib /tmp/b.lib",
+                                  "liberty sky130_fd_sc_hd__ss_100C_1v60.db"])
+def test_garbled_liberty_line_fails(line):
+    text = case("flow_slack.rpt").replace(
+        "liberty " + KIT_LIB + "sky130_fd_sc_hd__ss_100C_1v60.lib", line)
+    with pytest.raises(flow_bench.FlowError, match="line 2: not a Liberty line"):
+        flow_bench.corner_report(text)
+
+
+@pytest.mark.parametrize("line", ["derate early none", "derate early cell 0.9500",
+                                  "derate early net 0.9500 cell 0.9500", "derate early cell 0.95 net x",
+                                  "derate both cell 0.9500 net 0.9500"])
+def test_garbled_derate_line_fails(line):
+    text = case("flow_slack.rpt").replace("derate early cell 0.9500 net 0.9500", line, 1)
+    with pytest.raises(flow_bench.FlowError, match="line 3: not a derate line"):
+        flow_bench.corner_report(text)
+
+
+def test_repeated_liberty_fails():
+    text = case("flow_slack.rpt").replace("corner cold\n", "corner cold\nliberty /tmp/extra.lib\n")
+    with pytest.raises(flow_bench.FlowError, match="Liberty of corner cold is reported twice"):
+        flow_bench.corner_report(text)
+
+
+def test_repeated_derate_fails():
+    text = case("flow_slack.rpt").replace("corner fast\n", "corner fast\nderate late cell 1.0500 net 1.0500\n")
+    with pytest.raises(flow_bench.FlowError, match="late derate of corner fast is reported twice"):
+        flow_bench.corner_report(text)
+
+
+def test_swapped_liberty_fails():
+    # slow and fast timed with each other's Liberty
+    text = case("flow_slack.rpt")
+    text = text.replace("ss_100C_1v60", "SLOW").replace("ff_n40C_1v95", "ss_100C_1v60").replace("SLOW", "ff_n40C_1v95")
+    with pytest.raises(flow_bench.FlowError,
+                       match="corner fast was timed with .*ss_100C_1v60.lib, not sky130_fd_sc_hd__ff_n40C_1v95.lib"):
+        flow_bench.check_settings(flow_bench.corner_report(text))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("derate early cell 0.9500 net 0.9500", "derate early cell 1.0000 net 0.9500", "early cell derate"),
+    ("derate early cell 0.9500 net 0.9500", "derate early cell 0.9500 net 0.9600", "early net derate"),
+    ("derate late cell 1.0500 net 1.0500", "derate late cell 1.0000 net 1.0500", "late cell derate"),
+    ("derate late cell 1.0500 net 1.0500", "derate late cell 1.0500 net 0.9500", "late net derate"),
+])
+def test_weak_derate_fails(old, new, message):
+    # slow is checked last, so the other corners pass first
+    text = case("flow_slack.rpt").replace(old, new, 1)
+    with pytest.raises(flow_bench.FlowError, match=f"{message} of corner slow is .*, weaker than"):
+        flow_bench.check_settings(flow_bench.corner_report(text))
+
+
+def test_unknown_corner_has_no_liberty():
+    report = flow_bench.corner_report(case("flow_slack.rpt"))
+    report["typical"] = report.pop("cold")
+    with pytest.raises(flow_bench.FlowError, match="no Liberty is known for corner typical"):
+        flow_bench.check_settings(report)
+
+
+# derates read back from the timer's constraints (flow/corner_derate.tcl)
+
+def sdc_derates(path, tmp_path):
+    script = tmp_path / "derates.tcl"
+    script.write_text(f"source {{{DERATE_TCL}}}\nputs [join [sdc_derates {{{path}}}] \"\\n\"]\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+
+
+def test_global_derates_read_back(tmp_path):
+    result = sdc_derates(CASES / "flow_derate_global.sdc", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["derate early cell 0.9500 net 0.9500", "derate late cell 1.0500 net 1.0500"]
+
+
+@pytest.mark.parametrize("name", ["flow_derate_split.sdc", "flow_derate_split_swapped.sdc"])
+def test_weakest_split_derate_is_given(name, tmp_path):
+    # clock 0.97 against data 0.93 early, rise 1.08 against fall 1.02 late, each in both orders
+    result = sdc_derates(CASES / name, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["derate early cell 0.9700 net 0.9000", "derate late cell 1.0200 net 1.0600"]
+
+
+def test_derates_on_objects_are_not_global(tmp_path):
+    result = sdc_derates(CASES / "flow_derate_objects.sdc", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["derate early cell 0.9500 net 0.9500", "derate late cell 1.0500 net 1.0500"]
+
+
+def test_unset_derate_is_refused(tmp_path):
+    result = sdc_derates(CASES / "flow_derate_none.sdc", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["derate early cell 1.0000 net 1.0000", "derate late cell 1.0000 net 1.0000"]
+    text = case("flow_slack.rpt").replace("derate early cell 0.9500 net 0.9500", result.stdout.splitlines()[0])
+    with pytest.raises(flow_bench.FlowError, match="early cell derate of corner cold is 1.0, weaker than 0.95"):
+        flow_bench.check_settings(flow_bench.corner_report(text))
+
+
+def test_garbled_derate_stops(tmp_path):
+    result = sdc_derates(CASES / "flow_derate_garbled.sdc", tmp_path)
+    assert result.returncode != 0
+    assert "derate" not in result.stdout
+
+
+def test_missing_constraints_stop(tmp_path):
+    result = sdc_derates(tmp_path / "absent.sdc", tmp_path)
+    assert result.returncode != 0
+    assert "derate" not in result.stdout
+
+
 # kit cells of the RTL
 
 def test_rtl_cells_survive():
@@ -175,6 +333,8 @@ def test_figures_printed(tmp_path):
     assert "route_violations = 0" in lines
     assert "setup_slack_ns = 0.3206" in lines
     assert "hold_slack_ns = 0.1041" in lines
+    assert ("cold: " + KIT_LIB + "sky130_fd_sc_hd__ss_n40C_1v60.lib, derate early 0.9500 (cells) 0.9500 (nets), "
+            "late 1.0500 (cells) 1.0500 (nets)") in lines
 
 
 @pytest.mark.parametrize("missing", ["5_2_route.log", "5_route_drc.rpt", "6_corner_slack.rpt", "6_final.v"])
@@ -189,6 +349,22 @@ def test_run_without_cold_corner_fails(tmp_path):
     result = run_folder(tmp_path, slack="flow_slack_without_cold.rpt")
     assert result.returncode != 0
     assert "no slack for corner cold" in result.stderr
+    assert "slack_ns =" not in result.stdout
+
+
+def test_run_without_liberty_fails(tmp_path):
+    (tmp_path / "slack.rpt").write_text(drop_line(case("flow_slack.rpt"), "fast", "liberty"))
+    result = run_folder(tmp_path, slack=tmp_path / "slack.rpt")
+    assert result.returncode != 0
+    assert "no Liberty for corner fast" in result.stderr
+    assert "slack_ns =" not in result.stdout
+
+
+def test_run_without_derate_fails(tmp_path):
+    (tmp_path / "slack.rpt").write_text(drop_line(case("flow_slack.rpt"), "slow", "derate late"))
+    result = run_folder(tmp_path, slack=tmp_path / "slack.rpt")
+    assert result.returncode != 0
+    assert "no late derate for corner slow" in result.stderr
     assert "slack_ns =" not in result.stdout
 
 
