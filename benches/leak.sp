@@ -1,5 +1,8 @@
 sram16x16 array leakage at DC, footer on and off, bit lines precharged
-.include benches/checkerboard.inc
+* Every cell starts in the checkerboard from a one-sided hold on its high node, which carries
+* exactly nothing once the cell holds (benches/checkerboard_hold.inc). Nodesets did the same job
+* but ngspice loaded them at every iteration of every solve.
+.include benches/checkerboard_hold.inc
 
 * supply; the core's ground pin goes through a meter so that its current is the array's leakage
 Vdd vdd 0 {vdd}
@@ -22,6 +25,9 @@ Vwl wl_src 0 0
 Vpre pre_drive 0 0
 Rpre pre_drive pre_n 1k
 .include benches/precharge.inc
+
+* KLU refactors this matrix in milliseconds where Sparse took about a second a reorder.
+.options klu
 
 .control
 set wr_singlescale

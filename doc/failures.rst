@@ -1057,3 +1057,29 @@ currents, with the split rate and sense delay recorded at tt), because the
 fitted one needs the model bench's SPICE runs. The transistor-level benches
 were not run on the new netlist.
 
+Leak bench's time
+-----------------
+
+The leak bench runs at every corner and at -40, 27 and 85 C for the
+temperature rows, about 16 runs a CI run, and one run of its four operating
+points took about 130 s of CPU (ss_cold, three temperatures in 386 s). The
+cause was the one the hold bench had: the checkerboard's nodesets are loaded
+at every Newton iteration, and Sparse reorders the core's matrix at each
+solve. The bench now starts the cells from the same one-sided holds as the
+hold bench (benches/checkerboard_hold.inc) and uses KLU. scripts/leak.py
+refuses a solve whose holds carry more than 1e-18 A in all, because that
+current would pass the meter as leakage.
+
+The same runs at ss_cold (27 and 85 C) and at tt and fs_hot (85 C), with the
+old deck and the new one (``signoff sim``, extracted core, outside CI), gave
+the same figures to five digits: sleep_ratio 0.229385 against 0.22939 at tt,
+0.715752 against 0.71575 at fs_hot, 0.578875 against 0.57887 at ss_cold, and
+V_SL within 0.05 mV. Three temperatures at one corner now take 41 to 76 s of
+CPU in place of 386 s.
+
+At -40 C the footer-off solves still fail the two-gmin check at ss_cold
+(V_SL 60.3 mV apart) and fs_hot (125.0 mV), as the free solves did before,
+so the stretch rows leak_temp and vsl_temp have no figure there. The sleep
+level at -40 C needs the load line of the hold bench, which this bench does
+not use yet.
+

@@ -11,12 +11,24 @@ import dc_check  # noqa: E402
 BITS = 256
 METER = "vmeter#branch"
 
+# The cells start from one-sided holds whose total current the deck writes as the node
+# held. A hold that carries current means a cell that did not hold by itself, and its
+# current would flow through the meter as leakage.
+HELD = "held"
+HOLD_LIMIT = 1e-18
+
 
 def figures(directory, vdd):
     solves = {}
     for state in ("on", "off"):
         for gmin in ("low", "high"):
-            solves[state, gmin] = dc_check.read_solve(os.path.join(directory, f"{state}_{gmin}.txt"))
+            solve = dc_check.read_solve(os.path.join(directory, f"{state}_{gmin}.txt"))
+            if HELD not in solve:
+                raise dc_check.DcError(f"footer {state}, {gmin} gmin solve: no hold current ({HELD})")
+            if not abs(solve[HELD]) <= HOLD_LIMIT:
+                raise dc_check.DcError(f"footer {state}, {gmin} gmin solve: the cells' holds carry "
+                                       f"{solve[HELD]:.3e} A, so some cell did not hold by itself")
+            solves[state, gmin] = solve
         try:
             dc_check.check_pair(solves[state, "low"], solves[state, "high"], vdd, currents=[METER])
         except dc_check.DcError as error:
