@@ -1083,3 +1083,34 @@ so the stretch rows leak_temp and vsl_temp have no figure there. The sleep
 level at -40 C needs the load line of the hold bench, which this bench does
 not use yet.
 
+Leak bench asleep by load line, first attempt
+---------------------------------------------
+
+The leak bench's footer-off level at -40 C was moved onto the hold bench's
+load line (VSSV held at ground, the rail under every other source swept,
+coarse and fine sweeps at gmin 1e-19 and 1e-20), with the sleep current read
+by the core's ground meter. Runs at tt, outside CI, extracted core:
+
+- With KLU, the meter's current was wrong wherever its source sat on the
+  rail, even with the rail at 0 V. Footer on at 27 C, the meter read
+  0.847 nA against 0.333 nA from the supply, with every node voltage equal
+  to 1e-16 V to a deck with all sources on ground, which read 0.3326 nA.
+  Along the cold sweep the meter and the supply swung by picoamps from point
+  to point. The same rail deck with Sparse read 0.3326 nA, so the error lies
+  in the branch currents that KLU returns for sources on the rail. The hold
+  bench reads only the forcing source, which sits on ground, and its KLU
+  figures matched Sparse to four digits.
+- With Sparse throughout, and the meter read in two operating points with
+  the rail back at ground and VSSV held at the crossing, the three
+  temperatures at tt printed: V_SL 680.6, 518.8 and 350.8 mV at -40, 27 and
+  85 C, against 679.7, 515.3 and 354.4 mV from the free solves, and
+  sleep_ratio 0.2291 at 85 C against 0.2294. The run took 282 s of CPU for
+  the three temperatures, about six times the free solves with KLU.
+- Switching from Sparse to KLU for the sweeps with ``option klu`` inside
+  the control block did not shorten the run, and at 27 C its coarse sweep
+  missed the crossing.
+
+The bench therefore keeps its free solves. At 85 C the crossing lies within
+3.7 mV of them at tt. The stretch rows leak_temp and vsl_temp still have no
+figure at ss_cold and fs_hot, -40 C.
+
