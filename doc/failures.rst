@@ -1110,7 +1110,46 @@ by the core's ground meter. Runs at tt, outside CI, extracted core:
   the control block did not shorten the run, and at 27 C its coarse sweep
   missed the crossing.
 
-The bench therefore keeps its free solves. At 85 C the crossing lies within
-3.7 mV of them at tt. The stretch rows leak_temp and vsl_temp still have no
-figure at ss_cold and fs_hot, -40 C.
+The bench therefore keeps its free solves. At 85 C, where the array carries
+hundreds of picoamps, they agree with the crossing at every corner. The
+Sparse load-line deck above, run once at each corner at 85 C (extracted
+core, outside CI), against the free solves of the bench as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 85 C
+     - V_SL, free solves
+     - V_SL, crossing
+     - sleep_ratio, free solves
+     - sleep_ratio, crossing
+   * - tt
+     - 354.4 mV
+     - 350.8 mV
+     - 0.2294
+     - 0.2291
+   * - ss_cold
+     - 173.0 mV
+     - 170.8 mV
+     - 0.5789
+     - 0.5785
+   * - ff_hot
+     - 505.6 mV
+     - 509.3 mV
+     - 0.0710
+     - 0.0721
+   * - sf_cold
+     - 428.0 mV
+     - 431.4 mV
+     - 0.0802
+     - 0.0813
+   * - fs_hot
+     - 134.5 mV
+     - 132.7 mV
+     - 0.7158
+     - 0.7152
+
+Every corner lies within 3.7 mV, inside the 5 mV that the two-gmin check
+allows. The stretch rows leak_temp and vsl_temp still have no figure at
+ss_cold and fs_hot, -40 C, where the free solves fail that check.
 
