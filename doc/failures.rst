@@ -1054,8 +1054,12 @@ from access.
 
 These runs used a stand-in parameter file for the model (straight-line
 currents, with the split rate and sense delay recorded at tt), because the
-fitted one needs the model bench's SPICE runs. The transistor-level benches
-were not run on the new netlist.
+fitted one needs the model bench's SPICE runs. On the new netlist the power
+bench at tt (whole controller as transistors, outside CI) gave 407.5 uW
+active, 1.349 uW asleep and 0 errors, against 404.5 uW, 1.349 uW and 0 in
+the CI run of commit 36622f6. The macro bench's refinement and the mixed
+bench's comparison with the all-transistor one above ran on the netlist
+before the gate and were not run again.
 
 Leak bench's time
 -----------------
