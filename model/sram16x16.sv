@@ -190,7 +190,7 @@ module sram16x16_model #(parameter string PARAMS = "build/model/params_tt.txt") 
 
     // a cell keeps its data while VDD - VSSV stays above the hold limit
     function automatic bit retains(input real supply, input real source_line);
-        return supply - source_line >= hold_limit_v;
+        return supply - source_line > hold_limit_v;
     endfunction
 
     // source line

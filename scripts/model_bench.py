@@ -2,6 +2,7 @@
 """Model bench: block runs and fit, the real-number model asleep in Icarus, and the core at DC."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -10,6 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dc_check  # noqa: E402
+import load_line  # noqa: E402
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 
@@ -22,51 +24,75 @@ AGREEMENT_SHARE = 1e-3
 SETTLED_V = 1e-3
 
 
-def reference_deck(header, netlist, gmin_pair):
-    lines = [
-        "sram16x16 model reference: the core asleep at DC, bit lines precharged",
-        f".include {header}",
-        f".include {netlist}",
-    ] + model_fit.core_nodesets(netlist) + [
-        "",
-        "* supply; the core's ground pin through the leakage meter",
-        "Vdd vdd 0 {vdd}",
-        "Vmeter vss_core 0 0",
-        "Xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15",
-        "+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15",
-        "+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15",
-        "+ foot_en vssv vdd vss_core sram_core",
-        "",
-        "* sleep: footer off, word lines low, precharge holding the bit lines",
-        "Vfoot foot_drive 0 0",
-        "Rfoot foot_drive foot_en 1k",
-        "Vwl wl_src 0 0",
-        f".include {os.path.join(ROOT, 'benches/sleep_rows.inc')}",
-        "Vpre pre_drive 0 0",
-        "Rpre pre_drive pre_n 1k",
-        f".include {os.path.join(ROOT, 'benches/precharge.inc')}",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"option abstol={model_fit.ABSTOL:g}",
-    ]
-    for label, gmin in zip(("low", "high"), gmin_pair):
-        lines += [f"option gmin={gmin:g}", "op", f"wrdata sleep_{label}.txt all"]
-    lines += ["quit", ".endc", ".end"]
+SNM_DECK = "benches/snm.sp"
+# the fine sweeps' step and the two values of gmin in the snm bench
+FINE_STEP = 0.01
+REFERENCE_GMINS = (1e-20, 1e-19)
+
+
+def reference_deck(header, netlist, levels=None):
+    """The snm bench's circuit, holds and sweeps, with the kit and the extracted core from signoff.
+
+    With levels given, the control section is ours: the source line is held at each gmin's
+    level above VSS, which sits at ground, and the core's VSS pin is read.
+    """
+    path = os.path.join(ROOT, SNM_DECK)
+    try:
+        with open(path) as handle:
+            source = handle.read().splitlines()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error.strerror}")
+    if ".control" not in source:
+        raise FitError(f"{path} has no control section")
+    body = source[1:] if levels is None else source[1:source.index(".control")]
+    lines = ["sram16x16 model reference: the core asleep, its source line swept for the DC sleep level",
+             f".include {header}", f".include {netlist}"]
+    for line in body:
+        include = re.match(r"^\.include\s+(benches/\S+)$", line.strip())
+        if include and include.group(1) == "benches/checkerboard_hold.inc":
+            lines += model_fit.core_nodesets(netlist, "benches/checkerboard_hold.inc")
+        elif include:
+            lines.append(f".include {os.path.join(ROOT, include.group(1))}")
+        else:
+            lines.append(line)
+    if levels is not None:
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"option abstol={model_fit.ABSTOL:g}",
+                  "* the source line from above, VSS at ground: the rail stays at 0 V"]
+        for label, gmin, level in zip(("low", "high"), REFERENCE_GMINS, levels):
+            lines += [f"option gmin={gmin:g}", f"alter vforce dc={level:.9g}", "op",
+                      f"wrdata level_{label}.txt all"]
+        lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def reference(directory, header, netlist, vdd):
-    """Sleep current and V_SL of the transistors, both gmin solves checked cell by cell."""
-    _, gmin = model_fit.run_lowest(directory, "reference", lambda pair: reference_deck(header, netlist, pair))
+    """Sleep current and V_SL of the transistors: the level as the snm bench finds it, where
+    the source line's current crosses zero, and the current at that level from VSS at ground."""
+    model_fit.run_deck(directory, "reference", reference_deck(header, netlist))
+    paths = [os.path.join(directory, name) for name in ("sweep_low.txt", "sweep_high.txt")]
     try:
-        low = dc_check.read_solve(os.path.join(directory, "sleep_low.txt"))
-        high = dc_check.read_solve(os.path.join(directory, "sleep_high.txt"))
-        vsl = dc_check.check_pair(low, high, vdd, currents=[METER])
-    except dc_check.DcError as error:
+        levels = load_line.sleep_levels(*paths, vdd, max_step=FINE_STEP, held=True)
+    except load_line.LoadLineError as error:
         raise FitError(f"reference: {error}")
-    return low[METER], vsl, gmin
+
+    # Only a meter at ground reads femtoamps here: with the rail 0.69 V below VSSV at
+    # ss_cold the VSS meter swung by 2 pA between sweep points, some 300 times the current.
+    model_fit.run_deck(directory, "reference_level", reference_deck(header, netlist, levels))
+    currents = []
+    for label, level in zip(("low", "high"), levels):
+        try:
+            values = dc_check.read_solve(os.path.join(directory, f"level_{label}.txt"))
+            dc_check.check_cells(values, vdd, source_line="vssv")
+        except dc_check.DcError as error:
+            raise FitError(f"reference at {level * 1e3:.1f} mV, {label} gmin: {error}")
+        if abs(values.get(load_line.HELD, math.inf)) > load_line.HOLD_LIMIT:
+            raise FitError(f"reference at {level * 1e3:.1f} mV, {label} gmin: the cells' holds carry "
+                           f"{values.get(load_line.HELD, math.inf):.3g} A")
+        currents.append(values[METER])
+    if not currents[0] > 0 or abs(currents[1] - currents[0]) > dc_check.CURRENT_SHARE * currents[0]:
+        raise FitError(f"reference: the sleep current is {currents[0]:.4e} A at the low gmin and "
+                       f"{currents[1]:.4e} A at the high one")
+    return currents[0], levels[0]
 
 
 def run_model(directory, params_path):
@@ -136,7 +162,7 @@ def main(argv=None):
 
         figures = run_model(directory, params_path)
         check_model(figures, params)
-        transistors, transistor_vsl, reference_gmin = reference(directory, header, netlist, vdd)
+        transistors, transistor_vsl = reference(directory, header, netlist, vdd)
         model_current = figures["model_sleep_na"] * 1e-9
         error = model_fit.error_pct(model_current, transistors)
     except (FitError, ValueError) as error_text:
@@ -152,7 +178,7 @@ def main(argv=None):
     print(f"model_wake_ns = {figures['model_wake_ns']:.4g}")
     print(f"split_rate_v_per_ns = {params['split_rate_v_per_ns']:.4g}")
     print(f"sae_to_so_ns = {params['sae_to_so_ns']:.4g}")
-    for name, gmin in list(gmins.items()) + [("reference", reference_gmin)]:
+    for name, gmin in gmins.items():
         print(f"model_bench: {name} DC runs at gmin {gmin:g} and {10 * gmin:g}", file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_bench: {usage.ru_utime + usage.ru_stime:.0f} s CPU in simulations", file=sys.stderr)

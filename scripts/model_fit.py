@@ -22,7 +22,7 @@ CELLS = ROWS * COLUMNS
 
 # log-current polynomials, c0 + c1 V + ... + c4 V^4
 TERMS = 5
-SWEEP_STOP = 0.9
+CLAMP_STOP = 0.9
 SWEEP_STEP = 0.02
 CLAMP_START = 0.1
 # cells must hold at this many points of the sweep, and at this share of those about V_SL
@@ -34,16 +34,23 @@ AC_HZ = 1e6
 # DC solves: the lowest gmin that converges, and a decade higher
 GMINS = (1e-21, 1e-20, 1e-19, 1e-18)
 
+# The one-cell runs start a decade lower. At ss_cold, 0.82 V, the two cells carry 2.4 aA, and
+# gmin 1e-20 across their junctions added 0.13 aA to it, over the 5 % that the solves may differ.
+CELL_GMINS = (1e-22,) + GMINS
+
 # Newton's current tolerance, far under the femtoamps of one cell at -40 C. At the
 # default 1 pA a sweep of one cell stopped iterating early and its current jumped by 25 %.
 ABSTOL = 1e-18
 VNTOL = 1e-12
 
-# the fits span this much either side of V_SL
-WINDOW_V = 0.15
+# The fits span this much either side of V_SL. At 0.15 V the clamp's current at ss_cold,
+# which steps unevenly between 0.56 and 0.62 V, missed a quartic of its log by 4.1 %.
+WINDOW_V = 0.10
 
-# scale of the signed fit of the cells' source current, as a share of the clamp's current at V_SL
-SIGNED_SCALE_SHARE = 0.5
+# scales tried for the signed fit of the cells' source current, as shares of the clamp's current
+# at V_SL. A current through zero (fs_hot) needs a scale near its own size, and one that falls
+# over three decades inside the window (ss_cold) a small one, so that asinh stays logarithmic.
+SIGNED_SCALE_SHARES = (0.5, 0.05, 0.005, 0.0005)
 
 # a fit may miss its own block run by this share at any swept point
 FIT_SHARE = 0.03
@@ -190,8 +197,8 @@ def fit_log_current(voltages, currents, terms=TERMS):
     return [float(value) for value in solution]
 
 
-def fit_signed_current(voltages, currents, scale, terms=TERMS):
-    """Least-squares polynomial of asinh(current / scale) against voltage."""
+def signed_fit(voltages, currents, scale, terms=TERMS):
+    """Least-squares polynomial of asinh(current / scale) against voltage, and its worst miss."""
     voltages = numpy.asarray(voltages, dtype=float)
     currents = numpy.asarray(currents, dtype=float)
     if voltages.shape != currents.shape or len(voltages) < terms + 2:
@@ -201,10 +208,25 @@ def fit_signed_current(voltages, currents, scale, terms=TERMS):
     matrix = numpy.vander(voltages, terms, increasing=True)
     target = numpy.arcsinh(currents / scale)
     solution = numpy.linalg.lstsq(matrix, target, rcond=None)[0]
-    misfit = numpy.max(numpy.abs(matrix @ solution - target))
+    misfit = float(numpy.max(numpy.abs(matrix @ solution - target)))
+    return [float(value) for value in solution], misfit
+
+
+def fit_signed_current(voltages, currents, scale, terms=TERMS):
+    solution, misfit = signed_fit(voltages, currents, scale, terms)
     if misfit > FIT_SHARE:
         raise FitError(f"the fit misses a point by {misfit * 100:.1f} % of its current")
-    return [float(value) for value in solution]
+    return solution
+
+
+def fit_signed_scaled(voltages, currents, base, shares=SIGNED_SCALE_SHARES):
+    """The signed fit at the scale, among the shares of base, that misses its points least."""
+    fits = [(signed_fit(voltages, currents, share * base), share * base) for share in shares]
+    (solution, misfit), scale = min(fits, key=lambda item: item[0][1])
+    if misfit > FIT_SHARE:
+        raise FitError(f"the signed fit misses a point by {misfit * 100:.1f} % of its current "
+                       f"at its best scale ({scale:.3e} A)")
+    return scale, solution
 
 
 def fit_footer_on(voltages, currents):
@@ -222,30 +244,57 @@ def fit_footer_on(voltages, currents):
 
 # block runs
 
-def sweep_points(start=0.0, stop=SWEEP_STOP, step=SWEEP_STEP):
+def sweep_points(start=0.0, stop=CLAMP_STOP, step=SWEEP_STEP):
     count = int(round((stop - start) / step))
     return [round(start + k * step, 6) for k in range(count + 1)]
 
 
+def cell_points(vdd):
+    """Source-line levels of the one-cell runs: from ground to one step short of VDD."""
+    return [point for point in sweep_points(0.0, vdd) if point < vdd - 0.5 * SWEEP_STEP]
+
+
 CELL_METERS = ("vsrc", "vgnd", "vsup", "vbl", "vblb", "vwl")
+SUPPLY_METERS = ("vsup", "vbl", "vblb", "vwl")
 CELL_NAMES = [f"v(x{cell}.{node})" for cell in ("one", "zero") for node in ("q", "qb")] + [
     f"i({meter}_{cell})" for cell in ("one", "zero") for meter in CELL_METERS]
 CELL_VECTORS = " ".join(CELL_NAMES)
 
+# Each meter is read in a run of its own whose reference node is the one it sits on.
+# Every device's body network (rbodymod 1, 50 ohm) stamps some 0.02 S, and with a body
+# 1.62 V from the reference the solver's rounding leaves some 25 aA a device on that body's
+# meter, and about 1 aA on the source line's meter at 0.7 V. At ss_cold, with the source
+# line at 0.54 V, a cell carries 0.7 fA, so the PMOS bodies' share was 7 % of the drawn current.
+REFERENCES = ("ground", "supply", "source")
+READ_IN = {"vgnd": "ground", "vwl": "ground", "vsup": "supply", "vbl": "supply", "vblb": "supply",
+           "vsrc": "source"}
 
-def cell_deck(header, gmin_pair, vdd):
+
+def reference_shift(reference, vdd, point):
+    """What the reference node's move takes off every potential of the run."""
+    return {"ground": 0.0, "supply": -vdd, "source": -point}[reference]
+
+
+def cell_file(reference, label):
+    suffix = "" if reference == "ground" else f"_{reference}"
+    return f"cell{suffix}_{label}.txt"
+
+
+def cell_deck(header, gmin_pair, vdd, reference="ground"):
+    shift = reference_shift(reference, vdd, 0.0)
+    high, low = vdd + shift, shift
     lines = [
-        "sram16x16 model fit: one cell of each stored value against its source line, asleep",
+        f"sram16x16 model fit: one cell of each stored value against its source line, asleep, {reference} at 0 V",
         f".include {header}",
         f".include {os.path.join(ROOT, 'spice/sram_cell.spice')}",
         "",
         "* sleep: word line low, bit lines at VDD, the source line swept",
-        "Vdd vdd 0 {vdd}",
-        "Vbl bl 0 {vdd}",
-        "Vwl wl 0 0",
-        "Vsl sl 0 dc 0 ac 1",
+        f"Vdd vdd 0 {high:.12g}",
+        f"Vbl bl 0 {high:.12g}",
+        f"Vwl wl 0 {low:.12g}",
+        f"Vsl sl 0 dc {low:.12g} ac 1",
     ]
-    for name, q, qb in (("one", "{vdd}", "0"), ("zero", "0", "{vdd}")):
+    for name, q, qb in (("one", high, low), ("zero", low, high)):
         lines += [
             "",
             f"* cell storing {name}, every pin through its own meter",
@@ -254,26 +303,35 @@ def cell_deck(header, gmin_pair, vdd):
             f"Vblb_{name} bl blb_{name} 0",
             f"Vwl_{name} wl wl_{name} 0",
             f"Vsrc_{name} vssv_{name} sl 0",
-            f"Vgnd_{name} vss_{name} 0 0",
+            f"Vgnd_{name} vss_{name} 0 {low:.12g}",
             f"X{name} bl_{name} blb_{name} wl_{name} vdd_{name} vssv_{name} vss_{name} sram_cell",
-            f".nodeset v(x{name}.q)={q} v(x{name}.qb)={qb}",
+            f".nodeset v(x{name}.q)={q:.12g} v(x{name}.qb)={qb:.12g}",
         ]
     # One operating point a step, each starting from the last. A .dc sweep at ss, -40 C
     # carried both cells onto their metastable root at 0.58 V and kept them there.
+    # With the reference away from VSS the first point, from a guess of 0 V at every node,
+    # failed Newton and gmin stepping left both cells metastable, so it is solved twice.
     lines += ["", ".control", "set wr_singlescale", "set appendwrite"]
     for label, gmin in zip(("low", "high"), gmin_pair):
         lines.append(f"option gmin={gmin:g} abstol={ABSTOL:g} vntol={VNTOL:g}")
-        for point in sweep_points():
-            lines += [f"alter vsl dc={point:g}", "op", f"wrdata cell_{label}.txt {CELL_VECTORS}"]
-    lines.append("alter vsl dc=0")
-    lines += [
-        "* the cells' capacitance on the source line, at ground",
-        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-        f"let cap_one = -imag(i(vsrc_one)) / (2 * pi * {AC_HZ:g})",
-        f"let cap_zero = -imag(i(vsrc_zero)) / (2 * pi * {AC_HZ:g})",
-        "print cap_one cap_zero",
-        "quit", ".endc", ".end",
-    ]
+        lines += [point_marker(label, "start"), "op"]
+        for index, point in enumerate(cell_points(vdd)):
+            shift = reference_shift(reference, vdd, point)
+            lines += [point_marker(label, index),
+                      f"alter vdd dc={vdd + shift:.12g}", f"alter vbl dc={vdd + shift:.12g}",
+                      f"alter vwl dc={shift:.12g}", f"alter vgnd_one dc={shift:.12g}",
+                      f"alter vgnd_zero dc={shift:.12g}", f"alter vsl dc={point + shift:.12g}",
+                      "op", f"wrdata {cell_file(reference, label)} {CELL_VECTORS}"]
+    if reference == "ground":
+        lines += [
+            "alter vsl dc=0",
+            "* the cells' capacitance on the source line, at ground",
+            f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+            f"let cap_one = -imag(i(vsrc_one)) / (2 * pi * {AC_HZ:g})",
+            f"let cap_zero = -imag(i(vsrc_zero)) / (2 * pi * {AC_HZ:g})",
+            "print cap_one cap_zero",
+        ]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -294,7 +352,7 @@ def footer_deck(header, gmin_pair, vdd):
         f"option abstol={ABSTOL:g}",
     ]
     for label, gmin in zip(("low", "high"), gmin_pair):
-        lines += [f"option gmin={gmin:g}", f"dc vsl {CLAMP_START:g} {SWEEP_STOP} {SWEEP_STEP}",
+        lines += [f"option gmin={gmin:g}", f"dc vsl {CLAMP_START:g} {CLAMP_STOP} {SWEEP_STEP}",
                   f"wrdata clamp_{label}.txt i(vsrc)"]
     lines += [
         "* At 0 V the node between the clamp's two devices carries no current and the",
@@ -352,8 +410,10 @@ def read_deck(header, netlist, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-# the checkerboard as nodesets for DC solves, and held by .ic through a transient's operating point
-CORE_STATES = {"benches/checkerboard.inc": ".nodeset", "benches/checkerboard_held.inc": ".ic"}
+# the checkerboard as nodesets for DC solves, held by .ic through a transient's operating point,
+# and as the snm bench's one-sided holds
+CORE_STATES = {"benches/checkerboard.inc": ".nodeset ", "benches/checkerboard_held.inc": ".ic ",
+               "benches/checkerboard_hold.inc": "Bhold_"}
 
 
 def core_nodesets(netlist, include="benches/checkerboard.inc"):
@@ -372,14 +432,20 @@ def core_nodesets(netlist, include="benches/checkerboard.inc"):
         raise FitError(f"{netlist} names no cell node (xr0c0_q), so the cells cannot be set or checked; "
                        "an extracted core that does not match its schematic keeps none of its names")
     if flat:
-        lines = [re.sub(r"(xcore\.xr\d+c\d+)\.(qb?)\)", r"\1_\2)", line) for line in lines]
-    if sum(line.startswith(card + " ") for line in lines) != CELLS:
+        lines = [re.sub(r"\b(xcore\.xr\d+c\d+)\.(qb?)\b", r"\1_\2", line) for line in lines]
+    if sum(line.startswith(card) for line in lines) != CELLS:
         raise FitError(f"{path} must set every cell of the checkerboard")
     return lines
 
 
-def run_deck(directory, name, text, fresh=()):
-    """Run one deck in batch; files in fresh are removed first, because the deck appends to them."""
+CONVERGENCE_SIGNS = ("Transient op", "Timestep too small", "singular matrix", "doAnalyses: ", "aborted")
+
+
+def run_deck(directory, name, text, fresh=(), by_point=False):
+    """Run one deck in batch; files in fresh are removed first, because the deck appends to them.
+
+    With by_point the log is returned unjudged, for point_trouble to read.
+    """
     for output in fresh:
         if os.path.exists(os.path.join(directory, output)):
             os.remove(os.path.join(directory, output))
@@ -394,10 +460,38 @@ def run_deck(directory, name, text, fresh=()):
         output = handle.read()
     if status != 0:
         raise FitError(f"ngspice exited with {status} on {deck}; see {log}")
-    for sign in ("Transient op", "Timestep too small", "singular matrix", "doAnalyses: ", "aborted"):
+    if by_point:
+        return output
+    for sign in CONVERGENCE_SIGNS:
         if sign.lower() in output.lower():
             raise ConvergenceError(f"{deck}: ngspice reports '{sign}'; see {log}")
     return output
+
+
+# ngspice's own output is buffered, so a point's marker comes from a shell, which writes
+# straight into the log between the solver's notes
+def point_marker(label, index):
+    return f"shell echo {POINT_MARK} {label} {index}"
+
+
+POINT_MARK = "cell_point"
+
+
+def point_trouble(output, labels, count):
+    """The operating points, as (label, index), whose log shows a convergence sign."""
+    markers = list(re.finditer(rf"{POINT_MARK} (\w+) (\w+)", output))
+    expected = [(label, index) for label in labels for index in ["start"] + [str(k) for k in range(count)]]
+    found = [(match.group(1), match.group(2)) for match in markers]
+    if found != expected:
+        raise FitError(f"the log marks {len(found)} operating points out of order or missing, "
+                       f"{len(expected)} expected")
+    trouble = set()
+    ends = [match.start() for match in markers[1:]] + [len(output)]
+    for (label, index), match, end in zip(found, markers, ends):
+        section = output[match.end():end].lower()
+        if index != "start" and any(sign.lower() in section for sign in CONVERGENCE_SIGNS):
+            trouble.add((label, int(index)))
+    return trouble
 
 
 def run_lowest(directory, name, make_deck, gmins=GMINS, fresh=()):
@@ -482,44 +576,109 @@ def agree(low, high, name, share=dc_check.CURRENT_SHARE):
                            f"sweeps at point {point} ({first:.4e} A against {second:.4e} A)")
 
 
-def cell_fit(directory, header, vdd):
-    output, gmin = run_lowest(directory, "cell", lambda pair: cell_deck(header, pair, vdd),
-                              fresh=("cell_low.txt", "cell_high.txt"))
-    sweeps = {label: read_points(os.path.join(directory, f"cell_{label}.txt"), CELL_NAMES, sweep_points())
-              for label in ("low", "high")}
+def holds(waves, vdd, shift=0.0):
+    """For each point of a one-cell sweep, whether both cells keep their state."""
+    flags = []
+    for point, level in enumerate(waves["time"]):
+        splits = [waves[f"v(x{cell}.{high})"][point] - waves[f"v(x{cell}.{low})"][point]
+                  for cell, high, low in (("one", "q", "qb"), ("zero", "qb", "q"))]
+        flags.append(min(splits) >= dc_check.HOLD_SHARE * (vdd - level))
+    return flags
 
-    # Points at which either cell, in either solve, sits on its metastable root are left out.
+
+def first_failure(voltages, low, high):
+    """The lowest source-line level at which the cells fail to hold in both gmin solves."""
+    if not len(voltages) == len(low) == len(high):
+        raise FitError("the hold flags and the sweep differ in length")
+    for voltage, held_low, held_high in zip(voltages, low, high):
+        if not held_low and not held_high:
+            return voltage
+    raise FitError(f"the cells hold up to {voltages[-1]:.2f} V, the end of the sweep, so no hold limit is found")
+
+
+def cell_runs(directory, header, vdd):
+    """Both references' one-cell runs at the lowest gmin at which every point that can give a
+    current converges; returns the sweeps, their hold flags, the failure, the output and gmin."""
+    points = cell_points(vdd)
+    failures = []
+    for gmin in CELL_GMINS:
+        sweeps, trouble, outputs = {}, {}, {}
+        for reference in REFERENCES:
+            name = "cell" if reference == "ground" else f"cell_{reference}"
+            outputs[reference] = run_deck(directory, name, cell_deck(header, (gmin, 10 * gmin), vdd, reference),
+                                          fresh=[cell_file(reference, label) for label in ("low", "high")],
+                                          by_point=True)
+            trouble[reference] = point_trouble(outputs[reference], ("low", "high"), len(points))
+            for label in ("low", "high"):
+                waves = read_points(os.path.join(directory, cell_file(reference, label)), CELL_NAMES, points)
+                for vector in CELL_NAMES:
+                    if vector.startswith("v("):
+                        waves[vector] = [value - reference_shift(reference, vdd, point)
+                                         for value, point in zip(waves[vector], points)]
+                sweeps[reference, label] = waves
+        # A point that needed the solver's fallbacks counts as lost in that solve: a transient
+        # operating point can leave a latch on its metastable root, or bring it back.
+        flags = {}
+        for (reference, label), waves in sweeps.items():
+            flags[reference, label] = [held and (label, index) not in trouble[reference]
+                                       for index, held in enumerate(holds(waves, vdd))]
+        failure = first_failure(points, flags["ground", "low"], flags["ground", "high"])
+        # Currents come only from points below the clamp sweep's end, and each of those must
+        # converge directly. Near the failure the cells' gain is low and Newton from the
+        # last point may not converge there.
+        reach = min(failure, CLAMP_STOP)
+        unsettled = sorted((reference, label, points[index]) for reference, keys in trouble.items()
+                           for label, index in keys if points[index] < reach - 1e-9)
+        if not unsettled:
+            return sweeps, flags, failure, outputs["ground"], gmin
+        reference, label, level = unsettled[0]
+        failures.append(f"{gmin:g}: the {reference}-referenced {label}-gmin solve at {level:.2f} V did not "
+                        f"converge directly")
+    raise FitError("no gmin converges at every point below the cells' failure: " + "; ".join(failures))
+
+
+def cell_fit(directory, header, vdd):
+    points = cell_points(vdd)
+    sweeps, flags, failure, output, gmin = cell_runs(directory, header, vdd)
+
+    # Awake, from the grounded runs' first two points. With VDD at 0 V the first point failed
+    # Newton from every start and ended on the metastable root (ss_cold), and the cells draw
+    # some 0.3 pA there, against the grounded runs' rounding of 50 aA on the PMOS bodies.
+    for label in ("low", "high"):
+        if not all(flags["ground", label][:2]):
+            raise FitError(f"the cells lose their state awake in the {label}-gmin solve")
+
+    # Points at which either cell, in any solve, sits on its metastable root are left out.
     # The solver lands there now and then at -40 C, and a cell that really loses its data
     # loses it at every higher point too, which the share below catches about V_SL.
-    count = len(sweep_points())
-    held = []
-    for point in range(count):
-        splits = [waves[f"v(x{cell}.{high})"][point] - waves[f"v(x{cell}.{low})"][point]
-                  for waves in sweeps.values() for cell, high, low in (("one", "q", "qb"), ("zero", "qb", "q"))]
-        if min(splits) >= dc_check.HOLD_SHARE * (vdd - sweeps["low"]["time"][point]):
-            held.append(point)
+    held = [p for p in range(len(points)) if all(flag[p] for flag in flags.values()) and points[p] < failure]
     if len(held) < MIN_HELD:
-        raise FitError(f"the cells hold their state at only {len(held)} of {count} points of the sweep")
+        raise FitError(f"the cells hold their state at only {len(held)} of {len(points)} points of the sweep")
 
+    # each meter from the run that has its node at 0 V
     results = {}
-    for label, waves in sweeps.items():
-        voltages = [waves["time"][p] for p in held]
-        source = [sum(waves[f"i(vsrc_{cell})"][p] for cell in ("one", "zero")) for p in held]
-        supply = [sum(waves[f"i({meter}_{cell})"][p] for cell in ("one", "zero")
-                      for meter in ("vsup", "vbl", "vblb", "vwl")) for p in held]
-        ground = [source[k] + sum(waves[f"i(vgnd_{cell})"][p] for cell in ("one", "zero"))
-                  for k, p in enumerate(held)]
-        results[label] = (list(voltages), source, supply, ground)
+    for label in ("low", "high"):
+        def total(meters, p):
+            return sum(sweeps[READ_IN[meter], label][f"i({meter}_{cell})"][p] for cell in ("one", "zero")
+                       for meter in meters)
+        voltages = [points[p] for p in held]
+        source = [total(("vsrc",), p) for p in held]
+        supply = [total(SUPPLY_METERS, p) for p in held]
+        ground = [total(("vsrc", "vgnd"), p) for p in held]
+        awake = [sum(sweeps["ground", label][f"i({meter}_{cell})"][p] for cell in ("one", "zero")
+                     for meter in SUPPLY_METERS) for p in (0, 1)]
+        results[label] = (voltages, source, supply, ground, awake)
 
     # a checkerboard holds half its cells at each value
     share = CELLS / 2
     voltages = results["low"][0]
     currents = {f"{name}_{label}": [share * value for value in results[label][column]]
-                for label in ("low", "high") for column, name in ((1, "source"), (2, "supply"), (3, "ground"))}
+                for label in ("low", "high")
+                for column, name in ((1, "source"), (2, "supply"), (3, "ground"), (4, "awake"))}
     cap = share * (printed(output, "cap_one") + printed(output, "cap_zero"))
     if cap <= 0:
         raise FitError(f"the cells' capacitance on the source line is not positive ({cap:.3e} F)")
-    return voltages, currents, cap, gmin
+    return voltages, currents, cap, failure, gmin
 
 
 def footer_fit(directory, header, vdd):
@@ -600,7 +759,7 @@ def read_fit(directory, header, netlist, pdk_root, vdd):
 def fit(directory, header, netlist, pdk_root, vdd, temp):
     """Every block run and fit; returns the parameters and the gmin of each DC run."""
     params = {"vdd": vdd, "temp": temp}
-    voltages, cells, cell_cap, cell_gmin = cell_fit(directory, header, vdd)
+    voltages, cells, cell_cap, failure, cell_gmin = cell_fit(directory, header, vdd)
     clamp_voltages, clamp, (g1, g2), footer_cap, footer_gmin = footer_fit(directory, header, vdd)
 
     # the fits span a window about V_SL
@@ -628,10 +787,11 @@ def fit(directory, header, netlist, pdk_root, vdd, temp):
     agree([clamp["low"][k] for k in clamp_chosen], [clamp["high"][k] for k in clamp_chosen], "the clamp's current")
     # The cells' source current falls through zero where the source line's junctions to the
     # substrate take over (about 0.32 V at fs, 85 C), so it gets a signed fit.
-    scale = SIGNED_SCALE_SHARE * clamp["low"][clamp_chosen[len(clamp_chosen) // 2]]
+    base = clamp["low"][clamp_chosen[len(clamp_chosen) // 2]]
+    scale, source_fit = fit_signed_scaled(fitted_voltages, [cells["source_low"][k] for k in chosen], base)
     params["array_source_scale_a"] = scale
     fits = {
-        "array_source": fit_signed_current(fitted_voltages, [cells["source_low"][k] for k in chosen], scale),
+        "array_source": source_fit,
         "array_supply": fit_log_current(fitted_voltages, [cells["supply_low"][k] for k in chosen]),
         "clamp": fit_log_current(fitted_voltages, [clamp["low"][k] for k in clamp_chosen]),
     }
@@ -641,12 +801,12 @@ def fit(directory, header, netlist, pdk_root, vdd, temp):
     params["sweep_min_v"], params["sweep_max_v"] = fitted_voltages[0], fitted_voltages[-1]
 
     # awake, the footer holds VSSV within microvolts of VSS
-    agree(cells["supply_low"][:2], cells["supply_high"][:2], "the cells' supply current awake")
-    first, second = cells["supply_low"][0], cells["supply_low"][1]
-    if voltages[0] != 0 or first <= 0 or second <= 0:
-        raise FitError("the cells' sweep must start at 0 V with a positive supply current")
+    agree(cells["awake_low"], cells["awake_high"], "the cells' supply current awake")
+    first, second = cells["awake_low"]
+    if first <= 0 or second <= 0:
+        raise FitError("the cells' supply current awake must be positive")
     params["awake_current_a"] = first
-    params["awake_slope_per_v"] = math.log(second / first) / voltages[1]
+    params["awake_slope_per_v"] = math.log(second / first) / SWEEP_STEP
     params["footer_on_g1"], params["footer_on_g2"] = g1, g2
     params["vssv_cap_ff"] = (cell_cap + footer_cap + wire_cap(netlist)) * 1e15
 
@@ -654,8 +814,8 @@ def fit(directory, header, netlist, pdk_root, vdd, temp):
     params.update(split_rate_v_per_ns=rate, sae_to_so_ns=sense_ns, pre_far_ns=pre_far_ns,
                   sense_threshold_v=SENSE_THRESHOLD_V, write_ns=WRITE_NS,
                   access_limit_v=ACCESS_LIMIT_V)
-    # the model keeps data only as far as the one-cell runs showed it held
-    params["hold_limit_v"] = vdd - voltages[-1]
+    # the model keeps its data while VDD - VSSV stays above this
+    params["hold_limit_v"] = vdd - failure
     return params, {"cell": cell_gmin, "footer": footer_gmin}
 
 
