@@ -21,6 +21,7 @@ module sram16x16_sleep_tb;
     logic        pre_n_far;
 
     int errors = 0;
+    int unknown = 0;
 
     sram16x16_model #(.PARAMS(`MODEL_PARAMS)) dut (
         .VDD_OK(vdd_ok), .WL(wl), .PRE_N(pre_n), .WE(we), .WD(wd), .WDB(wdb),
@@ -50,8 +51,10 @@ module sram16x16_sleep_tb;
         logic [15:0] expected;
         slot(word, 0, '0);
         expected = checkerboard(word);
-        for (int b = 0; b < 16; b++)
+        for (int b = 0; b < 16; b++) begin
             if (so[b] !== expected[b]) errors++;
+            if (so[b] === 1'bx) unknown++;
+        end
     endtask
 
     real settled_v;
@@ -79,6 +82,7 @@ module sram16x16_sleep_tb;
         $display("model_vssv_after_wake_mv = %.9g", dut.vssv() * 1e3);
         for (int word = 0; word < 16; word++) check(word);
         $display("model_errors = %0d", errors);
+        $display("model_unknown_bits = %0d", unknown);
         $finish;
     end
 endmodule

@@ -28,6 +28,8 @@ SNM_DECK = "benches/snm.sp"
 # the fine sweeps' step and the two values of gmin in the snm bench
 FINE_STEP = 0.01
 REFERENCE_GMINS = (1e-20, 1e-19)
+# a scale for load_line's asinh far above any current here, which makes it linear
+LINEAR_SCALE = 1.0
 
 
 def reference_deck(header, netlist, levels=None):
@@ -71,9 +73,16 @@ def reference(directory, header, netlist, vdd):
     model_fit.run_deck(directory, "reference", reference_deck(header, netlist))
     paths = [os.path.join(directory, name) for name in ("sweep_low.txt", "sweep_high.txt")]
     try:
-        levels = load_line.sleep_levels(*paths, vdd, max_step=FINE_STEP, held=True)
+        load_line.sleep_levels(*paths, vdd, max_step=FINE_STEP, held=True)
+        # Taken again on the current itself between the same two points. Where the current
+        # near the level is tens of femtoamps or more, the asinh form put the level 3.2 mV
+        # high at tt and 2.7 mV at sf_cold, against 0.03 mV for a cubic through the sweep.
+        levels = [load_line.crossing(sweep[load_line.SWEEP], sweep[load_line.FORCE], scale=LINEAR_SCALE)[0]
+                  for sweep in map(load_line.read_sweep, paths)]
     except load_line.LoadLineError as error:
         raise FitError(f"reference: {error}")
+    if abs(levels[1] - levels[0]) > load_line.AGREEMENT:
+        raise FitError(f"reference: the two gmin sweeps cross at {levels[0] * 1e3:.1f} and {levels[1] * 1e3:.1f} mV")
 
     # Only a meter at ground reads femtoamps here: with the rail 0.69 V below VSSV at
     # ss_cold the VSS meter swung by 2 pA between sweep points, some 300 times the current.
@@ -120,7 +129,7 @@ def parse_model(text):
         except ValueError:
             raise FitError(f"the model printed {name} = {field!r}")
     needed = ("model_vsl_mv", "model_vssv_mv", "model_sleep_na", "model_footer_on_na", "model_wake_ns",
-              "model_awake_errors", "model_errors")
+              "model_awake_errors", "model_errors", "model_unknown_bits")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise FitError(f"the model printed no {', '.join(missing)}")

@@ -637,6 +637,24 @@ def cell_runs(directory, header, vdd):
     raise FitError("no gmin converges at every point below the cells' failure: " + "; ".join(failures))
 
 
+def cell_currents(sweeps, held):
+    """The checkerboard's currents at the held points, each meter from the run that has its
+    node at 0 V, and the awake supply current at the first two points of the grounded runs."""
+    def total(reference, label, meters, point):
+        return sum(sweeps[reference or READ_IN[meter], label][f"i({meter}_{cell})"][point]
+                   for cell in ("one", "zero") for meter in meters)
+
+    # a checkerboard holds half its cells at each value
+    share = CELLS / 2
+    currents = {}
+    for label in ("low", "high"):
+        currents[f"source_{label}"] = [share * total(None, label, ("vsrc",), p) for p in held]
+        currents[f"supply_{label}"] = [share * total(None, label, SUPPLY_METERS, p) for p in held]
+        currents[f"ground_{label}"] = [share * total(None, label, ("vsrc", "vgnd"), p) for p in held]
+        currents[f"awake_{label}"] = [share * total("ground", label, SUPPLY_METERS, p) for p in (0, 1)]
+    return currents
+
+
 def cell_fit(directory, header, vdd):
     points = cell_points(vdd)
     sweeps, flags, failure, output, gmin = cell_runs(directory, header, vdd)
@@ -655,27 +673,9 @@ def cell_fit(directory, header, vdd):
     if len(held) < MIN_HELD:
         raise FitError(f"the cells hold their state at only {len(held)} of {len(points)} points of the sweep")
 
-    # each meter from the run that has its node at 0 V
-    results = {}
-    for label in ("low", "high"):
-        def total(meters, p):
-            return sum(sweeps[READ_IN[meter], label][f"i({meter}_{cell})"][p] for cell in ("one", "zero")
-                       for meter in meters)
-        voltages = [points[p] for p in held]
-        source = [total(("vsrc",), p) for p in held]
-        supply = [total(SUPPLY_METERS, p) for p in held]
-        ground = [total(("vsrc", "vgnd"), p) for p in held]
-        awake = [sum(sweeps["ground", label][f"i({meter}_{cell})"][p] for cell in ("one", "zero")
-                     for meter in SUPPLY_METERS) for p in (0, 1)]
-        results[label] = (voltages, source, supply, ground, awake)
-
-    # a checkerboard holds half its cells at each value
-    share = CELLS / 2
-    voltages = results["low"][0]
-    currents = {f"{name}_{label}": [share * value for value in results[label][column]]
-                for label in ("low", "high")
-                for column, name in ((1, "source"), (2, "supply"), (3, "ground"), (4, "awake"))}
-    cap = share * (printed(output, "cap_one") + printed(output, "cap_zero"))
+    currents = cell_currents(sweeps, held)
+    voltages = [points[p] for p in held]
+    cap = CELLS / 2 * (printed(output, "cap_one") + printed(output, "cap_zero"))
     if cap <= 0:
         raise FitError(f"the cells' capacitance on the source line is not positive ({cap:.3e} F)")
     return voltages, currents, cap, failure, gmin

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -263,3 +264,201 @@ def test_core_nodesets_follow_the_netlist(tmp_path):
     netlist.write_text(".subckt sram_core BL0 VSSV\nX0 net_29_125 net_29_275 VDD VDD sky130_fd_pr__pfet_01v8_hvt\n.ends\n")
     with pytest.raises(FitError, match="names no cell node"):
         model_fit.core_nodesets(str(netlist))
+
+
+# hold limit from the one-cell sweeps
+
+def cell_sweep(levels, one_split, zero_split):
+    """A one-cell sweep whose cells sit the given splits apart about the source line."""
+    waves = {"time": list(levels)}
+    waves["v(xone.q)"] = [level + split for level, split in zip(levels, one_split)]
+    waves["v(xone.qb)"] = list(levels)
+    waves["v(xzero.qb)"] = [level + split for level, split in zip(levels, zero_split)]
+    waves["v(xzero.q)"] = list(levels)
+    return waves
+
+
+def test_cells_hold_while_split_by_most_of_their_supply():
+    levels = [0.0, 0.5, 1.0, 1.5]
+    full = [1.8 - level for level in levels]
+    assert model_fit.holds(cell_sweep(levels, full, full), 1.8) == [True] * 4
+    # the cell storing zero flips at 1.0 V, the one storing one falls short of 80 % at 1.5 V
+    zero = full[:2] + [-0.8, -0.3]
+    one = full[:3] + [0.7 * full[3]]
+    assert model_fit.holds(cell_sweep(levels, one, full), 1.8) == [True, True, True, False]
+    assert model_fit.holds(cell_sweep(levels, full, zero), 1.8) == [True, True, False, False]
+
+
+def test_first_failure_needs_both_solves():
+    levels = [0.0, 0.5, 1.0, 1.5]
+    low = [True, False, False, False]
+    high = [True, True, False, False]
+    assert model_fit.first_failure(levels, low, high) == pytest.approx(1.0)
+    assert model_fit.first_failure(levels, high, low) == pytest.approx(1.0)
+    assert model_fit.first_failure(levels, [True, True, True, False], [True, False, True, False]) == pytest.approx(1.5)
+
+
+def test_first_failure_refuses_a_sweep_that_always_holds():
+    with pytest.raises(FitError, match="no hold limit"):
+        model_fit.first_failure([0.0, 0.5], [True, True], [True, True])
+    with pytest.raises(FitError, match="length"):
+        model_fit.first_failure([0.0, 0.5], [True], [True, True])
+
+
+def test_cell_points_stop_short_of_vdd():
+    points = model_fit.cell_points(1.62)
+    assert points[0] == 0 and points[1] == pytest.approx(model_fit.SWEEP_STEP)
+    assert points[-1] == pytest.approx(1.60)
+    assert len(points) == 81
+
+
+# one-cell decks and their logs
+
+def test_cell_deck_moves_every_source_with_its_reference():
+    ground = model_fit.cell_deck("header.spice", (1e-22, 1e-21), 1.8)
+    supply = model_fit.cell_deck("header.spice", (1e-22, 1e-21), 1.8, "supply")
+    source = model_fit.cell_deck("header.spice", (1e-22, 1e-21), 1.8, "source")
+    assert "Vdd vdd 0 1.8\n" in ground and "Vgnd_one vss_one 0 0\n" in ground
+    assert "Vdd vdd 0 0\n" in supply and "Vgnd_zero vss_zero 0 -1.8\n" in supply
+    assert ".nodeset v(xone.q)=0 v(xone.qb)=-1.8" in supply
+    # the source line at 0.5 V: VDD 1.3 V above it and VSS 0.5 V below
+    step = source[source.index("cell_point low 25"):source.index("cell_point low 26")]
+    assert "alter vdd dc=1.3\n" in step and "alter vgnd_one dc=-0.5\n" in step and "alter vsl dc=0\n" in step
+    step = supply[supply.index("cell_point high 25"):supply.index("cell_point high 26")]
+    assert "alter vsl dc=-1.3\n" in step and "alter vbl dc=0\n" in step
+    assert "cell_supply_high.txt" in step
+    assert "ac lin" in ground and "ac lin" not in supply
+
+
+def point_log(sections):
+    return "".join(f"{model_fit.POINT_MARK} {label} {index}\n{text}" for label, index, text in sections)
+
+
+def test_point_trouble_finds_the_operating_point_that_fell_back():
+    sections = [("low", "start", "Note: Transient op started\n"), ("low", 0, ""), ("low", 1, "Note: Transient op started\n"),
+                ("high", "start", ""), ("high", 0, "Warning: singular matrix\n"), ("high", 1, "")]
+    assert model_fit.point_trouble("Circuit: cell\n" + point_log(sections), ("low", "high"), 2) == {
+        ("low", 1), ("high", 0)}
+
+
+@pytest.mark.parametrize("sections", [
+    [("low", "start", ""), ("low", 0, ""), ("high", "start", ""), ("high", 0, ""), ("high", 1, "")],
+    [("low", "start", ""), ("low", 1, ""), ("low", 0, ""), ("high", "start", ""), ("high", 0, ""), ("high", 1, "")],
+    [],
+])
+def test_point_trouble_refuses_missing_or_shuffled_marks(sections):
+    with pytest.raises(FitError, match="out of order or missing"):
+        model_fit.point_trouble(point_log(sections), ("low", "high"), 2)
+
+
+def test_cell_currents_come_from_the_run_that_grounds_their_node():
+    names = [f"i({meter}_{cell})" for cell in ("one", "zero") for meter in model_fit.CELL_METERS]
+    sweeps = {}
+    for number, reference in enumerate(model_fit.REFERENCES, start=1):
+        for label in ("low", "high"):
+            # each reference carries its own current, 1, 2 or 3 aA on every meter
+            sweeps[reference, label] = {name: [number * 1e-18] * 3 for name in names}
+    currents = model_fit.cell_currents(sweeps, [1, 2])
+    share = model_fit.CELLS / 2
+    assert currents["supply_low"] == pytest.approx([share * 2 * 4 * 2e-18] * 2)
+    assert currents["source_high"] == pytest.approx([share * 2 * 3e-18] * 2)
+    assert currents["ground_low"] == pytest.approx([share * 2 * (3e-18 + 1e-18)] * 2)
+    assert currents["awake_high"] == pytest.approx([share * 2 * 4 * 1e-18] * 2)
+
+
+# signed fit's scale
+
+def test_signed_fit_takes_a_small_scale_for_a_current_over_decades():
+    voltages = numpy.linspace(0.59, 0.79, 11)
+    currents = 1e-13 * numpy.exp(-(voltages - 0.59) / 0.025)
+    with pytest.raises(FitError, match="misses"):
+        model_fit.fit_signed_current(voltages, currents, 0.5 * 8e-15)
+    scale, found = model_fit.fit_signed_scaled(voltages, currents, 8e-15)
+    assert scale == pytest.approx(8e-15 * min(model_fit.SIGNED_SCALE_SHARES))
+    fitted = [model_fit.signed_current(scale, found, v) for v in voltages]
+    assert fitted == pytest.approx(list(currents), rel=0.005)
+
+
+def test_signed_fit_keeps_a_large_scale_for_a_current_through_zero():
+    voltages = numpy.linspace(0.05, 0.35, 16)
+    currents = 5e-12 * numpy.exp(-5 * voltages) - 2e-12
+    scale, found = model_fit.fit_signed_scaled(voltages, currents, 2e-12)
+    assert scale == pytest.approx(1e-12)
+    crossing = math.log(2.5) / 5
+    assert model_fit.solve_vsl(lambda v: model_fit.signed_current(scale, found, v), lambda v: 0.0,
+                               0.05, 0.35) == pytest.approx(crossing, abs=1e-3)
+    with pytest.raises(FitError, match="best scale"):
+        model_fit.fit_signed_scaled(voltages, numpy.where(voltages < 0.2, 1e-10, -1e-10), 2e-12)
+
+
+# retention in the model
+
+def test_parameter_file_without_hold_limit(tmp_path):
+    path = write_file(tmp_path / "params.txt", straight_params(), drop="hold_limit_v")
+    with pytest.raises(FitError, match="no value for hold_limit_v"):
+        model_fit.read_params(str(path))
+
+
+@needs_icarus
+def test_model_stops_without_its_hold_limit(tmp_path):
+    path = write_file(tmp_path / "params.txt", straight_params(), drop="hold_limit_v")
+    with pytest.raises(FitError, match="no value for hold_limit_v"):
+        run_icarus(tmp_path, path)
+
+
+@needs_icarus
+@pytest.mark.parametrize("past, unknown", [(0.01, 256), (-0.01, 0)])
+def test_model_reads_unknown_past_its_hold_limit(tmp_path, past, unknown):
+    # V_SL lies at CROSSING_V, so the cells keep 1.8 V - V_SL across them asleep
+    params = straight_params()
+    params["hold_limit_v"] = 1.8 - CROSSING_V + past
+    figures = run_icarus(tmp_path, write_file(tmp_path / "params.txt", params))
+    assert figures["model_vsl_mv"] == pytest.approx(CROSSING_V * 1e3, abs=1e-6)
+    assert figures["model_awake_errors"] == 0
+    assert figures["model_unknown_bits"] == unknown
+    assert figures["model_errors"] == unknown
+
+
+def test_core_holds_follow_the_netlist(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt sram_core BL0 VSSV\nX0 xr0c0_q xr0c0_qb VDD VDD sky130_fd_pr__pfet_01v8_hvt\n.ends\n")
+    lines = model_fit.core_nodesets(str(netlist), "benches/checkerboard_hold.inc")
+    hold = next(line for line in lines if line.startswith("Bhold_r0c0 "))
+    assert hold.startswith("Bhold_r0c0 VDD xcore.xr0c0_q I = ")
+    assert hold.endswith("- v(xcore.xr0c0_q))")
+    assert "xcore.xr0c1_qb" in next(line for line in lines if line.startswith("Bhold_r0c1 "))
+    assert not any(re.search(r"xcore\.xr\d+c\d+\.q", line) for line in lines)
+
+
+# reference at the load line's level
+
+def test_reference_deck_reuses_the_snm_bench(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt sram_core BL0 VSSV\nX0 xr0c0_q xr0c0_qb VDD VDD sky130_fd_pr__pfet_01v8_hvt\n.ends\n")
+    sweeps = model_bench.reference_deck("header.spice", str(netlist))
+    assert sweeps.splitlines()[1:3] == [".include header.spice", f".include {netlist}"]
+    assert f".include {os.path.join(ROOT, 'benches/precharge.inc')}" in sweeps
+    assert "Bhold_r15c15 VDD xcore.xr15c15_q I" in sweeps and ".include benches/" not in sweeps
+    assert "wrdata sweep_low.txt all" in sweeps
+    levels = model_bench.reference_deck("header.spice", str(netlist), (0.6875, 0.6912))
+    assert "sweep_low" not in levels and levels.count(".control") == 1
+    assert "option gmin=1e-20\nalter vforce dc=0.6875\nop\nwrdata level_low.txt all" in levels
+    assert "option gmin=1e-19\nalter vforce dc=0.6912\nop\nwrdata level_high.txt all" in levels
+
+
+def test_reference_gmins_are_the_snm_bench_ones():
+    with open(os.path.join(ROOT, model_bench.SNM_DECK)) as handle:
+        deck = handle.read()
+    fine = deck[deck.index("fine sweeps at the two values of gmin"):]
+    assert [float(value) for value in re.findall(r"option gmin=(\S+)", fine)] == list(
+        model_bench.REFERENCE_GMINS)
+
+
+def test_linear_crossing_of_a_load_line():
+    import load_line
+    # 1666 fA falling to -771 fA over 10 mV crosses 6.84 mV in; asinh over 1 fA says 5.1 mV
+    level, index = load_line.crossing([0.50, 0.51], [1666e-15, -771e-15], scale=model_bench.LINEAR_SCALE)
+    assert index == 0
+    assert level == pytest.approx(0.50 + 0.01 * 1666 / (1666 + 771), abs=1e-9)
+    level, _ = load_line.crossing([0.50, 0.51], [-771e-15, 1666e-15], scale=model_bench.LINEAR_SCALE)
+    assert level == pytest.approx(0.50 + 0.01 * 771 / (1666 + 771), abs=1e-9)
