@@ -433,18 +433,21 @@ datasheet must hold, with the run that covers each today.
    * - The model's sleep current within 20 % of the extracted core's, at
        every corner
      - model_leak (scripts/model_bench.py: one-cell, footer and clamp, and
-       read runs, the fit, the model in Icarus, the core at DC)
-     - met at tt (0.22 %), ff_hot (0.49 %) and fs_hot (1.37 %) in single
-       bench runs; no figure at ss_cold and sf_cold (signoff/pending)
+       read runs, the fit, the model in Icarus, the core's sleep level by the
+       snm bench's load line)
+     - met at every corner in single bench runs: tt 0.0094 %, ss_cold
+       0.23 %, ff_hot 0.49 %, sf_cold 0.0078 %, fs_hot 1.39 %
    * - The model's equations: V_SL from two log-linear currents, a fit of
        known coefficients, bad parameter files, the error arithmetic, the
-       access rules
+       access rules, the hold limit (unknown data past it), the one-cell
+       runs' references and point marks
      - tests/test_model.py (Python and Icarus)
      - passing
-   * - A circuit slip that moves the model's figure (row_on_vss)
-     - a patched copy run by hand at tt
-     - the bench stops (no names on the extracted core), so not caught; in
-       signoff/pending
+   * - A circuit slip that moves the model's figure
+       (cell_junctions_prelayout, the cell's junctions at their pre-layout
+       estimates)
+     - a [[fault]] entry on model_leak; a patched copy run at fs_hot
+     - caught: 35.48 % at fs_hot
    * - Random reads and writes against a reference memory
      - ctrl_bench (benches/ctrl_tb.sv, RTL and routed netlist in Icarus,
        seed 1862)

@@ -619,6 +619,181 @@ metastable root at 0.58 V, so the cell runs solve one operating point a step
 and leave out, and count, points on that root. model_leak stays in
 signoff/pending at the two cold corners.
 
+Model fit at -40 C: the meters' rounding
+----------------------------------------
+
+The current missing from the one-cell runs at the cold corners was the
+solver's rounding, not a path that no meter sees. We printed every meter of
+the ss_cold runs at 0.54 V, first for the cell as it stands and then in a
+flattened copy with a meter on every terminal of every device. The cell
+storing one drew 700.8 aA from VDD and returned 654.0 aA on the source line
+and 0.09 aA on VSS. Each PMOS carried 26 to 28 aA into its body meter that
+left by no other terminal (the on pull-up's was exactly 2^-55 A), while every
+NMOS, with its body at ground, balanced within 0.03 aA. With the same deck
+moved so that VDD was the reference node, the PMOS balanced and 27.8 aA moved
+onto each NMOS body. The gap was 45, 51 and 57 aA at gmin 1e-21, 1e-18 and
+1e-15, so it was no gmin path. The kit's devices have a body network
+(rbodymod 1, 50 ohm), some 0.02 S, and at a body 1.62 V from the reference
+node the rounding of a solve leaves that much on the body's meter.
+
+Fix: the one-cell deck is run three times, each time with the reference node
+where one group of meters sits, and each meter is read from its own run:
+VSS for the substrate and word-line meters, VDD for the supply and bit-line
+meters, and the source line for its own meter. The hold check uses all three
+runs. The cells' two meter sums at ss_cold, low gmin, per pair of cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference node
+     - Drawn at 0.70 V
+     - Returned at 0.70 V
+   * - VSS
+     - 119.26 aA
+     - 56.55 aA
+   * - VDD
+     - 54.49 aA
+     - 52.04 aA
+   * - source line
+     - 106.47 aA
+     - -22.00 aA
+   * - each meter from its own run
+     - 54.49 aA
+     - 54.50 aA
+
+Four more faults showed on the way, each at ss_cold.
+
+- With VDD as the reference node the first point (source line at VSS) failed
+  Newton from every start we tried and gmin stepping left both cells on
+  their metastable root, while the next point held. The awake current is
+  therefore read from the grounded run's first two points, where the cells
+  draw about 0.3 pA against 50 aA of rounding.
+- At 0.82 V the two cells carry 2.4 aA, and gmin 1e-20 added 0.13 aA to it,
+  over the 5 % that the two solves may differ. The one-cell runs now start at
+  gmin 1e-22 (pair 1e-22 and 1e-21).
+- The signed fit of the source current, at a scale of half the clamp's
+  current at V_SL, missed a point by 3.3 %, because the current falls three
+  decades inside the window and asinh turned linear at its low end. The fit
+  now tries four scales (0.5, 0.05, 0.005 and 0.0005 of that current) and
+  keeps the one that misses least. With the narrower window below, the four
+  miss by 0.94, 0.30, 0.04 and 0.04 % at ss_cold, where the fit keeps 0.005,
+  and by at most 0.19 % at tt, sf_cold and ff_hot.
+- The footer's current steps unevenly between 0.56 and 0.62 V at ss_cold
+  (1.87, 2.09, 2.62, 3.07 fA), the same with reltol 1e-6, and a quartic of its
+  log over 0.15 V each side of V_SL missed it by 4.1 %. The fit window is now
+  0.10 V each side (0.4 %).
+
+Model reference at -40 C by load line
+-------------------------------------
+
+With the one-cell runs mended, the model bench's reference (a free operating
+point of the core with 256 nodesets) left every cell of the low gmin solve
+on its metastable root at ss_cold, after 4 minutes of CPU. The reference now
+runs the snm bench's own deck (benches/snm.sp, its one-sided holds and its
+sweeps, written by the model bench with the kit and the extracted core from
+signoff) and judges its fine sweeps with scripts/load_line.py as the snm
+bench does. Two details differ.
+
+The level is taken again on the current itself, linearly between the two
+bracketing points of each fine sweep. The asinh form of load_line.py put it
+3.2 mV high at tt (518.77 against 515.53 mV, where the current near the level
+is about a picoamp) and 2.7 mV high at sf_cold. A cubic through the five
+points of each sweep lies within 0.03 mV of the linear level at tt, sf_cold and
+ss_cold. At tt the model's error read 2.77 % with the asinh level and 0.009 %
+with the linear one.
+
+The sleep current comes from a second run at that level with VSS at ground
+(the source line held there, one operating point a gmin). In the sweeps the
+VSS meter sits on the rail, 0.69 V below the grounded source line at ss_cold,
+and it swung by 2 pA between points, some 300 times the array's current. The
+cells and the holds are checked at both operating points, and the two
+currents must agree within 5 %.
+
+Results (model bench, ``signoff sim``, extracted core, one corner a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - leak_error_pct
+     - Model, transistors
+     - V_SL, model and transistors
+     - CPU in simulations
+   * - tt
+     - 0.0094 %
+     - 4642.1, 4642.5 fA
+     - 515.55, 515.53 mV
+     - 101 s
+   * - ss_cold
+     - 0.23 %
+     - 9.183, 9.162 fA
+     - 688.02, 688.26 mV
+     - 99 s
+   * - ff_hot
+     - 0.49 %
+     - 673.3, 676.6 pA
+     - 507.41, 505.55 mV
+     - 111 s
+   * - sf_cold
+     - 0.0078 %
+     - 479.16, 479.12 fA
+     - 470.72, 470.68 mV
+     - 114 s
+   * - fs_hot
+     - 1.39 %
+     - 408.4, 414.1 pA
+     - 143.96, 134.63 mV
+     - 224 s
+
+At fs_hot the first points of the reference's coarse sweep needed a transient
+operating point. The snm bench takes them as they come, and so does the model
+reference now, because every point up to the crossing is judged. They cost
+150 s of the 224 s there. Timed by hand at tt, the bench's ngspice runs took
+62 s for the read run (its first read, 21 ns at a 20 ps step), 7.6 s for the
+reference's sweeps, 8.2 s for its operating points at the level, 3.6 s for the
+three one-cell runs and 0.2 s for the footer. Five corners come to 649 s of
+CPU, most of it the read run and the fs_hot sweeps.
+
+Model hold limit
+----------------
+
+The model's hold limit came from the highest held point of a one-cell sweep
+that stopped at 0.9 V, and V_SL was solved inside that sweep, so the model
+could never lose its data. The one-cell runs now sweep the source line from
+0 V to one step short of VDD, and the hold limit is VDD less the first level
+at which a cell fails in both gmin solves of the grounded run. The model's
+retains() holds only while VDD - VSSV stays strictly above the limit.
+
+Near the failure the cells' gain is low, and Newton from the previous point
+fell back to gmin stepping and transient operating points (ss_cold, from
+1.26 V on). A point that needed a fallback counts as lost in that solve, and
+the runs must converge directly at every point below the clamp sweep's end
+(0.9 V), where the currents come from. To tell which point fell back, the
+deck marks each operating point in the log from a shell, because ngspice's
+own echo is buffered and came out of order with the solver's notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First failure
+     - hold_limit_v
+   * - tt
+     - 1.74 V
+     - 0.06 V
+   * - ss_cold
+     - 1.36 V
+     - 0.26 V
+   * - ff_hot
+     - 1.90 V
+     - 0.08 V
+   * - sf_cold
+     - 1.34 V
+     - 0.28 V
+   * - fs_hot
+     - 1.38 V
+     - 0.24 V
+
 The planted fault row_on_vss with the core drawn
 ------------------------------------------------
 
@@ -630,6 +805,20 @@ schematic's net names. The model bench then cannot set or check a cell and
 stops before it prints (run by hand on a patched copy at tt). A crash is not
 a catch, so the fault has no [[fault]] entry yet and stands in
 signoff/pending.
+
+The planted fault cell_junctions_prelayout
+------------------------------------------
+
+The circuit fault on the model is now the slip that keeps the drawn core's
+match to its schematic: the cell's junction areas in spice/sram_cell.spice
+put back to the estimates made before the cell was drawn
+(tests/faults/cell_junctions_prelayout.patch). LVS does not compare junction
+areas, and the model's one-cell runs read that file at run time. On a patched
+copy of the project, ``signoff sim`` of the model bench at fs_hot printed
+35.48 % (model 267.2 pA and V_SL 188.72 mV, extracted core 414.1 pA and
+134.63 mV), against 1.39 % on the clean copy, so model_leak fails there. The
+copy was not run at the other corners. row_on_vss, which lost the core's match
+and stopped the bench, was removed with its patch.
 
 Word-line path over the half cycle at ss_n40C_1v60
 --------------------------------------------------

@@ -70,7 +70,10 @@ def reference_deck(header, netlist, levels=None):
 def reference(directory, header, netlist, vdd):
     """Sleep current and V_SL of the transistors: the level as the snm bench finds it, where
     the source line's current crosses zero, and the current at that level from VSS at ground."""
-    model_fit.run_deck(directory, "reference", reference_deck(header, netlist))
+    # The sweeps' first points may need a transient operating point (fs_hot). As in the snm
+    # bench, every point up to the crossing is judged instead: cells, holds and a current
+    # that moves one way.
+    model_fit.run_deck(directory, "reference", reference_deck(header, netlist), judge=False)
     paths = [os.path.join(directory, name) for name in ("sweep_low.txt", "sweep_high.txt")]
     try:
         load_line.sleep_levels(*paths, vdd, max_step=FINE_STEP, held=True)

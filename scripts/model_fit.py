@@ -441,10 +441,10 @@ def core_nodesets(netlist, include="benches/checkerboard.inc"):
 CONVERGENCE_SIGNS = ("Transient op", "Timestep too small", "singular matrix", "doAnalyses: ", "aborted")
 
 
-def run_deck(directory, name, text, fresh=(), by_point=False):
+def run_deck(directory, name, text, fresh=(), judge=True):
     """Run one deck in batch; files in fresh are removed first, because the deck appends to them.
 
-    With by_point the log is returned unjudged, for point_trouble to read.
+    Without judge the log is returned as it is, for a caller that judges each point itself.
     """
     for output in fresh:
         if os.path.exists(os.path.join(directory, output)):
@@ -460,7 +460,7 @@ def run_deck(directory, name, text, fresh=(), by_point=False):
         output = handle.read()
     if status != 0:
         raise FitError(f"ngspice exited with {status} on {deck}; see {log}")
-    if by_point:
+    if not judge:
         return output
     for sign in CONVERGENCE_SIGNS:
         if sign.lower() in output.lower():
@@ -607,7 +607,7 @@ def cell_runs(directory, header, vdd):
             name = "cell" if reference == "ground" else f"cell_{reference}"
             outputs[reference] = run_deck(directory, name, cell_deck(header, (gmin, 10 * gmin), vdd, reference),
                                           fresh=[cell_file(reference, label) for label in ("low", "high")],
-                                          by_point=True)
+                                          judge=False)
             trouble[reference] = point_trouble(outputs[reference], ("low", "high"), len(points))
             for label in ("low", "high"):
                 waves = read_points(os.path.join(directory, cell_file(reference, label)), CELL_NAMES, points)
