@@ -309,12 +309,9 @@ def cell_deck(header, gmin_pair, vdd, reference="ground"):
         ]
     # One operating point a step, each starting from the last. A .dc sweep at ss, -40 C
     # carried both cells onto their metastable root at 0.58 V and kept them there.
-    # With the reference away from VSS the first point, from a guess of 0 V at every node,
-    # failed Newton and gmin stepping left both cells metastable, so it is solved twice.
     lines += ["", ".control", "set wr_singlescale", "set appendwrite"]
     for label, gmin in zip(("low", "high"), gmin_pair):
         lines.append(f"option gmin={gmin:g} abstol={ABSTOL:g} vntol={VNTOL:g}")
-        lines += [point_marker(label, "start"), "op"]
         for index, point in enumerate(cell_points(vdd)):
             shift = reference_shift(reference, vdd, point)
             lines += [point_marker(label, index),
@@ -479,8 +476,8 @@ POINT_MARK = "cell_point"
 
 def point_trouble(output, labels, count):
     """The operating points, as (label, index), whose log shows a convergence sign."""
-    markers = list(re.finditer(rf"{POINT_MARK} (\w+) (\w+)", output))
-    expected = [(label, index) for label in labels for index in ["start"] + [str(k) for k in range(count)]]
+    markers = list(re.finditer(rf"{POINT_MARK} (\w+) (\d+)", output))
+    expected = [(label, str(index)) for label in labels for index in range(count)]
     found = [(match.group(1), match.group(2)) for match in markers]
     if found != expected:
         raise FitError(f"the log marks {len(found)} operating points out of order or missing, "
@@ -489,7 +486,7 @@ def point_trouble(output, labels, count):
     ends = [match.start() for match in markers[1:]] + [len(output)]
     for (label, index), match, end in zip(found, markers, ends):
         section = output[match.end():end].lower()
-        if index != "start" and any(sign.lower() in section for sign in CONVERGENCE_SIGNS):
+        if any(sign.lower() in section for sign in CONVERGENCE_SIGNS):
             trouble.add((label, int(index)))
     return trouble
 
@@ -576,7 +573,7 @@ def agree(low, high, name, share=dc_check.CURRENT_SHARE):
                            f"sweeps at point {point} ({first:.4e} A against {second:.4e} A)")
 
 
-def holds(waves, vdd, shift=0.0):
+def holds(waves, vdd):
     """For each point of a one-cell sweep, whether both cells keep their state."""
     flags = []
     for point, level in enumerate(waves["time"]):
@@ -597,7 +594,7 @@ def first_failure(voltages, low, high):
 
 
 def cell_runs(directory, header, vdd):
-    """Both references' one-cell runs at the lowest gmin at which every point that can give a
+    """The three references' one-cell runs at the lowest gmin at which every point that can give a
     current converges; returns the sweeps, their hold flags, the failure, the output and gmin."""
     points = cell_points(vdd)
     failures = []

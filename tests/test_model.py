@@ -335,15 +335,15 @@ def point_log(sections):
 
 
 def test_point_trouble_finds_the_operating_point_that_fell_back():
-    sections = [("low", "start", "Note: Transient op started\n"), ("low", 0, ""), ("low", 1, "Note: Transient op started\n"),
-                ("high", "start", ""), ("high", 0, "Warning: singular matrix\n"), ("high", 1, "")]
-    assert model_fit.point_trouble("Circuit: cell\n" + point_log(sections), ("low", "high"), 2) == {
-        ("low", 1), ("high", 0)}
+    sections = [("low", 0, ""), ("low", 1, "Note: Transient op started\n"),
+                ("high", 0, "Warning: singular matrix\n"), ("high", 1, "")]
+    log = "Circuit: cell\nNote: Transient op started\n" + point_log(sections)
+    assert model_fit.point_trouble(log, ("low", "high"), 2) == {("low", 1), ("high", 0)}
 
 
 @pytest.mark.parametrize("sections", [
-    [("low", "start", ""), ("low", 0, ""), ("high", "start", ""), ("high", 0, ""), ("high", 1, "")],
-    [("low", "start", ""), ("low", 1, ""), ("low", 0, ""), ("high", "start", ""), ("high", 0, ""), ("high", 1, "")],
+    [("low", 0, ""), ("high", 0, ""), ("high", 1, "")],
+    [("low", 1, ""), ("low", 0, ""), ("high", 0, ""), ("high", 1, "")],
     [],
 ])
 def test_point_trouble_refuses_missing_or_shuffled_marks(sections):
