@@ -723,36 +723,36 @@ Results (model bench, ``signoff sim``, extracted core, one corner a run):
      - 0.0094 %
      - 4642.1, 4642.5 fA
      - 515.55, 515.53 mV
-     - 101 s
+     - 84 s
    * - ss_cold
      - 0.23 %
      - 9.183, 9.162 fA
      - 688.02, 688.26 mV
-     - 99 s
+     - 107 s
    * - ff_hot
      - 0.49 %
      - 673.3, 676.6 pA
      - 507.41, 505.55 mV
-     - 111 s
+     - 73 s
    * - sf_cold
      - 0.0078 %
      - 479.16, 479.12 fA
      - 470.72, 470.68 mV
-     - 114 s
+     - 81 s
    * - fs_hot
      - 1.39 %
      - 408.4, 414.1 pA
      - 143.96, 134.63 mV
-     - 224 s
+     - 215 s
 
 At fs_hot the first points of the reference's coarse sweep needed a transient
 operating point. The snm bench takes them as they come, and so does the model
 reference now, because every point up to the crossing is judged. They cost
-150 s of the 224 s there. Timed by hand at tt, the bench's ngspice runs took
+150 s of the 215 s there. Timed by hand at tt, the bench's ngspice runs took
 62 s for the read run (its first read, 21 ns at a 20 ps step), 7.6 s for the
 reference's sweeps, 8.2 s for its operating points at the level, 3.6 s for the
-three one-cell runs and 0.2 s for the footer. Five corners come to 649 s of
-CPU, most of it the read run and the fs_hot sweeps.
+three one-cell runs and 0.2 s for the footer. Five corners came to 560 s of
+CPU, most of it the read runs and the fs_hot sweeps.
 
 Model hold limit
 ----------------
@@ -765,8 +765,7 @@ at which a cell fails in both gmin solves of the grounded run. The model's
 retains() holds only while VDD - VSSV stays strictly above the limit.
 
 Near the failure the cells' gain is low, and Newton from the previous point
-fell back to gmin stepping and transient operating points (ss_cold, from
-1.26 V on). A point that needed a fallback counts as lost in that solve, and
+failed there, down to transient operating points (ss_cold, from 1.26 V on). A point that needed a fallback counts as lost in that solve, and
 the runs must converge directly at every point below the clamp sweep's end
 (0.9 V), where the currents come from. To tell which point fell back, the
 deck marks each operating point in the log from a shell, because ngspice's

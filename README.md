@@ -50,7 +50,7 @@ build/signoff/*/report.json after `make test`.
 | hold_snm, mean - 3 sigma | 50 mV | CI run of commit 36622f6, load-line bench: 199 of 200 samples printed, mean - 3 sigma 295.7 mV worst (sf_cold, -40 C), lowest single margin 332.4 mV; ff_hot, 85 C, sample 1 had its level above the hot sweep's end, since moved (signoff/pending) | sf_cold, -40 C | extracted core, butterfly of the two halves | open |
 | wake_time | 20 ns | 0.49 (tt), 0.41 (ff_hot), 0.75 (sf_cold), 0.44 (fs_hot) ns; no figure at ss_cold | sf_cold | extracted | open |
 | wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | extracted | open |
-| model_leak | 20 % | 1.39 % worst (tt 0.0094, ss_cold 0.23, ff_hot 0.49, sf_cold 0.0078), model bench one corner a run, 99 to 224 s of CPU a corner | fs_hot | model against extracted | met |
+| model_leak | 20 % | 1.39 % worst (tt 0.0094, ss_cold 0.23, ff_hot 0.49, sf_cold 0.0078), model bench one corner a run, 73 to 215 s of CPU a corner (560 s for the five) | fs_hot | model against extracted | met |
 | ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt, before the row gate drivers took PRE_N_FAR; since then only the Icarus smoke tests (tests/test_sram_ctrl.py) have run, with 0 failures | | logic | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.321 ns (cold), hold 0.104 ns (fast); word lines and WE timed against both ends of P1 | ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | routed | met |
 | read_mc, read_mc_errors (our own) | 2.5 ns, 0 bits | 0.1892 ns worst of 20 mismatch samples, 0 errors in each | tt | extracted | met |
