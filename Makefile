@@ -38,7 +38,7 @@ generated:
 	mkdir -p build/generated/benches
 	$(PYTHON) scripts/gen_core.py -o build/generated/sram_core.spice --nodeset build/generated/benches/checkerboard.inc \
 		--held build/generated/benches/checkerboard_held.inc --high build/generated/benches/checkerboard_high.inc \
-		--hold build/generated/benches/checkerboard_hold.inc
+		--hold build/generated/benches/checkerboard_hold.inc --hold-released build/generated/benches/checkerboard_hold_released.inc
 	$(PYTHON) scripts/gen_benches.py -o build/generated/benches
 	$(PYTHON) scripts/macro_pattern.py -o build/generated/macro_stimulus.spice
 	$(PYTHON) scripts/power_pattern.py -o build/generated/power_stimulus.spice

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Wake-up time, first read after wake-up and DC sleep level of the wake bench."""
+"""Wake-up time, first read after wake-up and the DC sleep level that the wake bench starts from."""
 
 import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import dc_check  # noqa: E402
+import load_line  # noqa: E402
 from macro_check import WaveformError, read_waveforms, value_at  # noqa: E402
 from read_check import crossings, crossings_between, level_is_right, require  # noqa: E402
 
@@ -14,13 +14,38 @@ BITS = 16
 WORD = 0x5555
 AWAKE_V = 0.05
 
-# the core's ground current, the array's leakage in sleep
-LEAK_METER = "vmeter#branch"
-SOURCE_LINE = "vssv"
+COARSE_SWEEP = "sweep_coarse.txt"
+LOW_SWEEP = "sweep_low.txt"
+HIGH_SWEEP = "sweep_high.txt"
+WAVES = "wake.txt"
+RAIL = "v(rail)"
+FINE_STEP = 0.01
+
+# The deck interpolates the low gmin crossing itself to set the transient's start, so the
+# two must agree to well within a millivolt.
+START_TOLERANCE = 0.5e-3
 
 
 class WakeError(Exception):
     pass
+
+
+def referred_to_rail(waves):
+    """Every node voltage taken from the rail, which the bench holds at minus the sleep level."""
+    require(waves, ["time", RAIL])
+    rail = waves[RAIL]
+    return {name: values if name in ("time", RAIL) else [value - base for value, base in zip(values, rail)]
+            for name, values in waves.items()}
+
+
+def check_start(waves, level):
+    """VSSV at the transient's first point must sit at the crossing that the sweeps give."""
+    require(waves, ["time", "v(vssv)"])
+    start = waves["v(vssv)"][0]
+    if abs(start - level) > START_TOLERANCE:
+        raise WakeError(f"the transient starts with VSSV at {start * 1e3:.2f} mV, "
+                        f"not at the crossing of {level * 1e3:.2f} mV")
+    return start
 
 
 def wake_time(waves, vdd):
@@ -71,24 +96,30 @@ def read_errors(waves, vdd, word=WORD, bits=BITS):
     return bits - right
 
 
-def figures(waves_path, low_path, high_path, vdd):
+def figures(folder, vdd):
+    """wake_ns, read_errors and the sleep level of the low and high gmin sweeps."""
+    coarse, low_path, high_path, waves_path = (os.path.join(folder, name) for name in
+                                               (COARSE_SWEEP, LOW_SWEEP, HIGH_SWEEP, WAVES))
     try:
-        low = dc_check.read_solve(low_path)
-        high = dc_check.read_solve(high_path)
-        level = dc_check.check_pair(low, high, vdd, node=SOURCE_LINE, currents=[LEAK_METER])
-        waves = read_waveforms(waves_path)
+        # a coarse sweep without a crossing is the clearer reason when the fine ones have none
+        sweep = load_line.read_sweep(coarse)
+        load_line.crossing(sweep[load_line.SWEEP], sweep[load_line.FORCE], first=True)
+        low, high = load_line.sleep_levels(low_path, high_path, vdd, max_step=FINE_STEP, held=True)
+        waves = referred_to_rail(read_waveforms(waves_path))
+        check_start(waves, low)
         return {
             "wake_ns": wake_time(waves, vdd),
             "read_errors": read_errors(waves, vdd),
-            "vsl_mv": level * 1e3,
+            "vsl_mv": low * 1e3,
+            "vsl_high_mv": high * 1e3,
         }
-    except (dc_check.DcError, WaveformError) as error:
+    except (load_line.LoadLineError, WaveformError) as error:
         raise WakeError(str(error))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", help="run folder with wake.txt, dc_low.txt, dc_high.txt "
+    parser.add_argument("--dir", help="run folder with wake.txt and the three sweeps "
                         "(default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
@@ -103,15 +134,15 @@ def main(argv=None):
         except (KeyError, ValueError):
             sys.exit("wake_check: give --vdd or set SIGNOFF_VDD to a number")
 
-    paths = [os.path.join(folder, name) for name in ("wake.txt", "dc_low.txt", "dc_high.txt")]
     try:
-        values = figures(*paths, vdd)
+        values = figures(folder, vdd)
     except WakeError as error:
         sys.exit(f"wake_check: {error}")
 
     print(f"wake_ns = {values['wake_ns']:.4f}")
     print(f"read_errors = {values['read_errors']}")
     print(f"vsl_mv = {values['vsl_mv']:.1f}")
+    print(f"vsl_high_mv = {values['vsl_high_mv']:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -54,28 +55,61 @@ def synthetic_waves(vssv=VSSV, sleep=SLEEP, word=wake_check.WORD, start=None, le
     return waves
 
 
-def solve(vssv=V_SL, leak=5.6e-12, flipped=()):
-    values = {"vssv": vssv, "vmeter#branch": leak}
+def sinh_current(levels, zero, slope=60.0):
+    """A current whose asinh is a straight line through zero at the level zero, so the interpolated
+    crossing is exact; a negative slope gives a rising current."""
+    return [1e-15 * math.sinh(slope * (zero - level)) for level in levels]
+
+
+def sweep_lines(zero, flipped=(), levels=None, slope=60.0, held=0.0):
+    """A sweep as the bench writes it: the rail below a grounded source line, every cell's nodes.
+
+    The points sit 3.7 mV off the crossing, so it must be interpolated.
+    """
+    levels = levels or [round(zero - 0.0237 + 0.01 * index, 9) for index in range(5)]
+    names = ["v-sweep", "rail", "vssv", "held", "vforce#branch"]
     for row in range(16):
         for column in range(16):
-            high = dc_check.checkerboard_high(row, column) != ((row, column) in flipped)
-            values[f"xcore.xr{row}c{column}.q"] = VDD if high else vssv
-            values[f"xcore.xr{row}c{column}.qb"] = vssv if high else VDD
-    return values
+            names += [f"xcore.xr{row}c{column}_q", f"xcore.xr{row}c{column}_qb"]
+    lines = [" ".join(names)]
+    for level, current in zip(levels, sinh_current(levels, zero, slope)):
+        values = [-level, -level, 0.0, held, current]
+        for row in range(16):
+            for column in range(16):
+                high = dc_check.checkerboard_high(row, column) != ((row, column) in flipped)
+                values += [VDD - level, 0.0] if high else [0.0, VDD - level]
+        lines.append(" ".join(f"{value:.10e}" for value in values))
+    return "\n".join(lines) + "\n"
 
 
-def write_run(folder, waves=None, low=None, high=None):
+def coarse_lines(zero):
+    levels = [round(0.30 + 0.05 * index, 9) for index in range(12)]
+    rows = [f"{-level:.10e} {level:.10e} {current:.10e}"
+            for level, current in zip(levels, sinh_current(levels, zero, slope=20.0))]
+    return "v-sweep level i(vforce)\n" + "\n".join(rows) + "\n"
+
+
+def in_rail_frame(waves, rail):
+    """The waves as the bench writes them, every node moved with the rail."""
+    moved = {name: values if name == "time" else [value + rail for value in values]
+             for name, values in waves.items()}
+    moved["v(rail)"] = [rail] * len(waves["time"])
+    return moved
+
+
+def write_run(folder, waves=None, low=V_SL, high=V_SL, flipped_low=(), coarse=V_SL, slope=60.0, held_low=0.0,
+              rail=-V_SL):
     waves = synthetic_waves() if waves is None else waves
+    if rail is not None:
+        waves = in_rail_frame(waves, rail)
     names = list(waves)
     with open(folder / "wake.txt", "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*(waves[name] for name in names)):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-    for name, values in (("dc_low.txt", low or solve()), ("dc_high.txt", high or solve())):
-        keys = list(values)
-        (folder / name).write_text(
-            " ".join(key if "#" in key else f"v({key})" for key in keys) + "\n"
-            + " ".join(f"{values[key]:.10e}" for key in keys) + "\n")
+    (folder / "sweep_low.txt").write_text(sweep_lines(low, flipped_low, slope=slope, held=held_low))
+    (folder / "sweep_high.txt").write_text(sweep_lines(high, slope=slope))
+    (folder / "sweep_coarse.txt").write_text(coarse_lines(coarse))
     return folder
 
 
@@ -97,11 +131,13 @@ def refused(result, message):
 
 # known answers
 
-def test_clean_run(tmp_path):
-    # V_SL is taken from the low gmin solve
-    result = run(write_run(tmp_path, high=solve(vssv=V_SL + 0.003)))
+@pytest.mark.parametrize("slope", [60.0, -60.0])
+def test_clean_run(tmp_path, slope):
+    # the transient starts at the low gmin sweep's crossing, whichever way the current goes
+    result = run(write_run(tmp_path, high=V_SL + 0.003, slope=slope))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"wake_ns": "3.5000", "read_errors": "0", "vsl_mv": "550.0"}
+    assert figures(result.stdout) == {"wake_ns": "3.5000", "read_errors": "0", "vsl_mv": "550.0",
+                                      "vsl_high_mv": "553.0"}
 
 
 @pytest.mark.parametrize("settle_ns, expected", [(8.6, 3.5), (15.1, 10.0)])
@@ -156,7 +192,8 @@ def test_source_line_still_high_at_the_slot(tmp_path):
 
 def test_source_line_never_above_50_mv(tmp_path):
     vssv = [(0.0, 0.03), (6.1, 0.03), (7.0, 0.0)]
-    refused(run(write_run(tmp_path, synthetic_waves(vssv=vssv))), "never falls through 50 mV")
+    refused(run(write_run(tmp_path, synthetic_waves(vssv=vssv), low=0.03, high=0.03, coarse=0.33)),
+            "never falls through 50 mV")
 
 
 def test_sleep_rising_is_no_release(tmp_path):
@@ -173,30 +210,61 @@ def test_run_stopped_before_sae_falls(tmp_path):
     refused(run(write_run(tmp_path, synthetic_waves(stop_ns=80.0))), "SAE never falls")
 
 
-def test_flipped_cell_in_one_solve(tmp_path):
-    refused(run(write_run(tmp_path, high=solve(flipped=[(9, 2)]))), "high gmin solve: 1 cells")
+def test_flipped_cell_in_one_sweep(tmp_path):
+    refused(run(write_run(tmp_path, flipped_low=[(9, 2)])), "1 cells do not hold their state: r9c2")
+
+
+@pytest.mark.parametrize("held", [2e-18, -2e-18])
+def test_hold_carrying_current(tmp_path, held):
+    refused(run(write_run(tmp_path, held_low=held)), "the cells' holds carry")
+
+
+def test_current_turning_back(tmp_path):
+    write_run(tmp_path)
+    levels = [round(V_SL - 0.0237 + 0.01 * index, 9) for index in range(5)]
+    text = sweep_lines(V_SL, levels=levels).splitlines()
+    fields = text[1].split()
+    fields[4] = "-1.0000000000e-16"
+    text[1] = " ".join(fields)
+    (tmp_path / "sweep_high.txt").write_text("\n".join(text) + "\n")
+    refused(run(tmp_path), "no clean load line")
 
 
 @pytest.mark.parametrize("low, high", [(0.55, 0.56), (0.56, 0.55)])
-def test_source_line_moving_with_gmin(tmp_path, low, high):
-    refused(run(write_run(tmp_path, low=solve(vssv=low), high=solve(vssv=high))),
-            "vssv moves by 10.0 mV")
+def test_sweeps_apart_with_gmin(tmp_path, low, high):
+    waves = synthetic_waves(vssv=[(0.0, low), (6.1, low)] + VSSV[2:])
+    refused(run(write_run(tmp_path, waves, low=low, high=high)), "more than 5 mV apart")
 
 
-@pytest.mark.parametrize("high, passes", [(5.6e-12 * 1.04, True), (5.6e-12 * 1.06, False),
-                                          (5.6e-12 * 0.94, False)])
-def test_leakage_moving_with_gmin(tmp_path, high, passes):
-    result = run(write_run(tmp_path, high=solve(leak=high)))
-    if passes:
-        assert result.returncode == 0, result.stderr
-    else:
-        refused(result, "vmeter#branch moves by")
+def test_no_crossing_in_the_coarse_sweep(tmp_path):
+    refused(run(write_run(tmp_path, coarse=0.95)), "does not cross zero")
 
 
-def test_missing_dc_file(tmp_path):
+def test_no_crossing_in_the_fine_sweeps(tmp_path):
     write_run(tmp_path)
-    os.remove(tmp_path / "dc_high.txt")
+    (tmp_path / "sweep_low.txt").write_text(sweep_lines(0.70, levels=[0.52, 0.53, 0.54, 0.55, 0.56]))
+    refused(run(tmp_path), "does not cross zero")
+
+
+@pytest.mark.parametrize("start", [V_SL + 0.002, V_SL - 0.002])
+def test_transient_not_started_at_the_crossing(tmp_path, start):
+    waves = synthetic_waves(vssv=[(0.0, start), (6.1, start)] + VSSV[2:])
+    refused(run(write_run(tmp_path, waves)), "not at the crossing of 550.00 mV")
+
+
+@pytest.mark.parametrize("name", ["sweep_coarse.txt", "sweep_low.txt", "sweep_high.txt", "wake.txt"])
+def test_missing_file(tmp_path, name):
+    write_run(tmp_path)
+    os.remove(tmp_path / name)
     refused(run(tmp_path), "cannot read")
+
+
+def test_garbled_sweep(tmp_path):
+    write_run(tmp_path)
+    lines = (tmp_path / "sweep_low.txt").read_text().splitlines()
+    lines[3] = lines[3].replace("e-", "x-", 1)
+    (tmp_path / "sweep_low.txt").write_text("\n".join(lines) + "\n")
+    refused(run(tmp_path), "not a number")
 
 
 def test_garbled_waves(tmp_path):
@@ -205,6 +273,10 @@ def test_garbled_waves(tmp_path):
     lines[100] = lines[100][:30]
     (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
     refused(run(tmp_path), "values for")
+
+
+def test_missing_rail(tmp_path):
+    refused(run(write_run(tmp_path, rail=None)), "lack v(rail)")
 
 
 def test_missing_source_line_vector(tmp_path):
