@@ -34,3 +34,11 @@ def test_held_node_sums_every_hold():
     assert body.count("max(0,") == 15
     assert body.rstrip().endswith("))")
     assert body.count("(") == body.count(")")
+
+
+def test_released_holds_scale_with_hold_on():
+    text = gen_core.released_hold(2, 2)
+    assert len(holds(text)) == 4
+    assert "I = 0.01 * v(HOLD_ON) * max(0, 0.9 * v(VDD) + 0.1 * v(VSSV) - v(xcore.xr0c0.q))" in text
+    assert "Bheld held 0 V = 0.01 * v(HOLD_ON) * (" in text
+    assert "released as HOLD_ON falls" in text.splitlines()[0]
