@@ -72,21 +72,16 @@ set wr_vecnames
 * matrix under KLU and fell back to a transient operating point, and at -40 C the first point
 * failed gmin stepping under Sparse.
 option abstol=1e-18
-* A Sparse point costs about 4 s at 27 and 85 C, so the hot coarse sweep takes 100 mV
-* steps. Every second point of the 50 mV sweeps put the coarse crossing 3.4 mV below the
-* fine one at tt and 8.8 mV above at fs_hot, within the fine sweeps' reach.
 if $temp < 25
   option klu
   let coarse_start = -0.35
   let coarse_stop = -0.85
-  let coarse_step = -0.05
 else
   let coarse_start = -0.05
   let coarse_stop = -0.75
-  let coarse_step = -0.1
 end
 option gmin=1e-19
-dc vrail $&coarse_start $&coarse_stop $&coarse_step
+dc vrail $&coarse_start $&coarse_stop -0.05
 let current = i(vforce)
 if current[0] < 0
   dc vrail $&coarse_start -0.05 0.05

@@ -901,6 +901,122 @@ Their two off devices in series leave a node that floats on femtoamps, the
 likely cause, which was not checked. The wake bench is back to its free
 solves, and wake_time and wake_read stay in signoff/pending at ss_cold.
 
+Wake bench at ss_cold, fourth round
+-----------------------------------
+
+The wake bench now finds V_SL as the snm bench does, from the crossing of a
+load line, and starts its transient there. VSSV is held at ground through
+Bforce (1 S to a zero-volt source, Vforce) and the rail under every other source
+and ground pin of the bench is swept below it: the supply, the column blocks,
+the Q latches, the footer gate, the drivers and the idle word lines (generated
+copies of the includes, benches/columns_rail.inc and
+benches/idle_rows1_rail.inc). Cells and SR latches start from one-sided holds on
+their high nodes (benches/checkerboard_hold_released.inc and
+benches/so_word0_hold.inc). A coarse .dc sweep places fine sweeps in 10 mV
+steps 20 mV each side, at gmin 1e-19 and 1e-20, all at abstol 1e-18.
+scripts/wake_check.py reads the sweeps through scripts/load_line.py, so the
+crossing is interpolated on asinh of the current, the two crossings must lie
+within 5 mV, every cell must hold its state and the holds must carry nothing at
+every point up to the crossing, and the current must move the same way at every
+step. The deck interpolates the low gmin crossing the same way to start its
+transient, and the post script refuses a transient whose VSSV starts more than
+0.5 mV from it.
+
+The transient runs in the sweeps' frame. The rail is set to minus the crossing
+with ``alter``, so the operating point is the sweeps' circuit at the level, and
+Bforce and the holds are scaled by HOLD_ON, which falls to zero in the first
+picosecond. The waveforms are taken from the rail in the post script.
+
+Four things failed on the way, all on the same deck (extracted core, the
+column blocks as schematics, ``signoff sim`` outside CI).
+
+- With the kit cells in the deck, KLU met a singular matrix ("check node vdd")
+  at most sweep points at tt, and gmin stepping, source stepping and a
+  transient operating point followed, with or without a shunt of 1e17 ohm on
+  every node. Taking the kit cells out (the footer gate and the drivers
+  replaced by 500 ohm to the rail) let every point converge directly under
+  KLU with the shunt, and Sparse converged with them in (770 iterations, 48.8 s
+  for 15 points at tt), giving the same current to 0.4 %, 0.06 mV of level.
+  At ss_cold it was the other way round: under Sparse the first point failed
+  dynamic and true gmin stepping, and under KLU with the shunt every point
+  converged after dynamic gmin stepping. The deck therefore picks KLU below
+  25 C and Sparse above, in its control section, and keeps the 1e17 ohm shunt.
+- Taking the kit cells out of the sweeps alone, with ``.if`` on a parameter
+  set again by ``alterparam`` and ``reset``, broke the kit's own parameters:
+  with ``.if`` in the deck, ngspice evaluated the kit's .param lines in order
+  and reported rrdl, cp1f and others undefined.
+- The first transient started from the rail at ground, with VSSV held at the
+  crossing by ``.ic`` through its operating point. At ss_cold that operating
+  point failed gmin and source stepping, fell back to a transient one, and
+  left VSSV at 582.0 mV against the crossing's 687.6 mV. The post script
+  refused the run. With both nodes of every cell held by ``.ic`` the same
+  operating point was still in gmin stepping when it was stopped, and at
+  ff_hot that version's transient took 482 s. A fresh operating point of the sweeps' circuit at the level converged
+  directly, so the transient moved to that frame.
+- The nutmeg scripting in this ngspice has no sgn(), so asinh is written as
+  ln(x + sqrt(x * x + 1)).
+
+Figures, one ``signoff sim`` run a corner of the committed deck, outside CI.
+The analysis times are ngspice's own, from each run folder's run.log, and each
+run also spends about 8 s reading and expanding the netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_time
+     - wake_read
+     - V_SL, low / high gmin
+     - Analysis time (sweeps + transient)
+     - Last CI run
+   * - tt
+     - 0.4924 ns
+     - 0 bits
+     - 518.8 / 518.8 mV
+     - 93.1 + 54.1 = 147.2 s
+     - 0.49 ns, 0 bits
+   * - ss_cold
+     - 0.8435 ns
+     - 0 bits
+     - 687.6 / 687.5 mV
+     - 65.0 + 56.8 = 121.8 s
+     - no figure
+   * - ff_hot
+     - 0.4140 ns
+     - 0 bits
+     - 509.2 / 509.2 mV
+     - 80.2 + 52.7 = 132.9 s
+     - 0.41 ns, 0 bits
+   * - sf_cold
+     - 0.7515 ns
+     - 0 bits
+     - 473.4 / 473.4 mV
+     - 71.7 + 54.3 = 126.1 s
+     - 0.751 ns, 0 bits
+   * - fs_hot
+     - 0.4359 ns
+     - 0 bits
+     - 132.7 / 132.7 mV
+     - 84.3 + 57.6 = 141.9 s
+     - 0.44 ns, 0 bits
+
+The worst corner stays sf_cold at 0.7515 ns against the 20 ns limit, and every
+corner read 0 errors. At ss_cold the bench now prints 0.8435 ns and 0 errors,
+where the third round's unjudged run gave 0.85 ns from free solves at 696.1
+and 703.2 mV. The two gmin sweeps agree to 0.1 mV at ss_cold and to better
+than 0.05 mV at the other corners.
+
+The five runs took 670 s of analysis, about 11.8 CPU-minutes with the netlist
+reading, against a target of 10. The transients take 275 s of it (53 to 58 s
+each for some 910 points at the 100 ps maximum step), the hot sweeps 258 s
+(25 points under Sparse, about 50 Newton iterations and 3.5 s a point) and the
+cold sweeps 137 s (21 points under KLU, 15 and 17 of them after dynamic gmin
+stepping). A coarse sweep of 100 mV steps at 27 and 85 C (8 points in place of
+15) saved only 3 s at tt (89.8 s against 93.1 s), because a point then took
+5.0 s in place of 3.7 s, and it moved the crossing by 0.4 mV, so the deck keeps
+50 mV. A longer transient step was not tried, since it needs a
+refinement run first.
+
 Hold bench over its CPU budget
 ------------------------------
 

@@ -48,8 +48,8 @@ build/signoff/*/report.json after `make test`.
 | read_time, SAE to valid SO | 2.5 ns | 0.2763 ns worst (tt 0.1801, ff_hot 0.1319, sf_cold 0.2160, fs_hot 0.2586), CI run of commit 36622f6 at the read bench's 100 ps step | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
 | hold_snm, mean - 3 sigma | 50 mV | CI run of commit 36622f6, load-line bench: 199 of 200 samples printed, mean - 3 sigma 295.7 mV worst (sf_cold, -40 C), lowest single margin 332.4 mV; ff_hot, 85 C, sample 1 had its level above the hot sweep's end, since moved (signoff/pending) | sf_cold, -40 C | extracted core, butterfly of the two halves | open |
-| wake_time | 20 ns | 0.49 (tt), 0.41 (ff_hot), 0.75 (sf_cold), 0.44 (fs_hot) ns; no figure at ss_cold | sf_cold | extracted | open |
-| wake_read | 0 bits | 0 at four corners; no figure at ss_cold | | extracted | open |
+| wake_time | 20 ns | 0.7515 ns worst (tt 0.4924, ss_cold 0.8435, ff_hot 0.4140, fs_hot 0.4359), starting from V_SL at the load line's crossing; one `signoff sim` run a corner outside CI, not yet in CI | sf_cold | extracted | met outside CI |
+| wake_read | 0 bits | 0 at all five corners, from the same runs | | extracted | met outside CI |
 | model_leak | 20 % | 0.22 % (tt), 0.49 % (ff_hot), 1.37 % (fs_hot); no figure at ss_cold and sf_cold, where a cell's current is under the solver's floor | fs_hot | model against extracted | open |
 | ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt, before the row gate drivers took PRE_N_FAR; since then only the Icarus smoke tests (tests/test_sram_ctrl.py) have run, with 0 failures | | logic | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.321 ns (cold), hold 0.104 ns (fast); word lines and WE timed against both ends of P1 | ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | routed | met |
