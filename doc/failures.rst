@@ -1014,8 +1014,14 @@ cold sweeps 137 s (21 points under KLU, 15 and 17 of them after dynamic gmin
 stepping). A coarse sweep of 100 mV steps at 27 and 85 C (8 points in place of
 15) saved only 3 s at tt (89.8 s against 93.1 s), because a point then took
 5.0 s in place of 3.7 s, and it moved the crossing by 0.4 mV, so the deck keeps
-50 mV. A longer transient step was not tried, since it needs a
-refinement run first.
+50 mV.
+
+A longer transient step does not stand. At sf_cold, the corner with the
+longest wake-up, the same deck with maximum steps of 50, 100 and 200 ps gave
+0.7398, 0.7515 and 0.7689 ns, read 0 errors each and took 118.3, 54.3 and
+35.5 s of transient analysis. The 200 ps step sits 29 ps off the 50 ps
+reference, over the 20 ps that a refinement run allows, so the deck keeps
+100 ps, 11.7 ps off.
 
 Hold bench over its CPU budget
 ------------------------------
