@@ -1016,6 +1016,15 @@ stepping). A coarse sweep of 100 mV steps at 27 and 85 C (8 points in place of
 5.0 s in place of 3.7 s, and it moved the crossing by 0.4 mV, so the deck keeps
 50 mV.
 
+The crossing between the two bracketing points of a 10 mV step depends on the
+interpolation. Linear in the current, the low gmin sweeps cross at 515.5 (tt),
+688.3 (ss_cold), 505.6 (ff_hot), 470.7 (sf_cold) and 134.6 mV (fs_hot), 3.7 mV
+below to 1.9 mV above the asinh levels in the table. The asinh form suits a
+current that spans decades over a step (ss_cold), and the linear one a current
+near a picoamp (tt, ff_hot). A start a few millivolts high only lengthens the
+wake-up that the bench measures, so the bench keeps asinh, as the snm bench
+does.
+
 A longer transient step does not stand. At sf_cold, the corner with the
 longest wake-up, the same deck with maximum steps of 50, 100 and 200 ps gave
 0.7398, 0.7515 and 0.7689 ns, read 0 errors each and took 118.3, 54.3 and
