@@ -1021,10 +1021,9 @@ interpolation. Linear in the current, the low gmin sweeps cross at 515.5 (tt),
 688.3 (ss_cold), 505.6 (ff_hot), 470.7 (sf_cold) and 134.6 mV (fs_hot), 3.7 mV
 below to 1.9 mV above the asinh levels in the table. The asinh form suits a
 current that spans decades over a step (ss_cold), and the linear one a current
-near a picoamp (tt, ff_hot). The difference is at most 3 % of the swing that
-the wake-up discharges (ss_cold, 688 mV, has the largest swing and a 0.7 mV
-difference), against a limit 26 times the worst figure, so the bench keeps
-asinh, as the snm bench does.
+near a picoamp (tt, ff_hot). The difference is at most 1.5 % of the swing that
+the wake-up discharges (1.9 mV of 133 mV at fs_hot), against a limit 26 times
+the worst figure, so the bench keeps asinh, as the snm bench does.
 
 A longer transient step does not stand. At sf_cold, the corner with the
 longest wake-up, the same deck with maximum steps of 50, 100 and 200 ps gave
