@@ -1475,4 +1475,8 @@ core, outside CI), against the free solves of the bench as committed:
 Every corner lies within 3.7 mV, inside the 5 mV that the two-gmin check
 allows. The stretch rows leak_temp and vsl_temp still have no figure at
 ss_cold and fs_hot, -40 C, where the free solves fail that check.
+Free solves at abstol 1e-18 (the bench as committed, abstol set before the
+footer-off solves, one run each at -40 C outside CI) printed at tt (V_SL
+679.2 mV, within 1.5 mV of the crossing) but left VSSV 175.7 mV apart between
+the two gmin solves at ss_cold and 174.1 mV at fs_hot.
 
