@@ -159,10 +159,10 @@ is not built yet, the row stands in ``signoff/pending``.
      - The snm bench judges its two solves on V_SL (5 mV) and on every cell
        holding, and runs the butterfly at the higher V_SL.
      - scripts/dc_check.py (hold_level) and its tests in
-       tests/test_dc_check.py and tests/test_snm.py. Not closed: at ss_cold
-       and fs_hot, -40 C, about half the samples still give no figure,
-       because V_SL at 10 fA is below what the solver pins down
-       (doc/failures.rst). hold_snm stands in signoff/pending.
+       tests/test_dc_check.py and tests/test_snm.py. The free solves left
+       about half the samples without a figure at ss_cold and fs_hot, -40 C;
+       the load line of finding 25 replaced them, and all 200 samples
+       printed (`signoff sim` of every corner outside CI, 294.85 mV worst).
    * - 16
      - moderate
      - The wake bench's DC sleep state does not converge at ss_cold.
@@ -171,8 +171,9 @@ is not built yet, the row stands in ``signoff/pending``.
        the write drivers are in the deck. A 1 mV node voltage tolerance
        converges, but its two gmin solves are 7.1 mV apart, over the 5 mV
        check.
-     - Not closed: wake_time and wake_read stand in signoff/pending at
-       ss_cold (doc/failures.rst). They print at the other four corners.
+     - Closed by the load line of finding 25: the wake bench starts from the
+       crossing and printed wake_time and wake_read at all five corners
+       outside CI (doc/failures.rst, "Wake bench at ss_cold, fourth round").
    * - 17
      - moderate
      - At 85 C the sleep ratio is far above the typical corner's at ss_cold
@@ -348,19 +349,33 @@ butterfly.
        1 pA, about a hundred times the array's current, so Newton stopped
        early on VSSV: forced at ss_cold, -40 C, sample 12, the current crossed
        zero at 740 mV where the free solves gave 787 to 814 mV.
-     - The snm bench holds VSSV and takes V_SL where the source's current
-       crosses zero: a coarse .dc sweep places two fine ones (10 mV
-       steps, abstol 1e-18, gmin 1e-20 and 1e-19), the crossing is
-       interpolated on asinh of the current, the two must agree within 5 mV,
-       every cell must hold at every point up to the crossing and the current
-       must move one way at every step.
-     - scripts/load_line.py and tests/test_load_line.py; hold_snm at ss_cold
-       and fs_hot, -40 C, 20 of 20 samples each (outside CI). The forcing
-       current of a source at the level carried some 25 fA of rounding, so the
-       bench holds VSSV at ground and sweeps the rail under the other sources
-       (doc/failures.rst). Not closed: the wake bench still solves freely and
-       has no figure at ss_cold, and the other hold_snm corners have not been
-       run with the new bench.
+     - The snm and wake benches and the model's reference hold VSSV and take
+       V_SL where the source's current crosses zero: a coarse .dc sweep
+       places two fine ones (10 mV steps, abstol 1e-18, gmin 1e-20 and
+       1e-19), the crossing is interpolated on asinh of the current (linearly
+       in the model's reference), the two must agree within 5 mV, every cell
+       must hold at every point up to the crossing and the current must move
+       one way at every step. VSSV sits at ground and the rail under the
+       other sources is swept, because a source at the level carried some
+       25 fA of rounding. The leak bench keeps free solves: at 85 C they lie
+       within 3.7 mV of the crossing at every corner.
+     - scripts/load_line.py and tests/test_load_line.py; hold_snm, wake_time,
+       wake_read and model_leak at every corner (tests/test_wake_check.py,
+       tests/test_model.py). The leak bench's stretch rows at -40 C still
+       have no figure at ss_cold and fs_hot: its load-line attempt read the
+       sleep current right only with Sparse, at six times the time
+       (doc/failures.rst).
+   * - 26
+     - serious
+     - The real-number model could never lose data: its hold limit was the
+       highest held point of a one-cell sweep that stopped at 0.9 V, and V_SL
+       was solved inside that sweep.
+     - The one-cell runs sweep the source line to one step short of VDD, and
+       the hold limit is VDD less the first level at which a cell fails in
+       both gmin solves; retains() is a strict comparison with it.
+     - tests/test_model.py: V_SL 10 mV past the limit reads all 256 bits as
+       X, 10 mV inside reads none, and a parameter file without its hold
+       limit fails.
    * - 27
      - moderate
      - Each hold_snm sample spent about 54 of its 90 s in a butterfly transient
@@ -368,11 +383,12 @@ butterfly.
        near the trip point at -40 C.
      - The butterfly is a .dc sweep (2 mV steps) of the cell's two halves in a
        deck of their own, written by scripts/snm.py from the run's header, so
-       the halves carry a mismatch draw of the sample's seed.
-     - snm run folders (halves/halves.log, 0.11 s of analysis a sample); the
-       butterfly plot reads the same butterfly.txt. Not closed: the core's
-       sweeps take about 100 s of analysis a sample at -40 C, against a
-       target of 12 s (doc/failures.rst).
+       the halves carry a mismatch draw of the sample's seed. The core's
+       sweeps start from one-sided holds in place of nodesets and use KLU.
+     - snm run folders (halves/halves.log); the butterfly plot reads the same
+       butterfly.txt. One ngspice run of the deck took 8.1 s of CPU at tt,
+       85 C and 10.7 s at sf_cold, -40 C, outside CI (doc/failures.rst, "Hold
+       bench over its CPU budget").
 
 Floorplan review
 ----------------

@@ -47,7 +47,7 @@ build/signoff/*/report.json after `make test`.
 | active_power, sleep_power, power_errors (the last two our own) | 500 uW, 5 uW, 0 bits | 404.5 uW active, 1.349 uW asleep with CLK running at the pin, 0 errors (CI run of commit 36622f6, power bench, whole controller as transistors, 746 s of CPU). The all-transistor macro bench outside CI (`make macro-long`) read 308.3 to 565.0 uW active (ff_hot highest) and 0.922 to 4.257 uW asleep at the five corners | tt | extracted | met |
 | read_time, SAE to valid SO | 2.5 ns | 0.2763 ns worst (tt 0.1801, ff_hot 0.1319, sf_cold 0.2160, fs_hot 0.2586), CI run of commit 36622f6 at the read bench's 100 ps step | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
-| hold_snm, mean - 3 sigma | 50 mV | CI run of commit 36622f6, load-line bench: 199 of 200 samples printed, mean - 3 sigma 295.7 mV worst (sf_cold, -40 C), lowest single margin 332.4 mV; ff_hot, 85 C, sample 1 had its level above the hot sweep's end, since moved (signoff/pending) | sf_cold, -40 C | extracted core, butterfly of the two halves | open |
+| hold_snm, mean - 3 sigma | 50 mV | 294.85 mV worst (sf_cold, -40 C); 305.07 ss_cold, 331.32 tt, 336.31 fs_hot, 353.43 ff_hot at -40 C, all higher at 85 C; every one of the 200 samples printed, 9.2 CPU-seconds a sample (`signoff sim` of each corner with 20 samples at -40 and 85 C, commit of the load-line bench with one-sided holds, outside CI) | sf_cold, -40 C | extracted core, butterfly of the two halves | met outside CI |
 | wake_time | 20 ns | 0.7515 ns worst (tt 0.4924, ss_cold 0.8435, ff_hot 0.4140, fs_hot 0.4359), starting from V_SL at the load line's crossing; one `signoff sim` run a corner outside CI, not yet in CI | sf_cold | extracted | met outside CI |
 | wake_read | 0 bits | 0 at all five corners, from the same runs | | extracted | met outside CI |
 | model_leak | 20 % | 1.39 % worst (tt 0.0094, ss_cold 0.23, ff_hot 0.49, sf_cold 0.0078), model bench one corner a run, 73 to 215 s of CPU a corner (560 s for the five) | fs_hot | model against extracted | met |
@@ -110,7 +110,7 @@ pulse would save read energy; it would not be needed for the sense margin.
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the controller, splits it for the mixed bench, writes the generated files again, draws the core and runs the macro bench at tt, printing its figures (or its time-out) |
+| `make` | synthesises the controller, splits it for the mixed bench, writes the generated files again, draws the core and runs the macro bench at tt under a bench entry of its own (macro_typ) with a 120-minute budget, printing its figures; the bench needs about 80 CPU-minutes |
 | `make layout` | draws the core into build/layout/sram_core.gds (never committed) |
 | `make test` | CI: builds everything from source, runs the unit tests, runs `signoff run` whole on every configuration in signoff/ and prints `signoff/pending` |
 | `make refine` | runs the macro bench's first 600 ns at sf_cold and fs_hot with its own solver options and with tight ones (bypass off, default trtol, 50 ps step) on its own mixed netlist, compares every edge of RDY, WL0, WE, SAE and Q (scripts/compare_edges.py), and prints how far the 50 ps reference lies from a 25 ps run at sf_cold |
