@@ -540,6 +540,11 @@ would cut the count failed the refinement (the table above), so the row stays
 without a figure in CI. An analysis of its own for the 2 us asleep would
 halve the bench's time at best, to about 40 CPU-minutes, and was not built.
 
+The whole bench at the reference step, run at tt by ``make`` (bench entry
+macro_typ, 120-minute budget, netlist of commit 4729277, on a loaded
+machine), read 0 errors and 0 errors after sleep in 4,339 s of user and 11 s
+of system CPU, 74 minutes of wall time and 2.2 GB of memory.
+
 
 Controller clocked while asleep
 -------------------------------

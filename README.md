@@ -35,29 +35,30 @@ and their gates in Icarus through ngspice's d_cosim, and keeps every cell that
 drives the array, the columns or the Q pins, the word-line and precharge paths,
 the address registers and the decoder as transistors (scripts/mixed_ctrl.py);
 the power bench holds the whole controller as transistors. The figures below come from one CI run (`.ci/run` on a clean clone
-of commit 908f7ed, whose circuits are those committed here), the run recorded
-in doc/record, except where a row names another run. The corners are tt
+of commit 4729277 with HOME empty, on two cores: 89 minutes of wall time and
+166.8 CPU-minutes), the run recorded in doc/record, except where a row names
+another run. The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold and
 fs_hot (1.62 V, -40 C and 85 C). A later sign-off run's own figures are in
 build/signoff/*/report.json after `make test`.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| macro_tt, macro, retention | 0 bits | no figure in CI: the macro bench, with the controller's sequencing logic in Icarus, passes its refinement only at the 50 ps reference, where it needs about 80 CPU-minutes a corner, and it stops at its 12-minute budget (doc/failures.rst). Outside CI, `make macro-long` (all transistors, commit fd3b157, doc/macro_long.rst) read 0 errors and 0 errors after sleep at all five corners, in 5,728 to 6,295 s of CPU a corner | every corner | extracted | open |
-| active_power, sleep_power, power_errors (the last two our own) | 500 uW, 5 uW, 0 bits | 404.5 uW active, 1.349 uW asleep with CLK running at the pin, 0 errors (CI run of commit 36622f6, power bench, whole controller as transistors, 746 s of CPU). The all-transistor macro bench outside CI (`make macro-long`) read 308.3 to 565.0 uW active (ff_hot highest) and 0.922 to 4.257 uW asleep at the five corners | tt | extracted | met |
-| read_time, SAE to valid SO | 2.5 ns | 0.2763 ns worst (tt 0.1801, ff_hot 0.1319, sf_cold 0.2160, fs_hot 0.2586), CI run of commit 36622f6 at the read bench's 100 ps step | ss_cold | extracted | met |
+| macro_tt, macro, retention | 0 bits | no figure in CI: the macro bench, with the controller's sequencing logic in Icarus, passes its refinement only at the 50 ps reference, where it needs about 80 CPU-minutes a corner, and it stops at its 12-minute budget (doc/failures.rst). Outside CI, `make` (the same mixed bench at tt under the macro_typ entry, commit 4729277) read 0 errors and 0 errors after sleep in 4,350 s of CPU, and `make macro-long` (all transistors, commit fd3b157, doc/macro_long.rst) read 0 errors and 0 errors after sleep at all five corners, in 5,728 to 6,295 s of CPU a corner | every corner | extracted | open |
+| active_power, sleep_power, power_errors (the last two our own) | 500 uW, 5 uW, 0 bits | 407.5 uW active, 1.349 uW asleep with CLK running at the pin, 0 errors (power bench, whole controller as transistors). The all-transistor macro bench outside CI (`make macro-long`) read 308.3 to 565.0 uW active (ff_hot highest) and 0.922 to 4.257 uW asleep at the five corners | tt | extracted | met |
+| read_time, SAE to valid SO | 2.5 ns | 0.2763 ns worst (tt 0.1801, ff_hot 0.1319, sf_cold 0.2160, fs_hot 0.2586), at the read bench's 100 ps step | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
-| hold_snm, mean - 3 sigma | 50 mV | 294.85 mV worst (sf_cold, -40 C); 305.07 ss_cold, 331.32 tt, 336.31 fs_hot, 353.43 ff_hot at -40 C, all higher at 85 C; every one of the 200 samples printed, 9.2 CPU-seconds a sample (`signoff sim` of each corner with 20 samples at -40 and 85 C, commit of the load-line bench with one-sided holds, outside CI) | sf_cold, -40 C | extracted core, butterfly of the two halves | met outside CI |
-| wake_time | 20 ns | 0.7515 ns worst (tt 0.4924, ss_cold 0.8435, ff_hot 0.4140, fs_hot 0.4359), starting from V_SL at the load line's crossing; one `signoff sim` run a corner outside CI, not yet in CI | sf_cold | extracted | met outside CI |
-| wake_read | 0 bits | 0 at all five corners, from the same runs | | extracted | met outside CI |
-| model_leak | 20 % | 1.39 % worst (tt 0.0094, ss_cold 0.23, ff_hot 0.49, sf_cold 0.0078), model bench one corner a run, 73 to 215 s of CPU a corner (560 s for the five) | fs_hot | model against extracted | met |
-| ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt, before the row gate drivers took PRE_N_FAR; since then only the Icarus smoke tests (tests/test_sram_ctrl.py) have run, with 0 failures | | logic | met |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.321 ns (cold), hold 0.104 ns (fast); word lines and WE timed against both ends of P1 | ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | routed | met |
-| read_mc, read_mc_errors (our own) | 2.5 ns, 0 bits | 0.1892 ns worst of 20 mismatch samples, 0 errors in each | tt | extracted | met |
+| hold_snm, mean - 3 sigma | 50 mV | 294.85 mV worst (sf_cold, -40 C); 305.07 ss_cold, 331.32 tt, 336.31 fs_hot, 353.43 ff_hot at -40 C, all higher at 85 C; every one of the 200 samples printed, about 9 CPU-seconds a sample | sf_cold, -40 C | extracted core, butterfly of the two halves | met |
+| wake_time | 20 ns | 0.8435 ns worst (tt 0.4924, ff_hot 0.4140, sf_cold 0.7515, fs_hot 0.4359), starting from V_SL at the load line's crossing | ss_cold | extracted | met |
+| wake_read | 0 bits | 0 at all five corners | | extracted | met |
+| model_leak | 20 % | 1.389 % worst (tt 0.0094, ss_cold 0.23, ff_hot 0.49, sf_cold 0.0078) | fs_hot | model against extracted | met |
+| ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt, with a reset asserted in every phase of a read and of a write | | logic | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.3325 ns (cold), hold 0.0963 ns (fast); word lines and WE timed against both ends of P1 | ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | routed | met |
+| read_mc, read_mc_errors (our own) | 2.5 ns, 0 bits | 0.1862 ns worst of 20 mismatch samples, 0 errors in each | tt | extracted | met |
 | vssv_read (sram_core), VSSV rise in a read of one row | 60 mV | 38.5 mV (tt 25.2, ss_cold 16.5) | ff_hot | extracted | met |
 | sleep_ratio_hot (stretch, our own) | 0.25 | 0.716 (ss_cold 0.579, ff_hot 0.071, sf_cold 0.080) | fs_hot, 85 C | extracted | missed |
 | leak_per_bit (stretch) | 400 pA | 2.64 pA | ff_hot | extracted | met |
-| leak_temp, vsl_temp (stretch, our own) | 400 pA; 200 to 700 mV | 12 of 15 runs printed: at most 3.07 pA a bit; V_SL 134.5 to 675.5 mV, below 200 mV at ss_cold and fs_hot, 85 C; no figure at tt, ss_cold and fs_hot, -40 C | every corner, -40, 27, 85 C | extracted | no figure; V_SL missed |
+| leak_temp, vsl_temp (stretch, our own) | 400 pA; 200 to 700 mV | 13 of 15 runs printed: at most 3.07 pA a bit; V_SL 134.5 to 679.7 mV, below 200 mV at ss_cold and fs_hot, 85 C; no figure at ss_cold and fs_hot, -40 C, where the free solves fail the two-gmin check (doc/failures.rst) | every corner, -40, 27, 85 C | extracted | no figure; V_SL missed |
 | read_snm (stretch), mean - 3 sigma | 100 mV | 162.4 mV | sf_cold | schematic | met |
 
 The drawn core is 4,612 um2 (sram_core.area_um2) and passes DRC in the kit's

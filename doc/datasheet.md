@@ -71,7 +71,7 @@ sf is a slow NMOS with a fast PMOS.
 
 ## Characteristics
 
-The figures in the tables come from the CI run (.ci/run, which runs signoff run on both configurations) of commit 908f7ed on a clean clone, 2026-12-25 22:46 UTC.
+The figures in the tables come from CI run of commit 4729277 (clean clone, HOME empty, two cores), 2026-12-26 19:15 UTC.
 
 The array, footer and clamp are simulated as the extracted layout (parasitic
 capacitance only), the column blocks as schematics with their junction areas,
@@ -86,28 +86,28 @@ mismatch samples, whose statistic needs every sample).
 |---|---|---|---|---|---|---|---|
 | Whole macro at typical: write, read, sleep, read back |  |  |  | bits | at most 0 | no figure in this run (0 of 1 runs printed one); open |  |
 | Whole macro at every corner: write, read, sleep, read back |  |  |  | bits | at most 0 | no figure in this run (0 of 5 runs printed one); open |  |
-| Sense output valid after sense enable, extracted array core | 0.1351 | 0.1825 | 0.2782 | ns | at most 2.5 | tt; ss_cold; ff_hot; sf_cold; fs_hot | extracted core, schematic columns |
+| Sense output valid after sense enable, extracted array core | 0.1319 | 0.1801 | 0.2763 | ns | at most 2.5 | tt; ss_cold; ff_hot; sf_cold; fs_hot | extracted core, schematic columns |
 | Array leakage, footer off over footer on, DC, bit lines precharged, 85 C | 0.2294 | 0.2294 | 0.2294 |  | at most 0.25 | tt temp=85 | extracted core, schematic precharge |
-| Hold noise margin in sleep at the DC virtual ground, 1.62 V, mean minus 3 sigma |  |  |  | mV | at least 50 | no row figure in this run: 176 of 200 sample runs printed one, the worst single sample 221.5 mV; open |  |
+| Hold noise margin in sleep at the DC virtual ground, 1.62 V, mean minus 3 sigma | 294.9 | 331.3 | 669.4 | mV | at least 50 | tt temp=-40 vdd=1.62, 3sigma of 20 samples; tt temp=85 vdd=1.62, 3sigma of 20 samples; ss_cold temp=-40 vdd=1.62, 3sigma of 20 samples; ss_cold temp=85 vdd=1.62, 3sigma of 20 samples; ff_hot temp=-40 vdd=1.62, 3sigma of 20 samples; ff_hot temp=85 vdd=1.62, 3sigma of 20 samples; sf_cold temp=-40 vdd=1.62, 3sigma of 20 samples; sf_cold temp=85 vdd=1.62, 3sigma of 20 samples; fs_hot temp=-40 vdd=1.62, 3sigma of 20 samples; fs_hot temp=85 vdd=1.62, 3sigma of 20 samples | extracted core at DC, one schematic cell's butterfly |
 | Checkerboard written before sleep reads back after 2 us asleep, extracted array core |  |  |  | bits | at most 0 | no figure in this run (0 of 5 runs printed one); open |  |
-| SLEEP release to virtual ground within 50 mV of ground, from its DC sleep level | 0.4135 | 0.4915 | 0.751 | ns | at most 20 | tt; ff_hot; sf_cold; fs_hot; no figure at ss_cold; 4 of 5 runs printed one; open | extracted core, schematic columns |
-| The first access after SLEEP release reads correctly | 0 | 0 | 0 | bits | at most 0 | tt; ff_hot; sf_cold; fs_hot; no figure at ss_cold; 4 of 5 runs printed one; open | extracted core, schematic columns |
-| Active power at 50 MHz alternating read and write |  |  |  | uW | at most 500 | no figure in this run (0 of 1 runs printed one); open |  |
-| Real-number model's sleep leakage against the transistors | 0.2167 | 0.2167 | 1.372 | % | at most 20 | tt; ff_hot; fs_hot; no figure at ss_cold, sf_cold; 3 of 5 runs printed one; open | model against the extracted core |
+| SLEEP release to virtual ground within 50 mV of ground, from its DC sleep level | 0.414 | 0.4924 | 0.8435 | ns | at most 20 | tt; ss_cold; ff_hot; sf_cold; fs_hot | extracted core, schematic columns |
+| The first access after SLEEP release reads correctly | 0 | 0 | 0 | bits | at most 0 | tt; ss_cold; ff_hot; sf_cold; fs_hot | extracted core, schematic columns |
+| Active power at 50 MHz alternating read and write, whole controller as transistors | 407.5 | 407.5 | 407.5 | uW | at most 500 | tt | power |
+| Real-number model's sleep leakage against the transistors | 0.007829 | 0.009419 | 1.389 | % | at most 20 | tt; ss_cold; ff_hot; sf_cold; fs_hot | model against the extracted core |
 | Controller's self-checking bench around the model | 0 | 0 | 0 |  | at most 0 | tt | logic, RTL and gate netlist |
 | Outputs that are unknown after reset, in Icarus | 0 | 0 | 0 |  | at most 0 | tt | logic, RTL and gate netlist |
 | Routing violations after the stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | tt | routed controller |
-| Worst setup slack at the slow and fast Liberty corners, 5% derate | 0.1562 | 0.1562 | 0.1562 | ns | at least 0 | tt | routed controller |
-| Worst hold slack at the slow and fast Liberty corners, 5% derate | 0.1041 | 0.1041 | 0.1041 | ns | at least 0 | tt | routed controller |
+| Worst setup slack at the slow and fast Liberty corners, 5% derate | 0.3325 | 0.3325 | 0.3325 | ns | at least 0 | tt | routed controller |
+| Worst hold slack at the slow and fast Liberty corners, 5% derate | 0.0963 | 0.0963 | 0.0963 | ns | at least 0 | tt | routed controller |
 | Sleep leakage per bit at fast, 85 C (stretch) | 2.643 |  | 2.643 | pA | at most 400 | ff_hot | extracted core, schematic precharge |
 | Read noise margin, mean minus 3 sigma, worst corner (stretch) | 162.4 | 231 | 401.2 | mV | at least 100 | tt, 3sigma of 20 samples; ss_cold, 3sigma of 20 samples; ff_hot, 3sigma of 20 samples; sf_cold, 3sigma of 20 samples; fs_hot, 3sigma of 20 samples | one schematic cell |
-| Array leakage, footer off over footer on, DC, bit lines precharged, 85 C, every corner (stretch) | 0.07103 | 0.2294 | 0.7158 |  | at most 0.25 | tt temp=85; ss_cold temp=85; ff_hot temp=85; sf_cold temp=85; fs_hot temp=85 | extracted core, schematic precharge |
-| Macro supply power asleep, CLK running at 100 MHz, five CLK periods from 12.5 ns after the clock gate closes |  |  |  | uW | at most 5 | no figure in this run (0 of 1 runs printed one); open |  |
-| Bits read wrong by the power bench's own write and read pairs |  |  |  | bits | at most 0 | no figure in this run (0 of 1 runs printed one); open |  |
-| Sense output valid after sense enable, every mismatch sample | 0.1845 | 0.1892 | 0.1892 | ns | at most 2.5 | tt sample 1; tt sample 10; tt sample 11; tt sample 12; tt sample 13; tt sample 14; tt sample 15; tt sample 16; tt sample 17; tt sample 18; tt sample 19; tt sample 2; tt sample 20; tt sample 3; tt sample 4; tt sample 5; tt sample 6; tt sample 7; tt sample 8; tt sample 9 | extracted core, schematic columns |
+| Array leakage, footer off over footer on, DC, bit lines precharged, 85 C, every corner (stretch) | 0.07104 | 0.2294 | 0.7158 |  | at most 0.25 | tt temp=85; ss_cold temp=85; ff_hot temp=85; sf_cold temp=85; fs_hot temp=85 | extracted core, schematic precharge |
+| Macro supply power asleep, CLK running at 100 MHz, five CLK periods from 12.5 ns after the clock gate closes | 1.349 | 1.349 | 1.349 | uW | at most 5 | tt | power |
+| Bits read wrong by the power bench's own write and read pairs | 0 | 0 | 0 | bits | at most 0 | tt | power |
+| Sense output valid after sense enable, every mismatch sample | 0.1819 | 0.1862 | 0.1862 | ns | at most 2.5 | tt sample 1; tt sample 10; tt sample 11; tt sample 12; tt sample 13; tt sample 14; tt sample 15; tt sample 16; tt sample 17; tt sample 18; tt sample 19; tt sample 2; tt sample 20; tt sample 3; tt sample 4; tt sample 5; tt sample 6; tt sample 7; tt sample 8; tt sample 9 | extracted core, schematic columns |
 | Bits read wrong by the read bench, every mismatch sample | 0 | 0 | 0 | bits | at most 0 | tt sample 1; tt sample 10; tt sample 11; tt sample 12; tt sample 13; tt sample 14; tt sample 15; tt sample 16; tt sample 17; tt sample 18; tt sample 19; tt sample 2; tt sample 20; tt sample 3; tt sample 4; tt sample 5; tt sample 6; tt sample 7; tt sample 8; tt sample 9 | extracted core, schematic columns |
-| Sleep leakage per bit, every corner, -40, 27 and 85 C (stretch) | 0.001921 | 1.782 | 3.068 | pA | at most 400 | tt temp=27; tt temp=85; ss_cold temp=27; ss_cold temp=85; ff_hot temp=-40; ff_hot temp=27; ff_hot temp=85; sf_cold temp=-40; sf_cold temp=27; sf_cold temp=85; fs_hot temp=27; fs_hot temp=85; 12 of 15 runs printed one; a stretch row without a figure | extracted core, schematic precharge |
-| Source-line sleep level V_SL, every corner, -40, 27 and 85 C (stretch) | 134.5 | 515.7 | 675.5 | mV | at least 200, at most 700 | tt temp=27; tt temp=85; ss_cold temp=27; ss_cold temp=85; ff_hot temp=-40; ff_hot temp=27; ff_hot temp=85; sf_cold temp=-40; sf_cold temp=27; sf_cold temp=85; fs_hot temp=27; fs_hot temp=85; 12 of 15 runs printed one; a stretch row without a figure | extracted core, schematic precharge |
+| Sleep leakage per bit, every corner, -40, 27 and 85 C (stretch) | 0.001231 | 1.782 | 3.068 | pA | at most 400 | tt temp=-40; tt temp=27; tt temp=85; ss_cold temp=27; ss_cold temp=85; ff_hot temp=-40; ff_hot temp=27; ff_hot temp=85; sf_cold temp=-40; sf_cold temp=27; sf_cold temp=85; fs_hot temp=27; fs_hot temp=85; 13 of 15 runs printed one; a stretch row without a figure | extracted core, schematic precharge |
+| Source-line sleep level V_SL, every corner, -40, 27 and 85 C (stretch) | 134.5 | 679.7 | 679.7 | mV | at least 200, at most 700 | tt temp=-40; tt temp=27; tt temp=85; ss_cold temp=27; ss_cold temp=85; ff_hot temp=-40; ff_hot temp=27; ff_hot temp=85; sf_cold temp=-40; sf_cold temp=27; sf_cold temp=85; fs_hot temp=27; fs_hot temp=85; 13 of 15 runs printed one; a stretch row without a figure | extracted core, schematic precharge |
 | Source line's rise at the VSSV port while row 0 reads, footer on, extracted core | 16.5 | 25.15 | 38.51 | mV | at most 60 | tt; ss_cold; ff_hot | extracted core alone |
 
 ## Sleep and wake
@@ -127,18 +127,19 @@ second solve a decade higher):
 
 | Corner | Temperature (C) | Footer on (nA) | Footer off (nA) | Ratio | V_SL (mV) |
 |---|---|---|---|---|---|
-| tt | 27 | 0.3326 | 0.00465 | 0.01398 | 515.7 |
+| tt | -40 | 0.2906 | 3.151e-04 | 0.001084 | 679.7 |
+| tt | 27 | 0.3326 | 0.004634 | 0.01393 | 515.3 |
 | tt | 85 | 1.989 | 0.4563 | 0.2294 | 354.4 |
 | ss_cold | 27 | 0.09645 | 0.001995 | 0.02069 | 429.5 |
 | ss_cold | 85 | 0.7614 | 0.4407 | 0.5789 | 173 |
-| ff_hot | -40 | 0.7929 | 0.003386 | 0.00427 | 675.5 |
-| ff_hot | 27 | 1.128 | 0.02507 | 0.02222 | 527.3 |
-| ff_hot | 85 | 9.525 | 0.6766 | 0.07103 | 505.6 |
-| ff_hot | corner's own | 9.525 | 0.6766 | 0.07103 | 505.6 |
-| sf_cold | -40 | 0.08007 | 4.919e-04 | 0.006143 | 471.9 |
-| sf_cold | 27 | 0.4742 | 0.01759 | 0.03709 | 401.9 |
+| ff_hot | -40 | 0.7929 | 0.003383 | 0.004266 | 675.4 |
+| ff_hot | 27 | 1.128 | 0.02508 | 0.02223 | 527.3 |
+| ff_hot | 85 | 9.525 | 0.6766 | 0.07104 | 505.6 |
+| ff_hot | corner's own | 9.525 | 0.6766 | 0.07104 | 505.6 |
+| sf_cold | -40 | 0.08007 | 4.805e-04 | 0.006001 | 470.6 |
+| sf_cold | 27 | 0.4742 | 0.0176 | 0.03712 | 402 |
 | sf_cold | 85 | 9.793 | 0.7854 | 0.0802 | 428 |
-| fs_hot | 27 | 0.08305 | 0.001286 | 0.01549 | 484.5 |
+| fs_hot | 27 | 0.08305 | 0.001291 | 0.01554 | 487.7 |
 | fs_hot | 85 | 0.5786 | 0.4141 | 0.7158 | 134.5 |
 
 The leakage is the array's alone. The whole macro's supply power comes from
