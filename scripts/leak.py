@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dc_check  # noqa: E402
+import load_line  # noqa: E402
 
 BITS = 256
 METER = "vmeter#branch"
@@ -14,8 +15,8 @@ METER = "vmeter#branch"
 # The cells start from one-sided holds whose total current the deck writes as the node
 # held. A hold that carries current means a cell that did not hold by itself, and its
 # current would flow through the meter as leakage.
-HELD = "held"
-HOLD_LIMIT = 1e-18
+HELD = load_line.HELD
+HOLD_LIMIT = load_line.HOLD_LIMIT
 
 
 def figures(directory, vdd):

@@ -20,6 +20,11 @@ HELD = "held"
 # A hold that carries more than this at a judged point kept a cell that may not hold by itself.
 HOLD_LIMIT = 1e-18
 
+# the sweeps that the snm and wake benches write in their run folders
+COARSE_SWEEP = "sweep_coarse.txt"
+LOW_SWEEP = "sweep_low.txt"
+HIGH_SWEEP = "sweep_high.txt"
+
 # Below about a femtoamp the current sits at the solver's floor and is interpolated
 # linearly; above it asinh is logarithmic, so a current that spans decades over one
 # step still gives a crossing close to the true one.
@@ -200,6 +205,18 @@ def sleep_levels(low_path, high_path, vdd, max_step=None, held=False):
         raise LoadLineError(f"the two gmin sweeps cross at {low * 1e3:.1f} and {high * 1e3:.1f} mV, "
                             f"more than {AGREEMENT * 1e3:.0f} mV apart")
     return low, high
+
+
+def bench_levels(folder, vdd, max_step):
+    """The crossings of a bench's two fine sweeps, with its cells held, as sleep_levels gives them.
+
+    The coarse sweep only places the fine ones about its lowest crossing, as the bench does,
+    but a coarse sweep without one is the clearer reason when the fine ones have none.
+    """
+    coarse = read_sweep(os.path.join(folder, COARSE_SWEEP))
+    crossing(coarse[SWEEP], coarse[FORCE], first=True)
+    return sleep_levels(os.path.join(folder, LOW_SWEEP), os.path.join(folder, HIGH_SWEEP), vdd,
+                        max_step=max_step, held=True)
 
 
 def main(argv):

@@ -38,14 +38,7 @@ def reference_deck(header, netlist, levels=None):
     With levels given, the control section is ours: the source line is held at each gmin's
     level above VSS, which sits at ground, and the core's VSS pin is read.
     """
-    path = os.path.join(ROOT, SNM_DECK)
-    try:
-        with open(path) as handle:
-            source = handle.read().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}")
-    if ".control" not in source:
-        raise FitError(f"{path} has no control section")
+    source = model_fit.bench_lines(SNM_DECK)
     body = source[1:] if levels is None else source[1:source.index(".control")]
     lines = ["sram16x16 model reference: the core asleep, its source line swept for the DC sleep level",
              f".include {header}", f".include {netlist}"]

@@ -373,9 +373,9 @@ READ_VECTORS = (["v(sae)", "v(pre_n)", "v(pre_n_far)", "v(wl0)", "v(wl1)"]
                 + [f"v(bl{c})" for c in range(COLUMNS)] + [f"v(blb{c})" for c in range(COLUMNS)])
 
 
-def read_deck(header, netlist, pdk_root):
-    """The read bench's own circuit and stimulus, with the kit and the extracted core from signoff."""
-    path = os.path.join(ROOT, "benches/read.sp")
+def bench_lines(name):
+    """A committed bench deck's lines, refused without its control section."""
+    path = os.path.join(ROOT, name)
     try:
         with open(path) as handle:
             source = handle.read().splitlines()
@@ -383,6 +383,12 @@ def read_deck(header, netlist, pdk_root):
         raise FitError(f"cannot read {path}: {error.strerror}")
     if ".control" not in source:
         raise FitError(f"{path} has no control section")
+    return source
+
+
+def read_deck(header, netlist, pdk_root):
+    """The read bench's own circuit and stimulus, with the kit and the extracted core from signoff."""
+    source = bench_lines("benches/read.sp")
     body = source[1:source.index(".control")]
     expanded = []
     for line in body:

@@ -12,9 +12,6 @@ import load_line  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUTTERFLY = "butterfly.txt"
-COARSE_SWEEP = "sweep_coarse.txt"
-LOW_SWEEP = "sweep_low.txt"
-HIGH_SWEEP = "sweep_high.txt"
 BENCH_DECK = "run.sp"
 HALVES_FOLDER = "halves"
 HALVES_CELL = os.path.join(ROOT, "spice", "sram_cell.spice")
@@ -143,15 +140,8 @@ def margin(sweep, out_a, out_b, vdd):
 
 
 def sleep_level(folder, vdd):
-    """The higher of the two gmin sweeps' crossings, the worse for hold.
-
-    The coarse sweep only places the fine ones about its lowest crossing, as the bench
-    does, but a coarse sweep without one is the clearer reason when the fine ones have none.
-    """
-    coarse = load_line.read_sweep(os.path.join(folder, COARSE_SWEEP))
-    load_line.crossing(coarse[load_line.SWEEP], coarse[load_line.FORCE], first=True)
-    low_path, high_path = (os.path.join(folder, name) for name in (LOW_SWEEP, HIGH_SWEEP))
-    return max(load_line.sleep_levels(low_path, high_path, vdd, max_step=FINE_STEP, held=True))
+    """The higher of the two gmin sweeps' crossings, the worse for hold."""
+    return max(load_line.bench_levels(folder, vdd, FINE_STEP))
 
 
 def bench_header(folder):

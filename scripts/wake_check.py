@@ -14,9 +14,6 @@ BITS = 16
 WORD = 0x5555
 AWAKE_V = 0.05
 
-COARSE_SWEEP = "sweep_coarse.txt"
-LOW_SWEEP = "sweep_low.txt"
-HIGH_SWEEP = "sweep_high.txt"
 WAVES = "wake.txt"
 RAIL = "v(rail)"
 FINE_STEP = 0.01
@@ -98,14 +95,9 @@ def read_errors(waves, vdd, word=WORD, bits=BITS):
 
 def figures(folder, vdd):
     """wake_ns, read_errors and the sleep level of the low and high gmin sweeps."""
-    coarse, low_path, high_path, waves_path = (os.path.join(folder, name) for name in
-                                               (COARSE_SWEEP, LOW_SWEEP, HIGH_SWEEP, WAVES))
     try:
-        # a coarse sweep without a crossing is the clearer reason when the fine ones have none
-        sweep = load_line.read_sweep(coarse)
-        load_line.crossing(sweep[load_line.SWEEP], sweep[load_line.FORCE], first=True)
-        low, high = load_line.sleep_levels(low_path, high_path, vdd, max_step=FINE_STEP, held=True)
-        waves = referred_to_rail(read_waveforms(waves_path))
+        low, high = load_line.bench_levels(folder, vdd, FINE_STEP)
+        waves = referred_to_rail(read_waveforms(os.path.join(folder, WAVES)))
         check_start(waves, low)
         return {
             "wake_ns": wake_time(waves, vdd),

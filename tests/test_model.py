@@ -462,3 +462,15 @@ def test_linear_crossing_of_a_load_line():
     assert level == pytest.approx(0.50 + 0.01 * 1666 / (1666 + 771), abs=1e-9)
     level, _ = load_line.crossing([0.50, 0.51], [-771e-15, 1666e-15], scale=model_bench.LINEAR_SCALE)
     assert level == pytest.approx(0.50 + 0.01 * 771 / (1666 + 771), abs=1e-9)
+
+
+def test_bench_lines_refuses_a_missing_deck_and_one_without_control(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_fit, "ROOT", str(tmp_path))
+    with pytest.raises(model_fit.FitError, match="cannot read"):
+        model_fit.bench_lines("benches/none.sp")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "plain.sp").write_text("title\nV1 a 0 1\n.end\n")
+    with pytest.raises(model_fit.FitError, match="no control section"):
+        model_fit.bench_lines("benches/plain.sp")
+    (tmp_path / "benches" / "good.sp").write_text("title\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    assert model_fit.bench_lines("benches/good.sp")[3] == "op"
