@@ -44,6 +44,7 @@ generated:
 	$(PYTHON) scripts/gen_benches.py -o build/generated/benches
 	$(PYTHON) scripts/macro_pattern.py -o build/generated/macro_stimulus.spice
 	$(PYTHON) scripts/power_pattern.py -o build/generated/power_stimulus.spice
+	$(PYTHON) scripts/hold_pattern.py -o build/generated/hold_stimulus.spice
 	$(PYTHON) scripts/split_supply.py spice/sram16x16.spice -o build/generated/sram16x16_split.spice
 
 # drawn core; the GDS is built here and never committed

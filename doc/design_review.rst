@@ -458,7 +458,7 @@ C0 is the fault that started the change.
        every request path.
      - flow_hold; the timer with the requests changing at the CLK pin's own
        edge finds 0.039 ns or more of hold slack at all three corners
-       (doc/flow.rst).
+       (doc/flow.rst), which fails on transistors at ss_cold (C7).
    * - C5
      - minor
      - While asleep, SLEEP glitches that each span a CLK rise can step the
@@ -474,6 +474,12 @@ C0 is the fault that started the change.
      - doc/failures.rst gives the split by cell type of the run that it
        names.
      - doc/failures.rst
+   * - C7
+     - serious
+     - On transistors at ss_cold a D change 0.40 ns after CLK is taken. The
+       timer, whose Liberty delay cells are twice as slow, met 0.3 ns.
+     - The datasheet's hold is 0.45 ns.
+     - request_hold (hold bench, every corner)
 
 Floorplan review
 ----------------

@@ -1657,3 +1657,28 @@ the wake bench's five runs took 29.9 CPU-minutes against 11.8 before; the
 read and snm benches were not timed on the earlier commit under the same
 load, so the rest of the rise is not assigned. Not fixed; the row ci_cpu in
 signoff/pending holds it.
+
+Request hold on transistors at ss_cold
+--------------------------------------
+
+The datasheet gave CEN, WEN, A and D 0.3 ns of hold after the CLK pin's
+rising edge, the window that the flow times. On transistors at ss_cold that
+is too short for D. The data flops' clock passes the sleep gate, the data gate
+and two clkbuf_2 and reaches them 1.43 ns after the CLK pin there, and the two
+dlygate4sd3_1 in a D path take 0.97 ns together for a rising edge, where the
+kit's Liberty at ss_n40C_1v60 gives one of them about 0.95 ns. The timer reads
+the Liberty, so it finds the hold met with the requests changing at the edge
+itself.
+
+The hold bench (benches/hold.sp, scripts/hold_check.py) now measures it at
+every corner on the routed controller alone. At ss_cold, in one `signoff sim`
+run outside CI, rising D changes up to 0.398 ns after the CLK pin were taken
+into the slot and every change from 0.448 ns was held. No circuit was changed.
+The datasheet's window now ends 0.45 ns after the edge, and the row
+request_hold holds every corner to it.
+
+The bench keeps the power bench's 50 ps reference step. Its first cut, one
+delay over 200 ns at ss_cold, took 213 s of analysis at 50 ps and 122 to
+128 s at 0.2, 0.5 and 1 ns maximum steps, but those moved the flops' output
+edges by up to 196 ps, far over the 20 ps that a speed option may move.
+Six delays at the reference take 630 to 660 s a corner.

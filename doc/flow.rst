@@ -125,7 +125,9 @@ at ss_n40C_1v60. A second minimum input delay on the requests, 0.3 ns against
 the CLK pin itself, makes the resizer delay every request path (51
 dlygate4sd3_1 in all, most of them in chains from the request pins), so that a
 request may change 0.3 ns after the pin's rising edge at every corner the flow
-times.
+times. On transistors D needs more at ss_cold, where the delay cells are
+faster than the kit's Liberty gives them; the datasheet's window (Access
+slots) holds the hold bench's figure.
 
 Corner report
 -------------

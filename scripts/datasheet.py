@@ -27,6 +27,7 @@ SOURCES = {
     "model": "model against the extracted core",
     "ctrl": "logic, RTL and gate netlist",
     "flow": "routed controller",
+    "hold": "routed controller alone (kit cells from their layouts, routed wiring), kit cells driving its pins",
 }
 
 

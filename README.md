@@ -58,6 +58,7 @@ build/signoff/*/report.json after `make test`.
 | model_leak | 20 % | 1.389 % worst (tt 0.0094, ss_cold 0.23, ff_hot 0.49, sf_cold 0.0078) | fs_hot | model against extracted | met |
 | ctrl_bench, ctrl_reset | 0, 0 | 0 failures and 0 unknown outputs, on the RTL and the routed netlist, around the model fitted at tt, with a reset asserted in every phase of a read and of a write | | logic | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations; setup 0.3608 ns (cold), hold 0.1140 ns (fast); word lines and WE timed against both ends of P1 | ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | routed | met |
+| request_hold (our own), hold of CEN, WEN, A and D after the CLK pin | 0.45 ns | 0.448 ns at ss_cold, where rising D changing 0.398 ns after the CLK pin was still taken; every change tried held at the other corners, from 0.338 to 0.416 ns, the earliest tried (hold bench, the routed controller alone) | ss_cold | routed, kit cells from their layouts | met |
 | read_mc, read_mc_errors (our own) | 2.5 ns, 0 bits | 0.1892 ns worst of 20 mismatch samples, 0 errors in each | tt | extracted | met |
 | vssv_read (sram_core), VSSV rise in a read of one row | 60 mV | 38.5 mV (tt 25.2, ss_cold 16.5) | ff_hot | extracted | met |
 | sleep_ratio_hot (stretch, our own) | 0.25 | 0.716 (ss_cold 0.579, ff_hot 0.071, sf_cold 0.080) | fs_hot, 85 C | extracted | missed |

@@ -56,14 +56,16 @@ before the rising edge at 25 ns, RDY rises just after 55 ns and the first slot
 that takes a request starts at 75 ns. Q is valid at the boundary after the
 read's slot. A request while RDY is low is ignored, and Q holds.
 
-CEN, WEN, A and D must be stable from 7.5 ns before to 0.3 ns after the CLK
-rising edge that samples them. That is the window that the controller's flow
-times at its three Liberty corners, with its 5 % derate. A request may change
-from 0.3 ns after a CLK rising edge, and must have settled 2.0 ns after the
-clock reaches the controller's request flops one period before the boundary,
-as in the diagram above. By corner:
+CEN, WEN, A and D must be stable from 7.5 ns before to 0.45 ns after the CLK
+rising edge that samples them. A request may change from 0.45 ns after a CLK
+rising edge, and must have settled 2.0 ns after the clock reaches the
+controller's request flops one period before the boundary, as in the diagram
+above.
 
-| Liberty corner | Clock at the request flops after CLK (ns) | Setup before the boundary (ns) | Hold after it (ns) |
+The setup side is the window that the controller's flow times at its three
+Liberty corners, with its 5 % derate:
+
+| Liberty corner | Clock at the request flops after CLK (ns) | Setup before the boundary (ns) | Hold after it, timed (ns) |
 |---|---|---|---|
 | ss_100C_1v60 | 1.54 | 6.46 | 0.30 |
 | ss_n40C_1v60 | 1.66 | 6.34 | 0.30 |
@@ -71,10 +73,34 @@ as in the diagram above. By corner:
 
 The latencies are the flow's own, at its reference flop (ready) with the late
 derate, read from the final database of `make ctrl` at commit 1d04838 in an OpenROAD
-session with the flow's constraints and extraction. With the requests referred
-to the CLK pin instead, the timer finds more room on this netlist (at most
-2.7 ns of setup, and every hold check met with the requests changing at the
-rising edge itself), but the flow holds only the window above.
+session with the flow's constraints and extraction.
+
+The hold binds on transistors at ss_cold, not in the flow. The hold bench
+simulates the routed controller alone, as the power bench holds it, with kit
+cells driving its pins, and changes the requests 0.35 to 0.6 ns after a slot
+boundary in steps of 0.05 ns. Each change is measured between the CLK pin and
+the request pin, in both directions for every pin, with CEN and WEN each
+turning a write into an idle slot or a read and back. Its figures in the
+recorded run (row request_hold):
+
+| Corner | Hold on transistors (ns) | Changes taken into the slot |
+|---|---|---|
+| tt | at most 0.357 | none |
+| ss_cold | 0.448 | rising D up to 0.398 ns, rising A up to 0.295 ns |
+| ff_hot | at most 0.361 | none |
+| sf_cold | at most 0.416 | none |
+| fs_hot | at most 0.338 | none |
+
+Where no change was taken, the figure is the earliest change tried, an upper
+bound. The same bench with changes from 0.1 ns, run outside CI with `signoff
+sim`, found every change held from 0.09 to 0.17 ns at those four corners.
+
+The data flops' clock passes the sleep gate, the data gate and two clkbuf_2.
+At ss_cold it reaches them 1.43 ns after the CLK pin, while the two
+dlygate4sd3_1 in a D path take 0.97 ns together for a rising edge (one
+`signoff sim` run of the bench outside CI). The kit's Liberty gives one
+dlygate4sd3_1 about 0.95 ns at ss_n40C_1v60, so the flow's timer finds every
+hold met there.
 
 ## Operating conditions
 
