@@ -1681,4 +1681,8 @@ The bench keeps the power bench's 50 ps reference step. Its first cut, one
 delay over 200 ns at ss_cold, took 213 s of analysis at 50 ps and 122 to
 128 s at 0.2, 0.5 and 1 ns maximum steps, but those moved the flops' output
 edges by up to 196 ps, far over the 20 ps that a speed option may move.
-Six delays at the reference take 630 to 660 s a corner.
+With six delays, 0.35 to 0.6 ns in steps of 0.05 ns, the CI run of commit
+12fdb26 took 679 to 728 s a corner, 58.4 CPU-minutes in all, and CI
+235.8 CPU-minutes. Only 0.45 and 0.5 ns bracket the hold at ss_cold, and
+0.35 ns is held at every other corner, so the bench now tries those three
+delays, which gave the same figures at every corner in that run.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Hold of the requests at the CLK pin, from the request hold bench's flop levels."""
 
+import bisect
 import os
 import sys
 
@@ -19,9 +20,9 @@ EDGES = {True: "rising", False: "falling"}
 
 def crossing(times, values, level, rising, start, stop):
     """First time in [start, stop] at which values cross level in the given direction."""
-    for index in range(1, len(times)):
-        if times[index] < start or times[index - 1] > stop:
-            continue
+    for index in range(max(1, bisect.bisect_left(times, start)), len(times)):
+        if times[index - 1] > stop:
+            break
         before, after = values[index - 1], values[index]
         if rising and before < level <= after or not rising and before > level >= after:
             share = (level - before) / (after - before)
@@ -143,6 +144,7 @@ def measure(waves, vdd, slots):
             hold, bounded = pin_hold(results)
             holds.append((hold, pin, bounded))
         hold, pin, bounded = max(holds)
+        # a hold before the edge reads 0, where the window starts
         figures.append((f"hold_{group}_ns", max(0.0, hold)))
         notes.append(f"{group}: {'at most ' if bounded else ''}{hold:.3f} ns, binding pin {pin}")
         if worst is None or hold > worst:

@@ -20,7 +20,9 @@ FIRST_SLOT_NS = FIRST_RISE_NS + EDGE_NS / 2 + 5 * CLOCK_NS
 
 # Delays after the CLK source's rise at a boundary at which a request changes. The
 # bench measures each one again between the pins, where the drivers move it a little.
-DELAYS_NS = tuple(round(0.35 + 0.05 * step, 2) for step in range(6))
+# The first is held at every corner but ss_cold, and the last two bracket ss_cold's
+# hold, the longest: a scan in 0.05 ns steps from 0.1 ns took nothing at the others.
+DELAYS_NS = (0.35, 0.45, 0.5)
 
 # the first request is set up this long after the boundary before it
 SETUP_MOVE_NS = 5.0

@@ -181,15 +181,15 @@ def test_hold_of_the_data_pins():
 
 def test_the_worst_group_sets_the_hold_in_either_order():
     slots = slots_with_data()
-    holds = {"D": inside(1), "A": inside(4)}
+    holds = {"D": inside(1), "A": inside(2)}
     waves = synthetic_waves(lambda pin, *_: holds.get(pin[0] if pin[0] in "AD" else pin, -1.0), slots)
     figures = figures_of(waves)
-    assert figures["hold_ns"] == pytest.approx(grid_above(inside(4)), abs=1e-3)
+    assert figures["hold_ns"] == pytest.approx(grid_above(inside(2)), abs=1e-3)
     assert figures["hold_data_ns"] == pytest.approx(grid_above(inside(1)), abs=1e-3)
 
-    holds = {"D": inside(4), "A": inside(1)}
+    holds = {"D": inside(2), "A": inside(1)}
     figures = figures_of(synthetic_waves(lambda pin, *_: holds.get(pin[0] if pin[0] in "AD" else pin, -1.0), slots))
-    assert figures["hold_ns"] == pytest.approx(grid_above(inside(4)), abs=1e-3)
+    assert figures["hold_ns"] == pytest.approx(grid_above(inside(2)), abs=1e-3)
     assert figures["hold_address_ns"] == pytest.approx(grid_above(inside(1)), abs=1e-3)
 
 
@@ -203,16 +203,16 @@ def test_a_hold_before_the_edge_reads_zero():
 @pytest.mark.parametrize("slow_edge", [True, False])
 def test_each_edge_of_a_pin_stands_alone(slow_edge):
     slots = slots_with_data()
-    figures = figures_of(synthetic_waves(lambda pin, rising: inside(3) if pin == "D5" and rising == slow_edge else inside(1),
+    figures = figures_of(synthetic_waves(lambda pin, rising: inside(2) if pin == "D5" and rising == slow_edge else inside(1),
                                          slots))
-    assert figures["hold_data_ns"] == pytest.approx(grid_above(inside(3)), abs=1e-3)
+    assert figures["hold_data_ns"] == pytest.approx(grid_above(inside(2)), abs=1e-3)
     assert figures["hold_address_ns"] == pytest.approx(grid_above(inside(1)), abs=1e-3)
 
 
 def test_one_late_bit_binds():
     slots = slots_with_data()
-    figures = figures_of(synthetic_waves(lambda pin, *_: inside(3) if pin == "D9" else inside(1), slots))
-    assert figures["hold_data_ns"] == pytest.approx(grid_above(inside(3)), abs=1e-3)
+    figures = figures_of(synthetic_waves(lambda pin, *_: inside(2) if pin == "D9" else inside(1), slots))
+    assert figures["hold_data_ns"] == pytest.approx(grid_above(inside(2)), abs=1e-3)
     assert figures["hold_address_ns"] == pytest.approx(grid_above(inside(1)), abs=1e-3)
 
 
@@ -230,14 +230,14 @@ def test_hold_of_the_enables(pin, figure):
 def test_a_data_clock_pulse_in_an_idle_slot_counts_against_cen():
     slots = slots_with_data()
     waves = synthetic_waves(lambda pin, *_: -1.0, slots)
-    idle = next(slot for slot in slots if slot["test"] == "cen_fall" and slot["delay"] == hold_pattern.DELAYS_NS[2])
+    idle = next(slot for slot in slots if slot["test"] == "cen_fall" and slot["delay"] == hold_pattern.DELAYS_NS[1])
     start, stop = (idle["boundary"] + FLOP_SETTLE_NS) * 1e-9, (idle["boundary"] + 12.0) * 1e-9
     for bit in range(hold_pattern.BITS):
         level = VDD * ((idle["request"][3] >> bit) & 1)
         name = f"v(xdut.data_{bit}_)"
         waves[name] = [level if start <= time <= stop else value for time, value in zip(waves["time"], waves[name])]
     figures = figures_of(waves)
-    assert figures["hold_cen_ns"] == pytest.approx(grid_above(hold_pattern.DELAYS_NS[2] + 0.04), abs=1e-3)
+    assert figures["hold_cen_ns"] == pytest.approx(grid_above(hold_pattern.DELAYS_NS[1] + 0.04), abs=1e-3)
     assert figures["hold_data_ns"] == pytest.approx(grid_above(-1.0), abs=1e-3)
 
 

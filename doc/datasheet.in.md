@@ -77,11 +77,11 @@ session with the flow's constraints and extraction.
 
 The hold binds on transistors at ss_cold, not in the flow. The hold bench
 simulates the routed controller alone, as the power bench holds it, with kit
-cells driving its pins, and changes the requests 0.35 to 0.6 ns after a slot
-boundary in steps of 0.05 ns. Each change is measured between the CLK pin and
-the request pin, in both directions for every pin, with CEN and WEN each
-turning a write into an idle slot or a read and back. Its figures in the
-recorded run (row request_hold):
+cells driving its pins, and changes the requests 0.35, 0.45 and 0.5 ns after
+a slot boundary. Each change is measured between the CLK pin and the request
+pin, in both directions for every pin, with CEN and WEN each turning a write
+into an idle slot or a read and back. Its figures in the recorded run (row
+request_hold):
 
 | Corner | Hold on transistors (ns) | Changes taken into the slot |
 |---|---|---|
@@ -92,8 +92,10 @@ recorded run (row request_hold):
 | fs_hot | at most 0.338 | none |
 
 Where no change was taken, the figure is the earliest change tried, an upper
-bound. The same bench with changes from 0.1 ns, run outside CI with `signoff
-sim`, found every change held from 0.09 to 0.17 ns at those four corners.
+bound. The same bench in steps of 0.05 ns gave the same figures from 0.35 to
+0.6 ns (the CI run of commit 12fdb26), and from 0.1 ns (`signoff sim` outside
+CI) it found every change held from 0.09 to 0.17 ns at tt, ff_hot, sf_cold
+and fs_hot.
 
 The data flops' clock passes the sleep gate, the data gate and two clkbuf_2.
 At ss_cold it reaches them 1.43 ns after the CLK pin, while the two
