@@ -402,7 +402,8 @@ network was changed (doc/failures.rst, "Controller's clock power with the kit
 cells' own capacitance"). One fresh reviewer read only the specification, the
 plan and a note of the first cut of the change (boundary and data gates,
 clkbuf_1 and clkbuf_2 trees without latency balancing), and ran nothing. Row
-C0 is the fault that started the change.
+C0 is the fault that started the change, and row C7 a fault that a later
+transistor-level run of the requests' hold found.
 
 .. list-table::
    :header-rows: 1

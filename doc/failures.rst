@@ -1658,6 +1658,13 @@ read and snm benches were not timed on the earlier commit under the same
 load, so the rest of the rise is not assigned. Not fixed; the row ci_cpu in
 signoff/pending holds it.
 
+A clean clone of commit d28f253, which adds the hold bench (30.7
+CPU-minutes), took 204.8 CPU-minutes and 37 minutes. In that run the read,
+snm and power benches took 16.0, 16.7 and 14.2 CPU-minutes, against 37.3,
+36.5 and 30.5 in the run of c02c498, with the same figures. Why the same
+benches took about half the CPU was not analysed; the runs may not have had
+the same machine or the same load.
+
 Request hold on transistors at ss_cold
 --------------------------------------
 

@@ -38,8 +38,8 @@ the power bench holds the whole controller as transistors. Every kit cell is
 simulated from the kit's own layout, extracted with its capacitance, and the
 routed controller carries each net's wiring capacitance from the flow's
 extraction. The figures below come from one CI run (`.ci/run` on a clean clone
-of commit c02c498 with HOME empty, on eight cores: 70 minutes of wall time and
-276.1 CPU-minutes, over the 200 CPU-minutes that CI is allowed; see
+of commit d28f253 with HOME empty, on eight cores: 37 minutes of wall time and
+204.8 CPU-minutes, over the 200 CPU-minutes that CI is allowed; see
 `signoff/pending`), the run recorded in doc/record, except where a row names
 another run. The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold and
@@ -52,7 +52,7 @@ build/signoff/*/report.json after `make test`.
 | active_power, sleep_power, power_errors (the last two our own) | 500 uW, 5 uW, 0 bits | 459.6 uW active, 2.767 uW asleep with CLK running at the pin, 0 errors (power bench, the whole controller as transistors, its kit cells from their layouts and its routed wiring). The same bench outside CI, one `signoff sim` run a corner (doc/datasheet.md), read 355.6 to 587.6 uW active at the other corners (ff_hot highest, above 500 uW, where the specification sets no limit) and 2.141 to 5.931 uW asleep, 0 errors at each | tt | extracted | met |
 | read_time, SAE to valid SO | 2.5 ns | 0.2814 ns worst (tt 0.1834, ff_hot 0.1338, sf_cold 0.2202, fs_hot 0.2628), at the read bench's 100 ps step | ss_cold | extracted | met |
 | sleep_ratio | 0.25 | 0.229 (V_SL 354 mV, sleep 0.456 nA, active 1.989 nA) | tt, 85 C | extracted | met |
-| hold_snm, mean - 3 sigma | 50 mV | 294.85 mV worst (sf_cold, -40 C); 305.07 ss_cold, 331.32 tt, 336.31 fs_hot, 353.43 ff_hot at -40 C, all higher at 85 C; every one of the 200 samples printed, about 9 CPU-seconds a sample | sf_cold, -40 C | extracted core, butterfly of the two halves | met |
+| hold_snm, mean - 3 sigma | 50 mV | 294.85 mV worst (sf_cold, -40 C); 305.07 ss_cold, 331.32 tt, 336.31 fs_hot, 353.43 ff_hot at -40 C, all higher at 85 C; every one of the 200 samples printed, about 5 CPU-seconds a sample | sf_cold, -40 C | extracted core, butterfly of the two halves | met |
 | wake_time | 20 ns | 0.9204 ns worst (tt 0.5425, ff_hot 0.4389, sf_cold 0.8046, fs_hot 0.4815), starting from V_SL at the load line's crossing | ss_cold | extracted | met |
 | wake_read | 0 bits | 0 at all five corners | | extracted | met |
 | model_leak | 20 % | 1.389 % worst (tt 0.0094, ss_cold 0.23, ff_hot 0.49, sf_cold 0.0078) | fs_hot | model against extracted | met |
@@ -77,7 +77,7 @@ to KLU, a truncation tolerance of 0.5 and a 100 ps maximum step, which brought
 a run from 265 s to about 42 s of CPU and moved sense_ns by 0.2 to 3.2 ps from
 the same bench at a 20 ps step at every corner (doc/failures.rst, "Read bench
 over its CPU budget"); in the recorded CI run, with every bench running at
-once on eight cores, a read run took about 90 s.
+once on eight cores, a read run took about 38 s.
 
 The macro bench's solver options were chosen by a refinement comparison on its
 own mixed netlist (doc/failures.rst, "Macro bench with the controller's logic

@@ -100,7 +100,7 @@ and fs_hot.
 The data flops' clock passes the sleep gate, the data gate and two clkbuf_2.
 At ss_cold it reaches them 1.43 ns after the CLK pin, while the two
 dlygate4sd3_1 in a D path take 0.97 ns together for a rising edge (one
-`signoff sim` run of the bench outside CI). The kit's Liberty gives one
+`signoff sim` run of a one-delay cut of the bench outside CI). The kit's Liberty gives one
 dlygate4sd3_1 about 0.95 ns at ss_n40C_1v60, so the flow's timer finds every
 hold met there.
 

@@ -57,14 +57,16 @@ before the rising edge at 25 ns, RDY rises just after 55 ns and the first slot
 that takes a request starts at 75 ns. Q is valid at the boundary after the
 read's slot. A request while RDY is low is ignored, and Q holds.
 
-CEN, WEN, A and D must be stable from 7.5 ns before to 0.3 ns after the CLK
-rising edge that samples them. That is the window that the controller's flow
-times at its three Liberty corners, with its 5 % derate. A request may change
-from 0.3 ns after a CLK rising edge, and must have settled 2.0 ns after the
-clock reaches the controller's request flops one period before the boundary,
-as in the diagram above. By corner:
+CEN, WEN, A and D must be stable from 7.5 ns before to 0.45 ns after the CLK
+rising edge that samples them. A request may change from 0.45 ns after a CLK
+rising edge, and must have settled 2.0 ns after the clock reaches the
+controller's request flops one period before the boundary, as in the diagram
+above.
 
-| Liberty corner | Clock at the request flops after CLK (ns) | Setup before the boundary (ns) | Hold after it (ns) |
+The setup side is the window that the controller's flow times at its three
+Liberty corners, with its 5 % derate:
+
+| Liberty corner | Clock at the request flops after CLK (ns) | Setup before the boundary (ns) | Hold after it, timed (ns) |
 |---|---|---|---|
 | ss_100C_1v60 | 1.54 | 6.46 | 0.30 |
 | ss_n40C_1v60 | 1.66 | 6.34 | 0.30 |
@@ -72,10 +74,36 @@ as in the diagram above. By corner:
 
 The latencies are the flow's own, at its reference flop (ready) with the late
 derate, read from the final database of `make ctrl` at commit 1d04838 in an OpenROAD
-session with the flow's constraints and extraction. With the requests referred
-to the CLK pin instead, the timer finds more room on this netlist (at most
-2.7 ns of setup, and every hold check met with the requests changing at the
-rising edge itself), but the flow holds only the window above.
+session with the flow's constraints and extraction.
+
+The hold binds on transistors at ss_cold, not in the flow. The hold bench
+simulates the routed controller alone, as the power bench holds it, with kit
+cells driving its pins, and changes the requests 0.35, 0.45 and 0.5 ns after
+a slot boundary. Each change is measured between the CLK pin and the request
+pin, in both directions for every pin, with CEN and WEN each turning a write
+into an idle slot or a read and back. Its figures in the recorded run (row
+request_hold):
+
+| Corner | Hold on transistors (ns) | Changes taken into the slot |
+|---|---|---|
+| tt | at most 0.357 | none |
+| ss_cold | 0.448 | rising D up to 0.398 ns, rising A up to 0.295 ns |
+| ff_hot | at most 0.361 | none |
+| sf_cold | at most 0.416 | none |
+| fs_hot | at most 0.338 | none |
+
+Where no change was taken, the figure is the earliest change tried, an upper
+bound. The same bench in steps of 0.05 ns gave the same figures from 0.35 to
+0.6 ns (the CI run of commit 12fdb26), and from 0.1 ns (`signoff sim` outside
+CI) it found every change held from 0.09 to 0.17 ns at tt, ff_hot, sf_cold
+and fs_hot.
+
+The data flops' clock passes the sleep gate, the data gate and two clkbuf_2.
+At ss_cold it reaches them 1.43 ns after the CLK pin, while the two
+dlygate4sd3_1 in a D path take 0.97 ns together for a rising edge (one
+`signoff sim` run of a one-delay cut of the bench outside CI). The kit's Liberty gives one
+dlygate4sd3_1 about 0.95 ns at ss_n40C_1v60, so the flow's timer finds every
+hold met there.
 
 ## Operating conditions
 
@@ -93,7 +121,7 @@ sf is a slow NMOS with a fast PMOS.
 
 ## Characteristics
 
-The figures in the tables come from CI run of commit c02c498 (clean clone, HOME empty, eight cores), 2026-12-27 14:38 UTC.
+The figures in the tables come from CI run of commit d28f253 (clean clone, HOME empty, eight cores), 2026-12-27 21:34 UTC.
 
 The array, footer and clamp are simulated as the extracted layout (parasitic
 capacitance only), the column blocks as schematics with their junction areas,
@@ -129,6 +157,7 @@ mismatch samples, whose statistic needs every sample).
 | Bits read wrong by the power bench's own write and read pairs | 0 | 0 | 0 | bits | at most 0 | tt | extracted core, schematic columns, routed controller (kit cells from their layouts, routed wiring) |
 | Sense output valid after sense enable, every mismatch sample | 0.1845 | 0.1892 | 0.1892 | ns | at most 2.5 | tt sample 1; tt sample 10; tt sample 11; tt sample 12; tt sample 13; tt sample 14; tt sample 15; tt sample 16; tt sample 17; tt sample 18; tt sample 19; tt sample 2; tt sample 20; tt sample 3; tt sample 4; tt sample 5; tt sample 6; tt sample 7; tt sample 8; tt sample 9 | extracted core, schematic columns |
 | Bits read wrong by the read bench, every mismatch sample | 0 | 0 | 0 | bits | at most 0 | tt sample 1; tt sample 10; tt sample 11; tt sample 12; tt sample 13; tt sample 14; tt sample 15; tt sample 16; tt sample 17; tt sample 18; tt sample 19; tt sample 2; tt sample 20; tt sample 3; tt sample 4; tt sample 5; tt sample 6; tt sample 7; tt sample 8; tt sample 9 | extracted core, schematic columns |
+| Hold of CEN, WEN, A and D after the CLK pin's rising edge, routed controller alone, every corner | 0.3383 | 0.3571 | 0.448 | ns | at most 0.45 | tt; ss_cold; ff_hot; sf_cold; fs_hot | routed controller alone (kit cells from their layouts, routed wiring), kit cells driving its pins |
 | Sleep leakage per bit, every corner, -40, 27 and 85 C (stretch) | 0.001231 | 1.782 | 3.068 | pA | at most 400 | tt temp=-40; tt temp=27; tt temp=85; ss_cold temp=27; ss_cold temp=85; ff_hot temp=-40; ff_hot temp=27; ff_hot temp=85; sf_cold temp=-40; sf_cold temp=27; sf_cold temp=85; fs_hot temp=27; fs_hot temp=85; 13 of 15 runs printed one; a stretch row without a figure | extracted core, schematic precharge |
 | Source-line sleep level V_SL, every corner, -40, 27 and 85 C (stretch) | 134.5 | 679.7 | 679.7 | mV | at least 200, at most 700 | tt temp=-40; tt temp=27; tt temp=85; ss_cold temp=27; ss_cold temp=85; ff_hot temp=-40; ff_hot temp=27; ff_hot temp=85; sf_cold temp=-40; sf_cold temp=27; sf_cold temp=85; fs_hot temp=27; fs_hot temp=85; 13 of 15 runs printed one; a stretch row without a figure | extracted core, schematic precharge |
 | Source line's rise at the VSSV port while row 0 reads, footer on, extracted core | 16.5 | 25.15 | 38.51 | mV | at most 60 | tt; ss_cold; ff_hot | extracted core alone |
