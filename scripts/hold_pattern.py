@@ -2,7 +2,11 @@
 """Schedule of the request hold bench: writes its stimulus and lists what each slot must hold."""
 
 import argparse
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from macro_pattern import pwl  # noqa: E402
 
 BITS = 16
 ADDRESS_BITS = 4
@@ -104,21 +108,6 @@ def pin_levels():
     return levels
 
 
-def pwl(points):
-    """A PWL body from (time ns, level 0/1) steps, each edge centred on its time."""
-    text = ["0 {}".format("{vdd}" if points[0][1] else "0")]
-    level = points[0][1]
-    for time, new in points[1:]:
-        if new == level:
-            continue
-        start = time - EDGE_NS / 2
-        text.append(f"{start:.3f}n {'{vdd}' if level else '0'}")
-        text.append(f"{start + EDGE_NS:.3f}n {'{vdd}' if new else '0'}")
-        level = new
-    rows = [" ".join(text[i:i + 8]) for i in range(0, len(text), 8)]
-    return "\n+ ".join(rows)
-
-
 def stimulus():
     _, stop = schedule()
     lines = [
@@ -133,7 +122,7 @@ def stimulus():
         if len({level for _, level in points}) == 1:
             lines.append(f"V{pin.lower()} {pin.lower()}_src 0 {'{vdd}' if points[0][1] else 0}")
         else:
-            lines.append(f"V{pin.lower()} {pin.lower()}_src 0 pwl({pwl(points)})")
+            lines.append(f"V{pin.lower()} {pin.lower()}_src 0 pwl({pwl(points, EDGE_NS)})")
 
     lines += ["", "* drivers on their own supply: the clock tree's buffer on CLK, the flow's driving cell elsewhere",
               "Xdrv_clk clk_src 0 0 VDD_DRV VDD_DRV CLK sky130_fd_sc_hd__clkbuf_4"]

@@ -102,16 +102,16 @@ def reads_of(slots, slot_time):
     return reads
 
 
-def pwl(points):
-    """A PWL body from (time ns, level 0/1) steps, with EDGE_NS edges."""
+def pwl(points, edge_ns=EDGE_NS):
+    """A PWL body from (time ns, level 0/1) steps, each edge centred on its time."""
     text = ["0 {}".format("{vdd}" if points[0][1] else "0")]
     level = points[0][1]
     for time, new in points[1:]:
         if new == level:
             continue
-        start = time - EDGE_NS / 2
+        start = time - edge_ns / 2
         text.append(f"{start:.3f}n {'{vdd}' if level else '0'}")
-        text.append(f"{start + EDGE_NS:.3f}n {'{vdd}' if new else '0'}")
+        text.append(f"{start + edge_ns:.3f}n {'{vdd}' if new else '0'}")
         level = new
     # continuation lines keep every line short
     rows = [" ".join(text[i:i + 8]) for i in range(0, len(text), 8)]
